@@ -1,0 +1,56 @@
+startup: self-biased inverters after a supply ramp
+* Both supplies ramp from 0 over 1 us with the LO at rest and the band set from the
+* table. 20 ns after the ramp, every self-biased gate and output and every bias line is
+* compared with its settled value 200 ns later, when every bias loop (time constants
+* of 4 ns at most) has long settled; the largest distance is settle_err_mv.
+.param freq_ghz=5.4
+.include $ROOT/data/kq_band_table.spice
+.include $ROOT/benches/kq_band_pins.spice
+.include $ROOT/circuits/kq_top.spice
+.csparam freq_ghz={freq_ghz}
+
+* supplies ramp over 1 us
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvdd_buf vdd_buf 0 pwl(0 0 1u {vdd})
+vvss vss 0 0
+
+* LO at rest, through 50 ohm per side
+rlop vss lo_p 50
+rlon vss lo_n 50
+
+xdut lo_p lo_n band0 band1 band2 out_i_p out_q_p out_i_n out_q_n vdd vdd_buf vss kq_top
+
+* mixer switch gates and wire
+.include $ROOT/benches/kq_mixer_load.spice
+
+.control
+if band_valid = 0
+  echo "error: band_mhz = $&band_mhz MHz is outside the band table, $&band_table_lowest to $&band_table_top MHz"
+  quit 1
+end
+echo "band_code = $&band_code"
+option method=gear
+tran 50p 1.221u 0 50p uic
+
+* every self-biased node, bias lines included
+let worst = 0
+let drift = 0
+foreach node xdut.xin.gnp xdut.xin.gpp xdut.xin.gnn xdut.xin.gpn xdut.p xdut.n xdut.xin.bn xdut.xcore.xa.bn xdut.xcore.xa.fb xdut.xcore.xb.bn xdut.xcore.xb.fb xdut.xcore.a0 xdut.xcore.a1 xdut.xcore.a2 xdut.xcore.a3 xdut.b0 xdut.b1 xdut.b2 xdut.b3 xdut.xcore.xa.xi0.gn xdut.xcore.xa.xi0.gp xdut.xcore.xa.xi1.gn xdut.xcore.xa.xi1.gp xdut.xcore.xa.xi2.gn xdut.xcore.xa.xi2.gp xdut.xcore.xa.xi3.gn xdut.xcore.xa.xi3.gp xdut.xcore.xb.xi0.gn xdut.xcore.xb.xi0.gp xdut.xcore.xb.xi1.gn xdut.xcore.xb.xi1.gp xdut.xcore.xb.xi2.gn xdut.xcore.xb.xi2.gp xdut.xcore.xb.xi3.gn xdut.xcore.xb.xi3.gp xdut.xbi_p.g1 xdut.xbi_p.s1 xdut.xbi_p.g2 xdut.xbi_p.s2 xdut.xbi_p.g3 xdut.xbi_p.s3 xdut.xbi_p.g4 xdut.xbi_p.s4 xdut.xbi_p.g5 xdut.xbq_p.g1 xdut.xbq_p.s1 xdut.xbq_p.g2 xdut.xbq_p.s2 xdut.xbq_p.g3 xdut.xbq_p.s3 xdut.xbq_p.g4 xdut.xbq_p.s4 xdut.xbq_p.g5 xdut.xbi_n.g1 xdut.xbi_n.s1 xdut.xbi_n.g2 xdut.xbi_n.s2 xdut.xbi_n.g3 xdut.xbi_n.s3 xdut.xbi_n.g4 xdut.xbi_n.s4 xdut.xbi_n.g5 xdut.xbq_n.g1 xdut.xbq_n.s1 xdut.xbq_n.g2 xdut.xbq_n.s2 xdut.xbq_n.g3 xdut.xbq_n.s3 xdut.xbq_n.g4 xdut.xbq_n.s4 xdut.xbq_n.g5 out_i_p out_q_p out_i_n out_q_n
+  meas tran v_check find v($node) at=1.02u
+  meas tran v_near find v($node) at=1.21u
+  meas tran v_settled find v($node) at=1.22u
+  let distance = abs(v_check - v_settled)*1000
+  let step = abs(v_near - v_settled)*1000
+  if distance > worst
+    let worst = distance
+    set worst_node = $node
+  end
+  if step > drift
+    let drift = step
+  end
+end
+echo "worst node: $worst_node"
+echo "settle_drift_mv = $&drift"
+echo "settle_err_mv = $&worst"
+.endc
+.end

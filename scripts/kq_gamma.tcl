@@ -1,0 +1,51 @@
+# Gamma of one link inverter against its link capacitor
+
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] kq_fourier.tcl]
+
+set usage "usage: tclsh kq_gamma.tcl FILE FREQ_GHZ"
+
+proc progress {text} {
+    puts stderr "kq_gamma: $text"
+}
+
+proc main {arguments} {
+    global usage
+    if {[llength $arguments] != 2} {
+        error "FILE and FREQ_GHZ are required\n$usage"
+    }
+    lassign $arguments path frequencyGhz
+    if {![string is double -strict $frequencyGhz] || $frequencyGhz <= 0} {
+        error "FREQ_GHZ '$frequencyGhz' is not a positive number\n$usage"
+    }
+    set frequency [expr {$frequencyGhz * 1e9}]
+
+    # Read gate, drain current and capacitor current
+    progress "reading $path"
+    set table [kq_fourier::read_table $path]
+    set times [kq_fourier::column $table 0]
+    set gate [kq_fourier::column $table [kq_fourier::find_column $table g voltage]]
+    set drain [kq_fourier::column $table [kq_fourier::find_column $table vd current]]
+    set capacitor [kq_fourier::column $table [kq_fourier::find_column $table vcx current]]
+
+    # Fundamentals over the last 8 periods
+    lassign [kq_fourier::window_last $times $frequency 8] t0 t1
+    lassign [kq_fourier::fundamental $times $gate $frequency $t0 $t1] gateAmplitude
+    lassign [kq_fourier::fundamental $times $drain $frequency $t0 $t1] drainAmplitude
+    lassign [kq_fourier::fundamental $times $capacitor $frequency $t0 $t1] capacitorAmplitude
+    if {!($gateAmplitude > 0.0) || !($capacitorAmplitude > 0.0)} {
+        error "the gate or the link capacitor carries no fundamental at $frequencyGhz GHz"
+    }
+
+    # gm,eff over w C
+    set omegaC [expr {$capacitorAmplitude / $gateAmplitude}]
+    set capacitance [expr {$omegaC / (2.0 * acos(-1.0) * $frequency)}]
+    progress [format "w C = %.4f mS, C = %.2f fF" [expr {$omegaC * 1e3}] [expr {$capacitance * 1e15}]]
+    puts [kq_fourier::figure link_c_ff %.3f [expr {$capacitance * 1e15}]]
+    puts [kq_fourier::figure gamma %.4f [expr {$drainAmplitude / $gateAmplitude / $omegaC}]]
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "kq_gamma: error: $message"
+    exit 1
+}

@@ -1,0 +1,123 @@
+# kudu-quad
+
+kudu-quad is a quadrature LO generator for the low-IF receiver of a 5 GHz WLAN radio, on IHP SG13G2 at
+1.2 V with sg13_lv MOS. It takes a differential LO of 4.9 to 5.9 GHz and drives four phases (I+, Q+, I-,
+Q-, each lagging the one before by 90 degrees) onto the gates of a quadrature passive mixer. It is an
+inverter-based InC polyphase filter: the resistors of a two-link RC polyphase filter are CMOS inverters,
+designed by effective transconductance, as in *A polyphase filter based on CMOS inverters* (Tillman and
+Sjöland, Sections 2 and 3).
+
+This is the first cut on transistors. It does its job at the typical corner; the slow corners, the
+mismatch row, the layout, the model and the logic flow are still open, and every open item stands in
+`signoff/pending`, which CI prints.
+
+```
+            cap_cmim                       kq_core
+ lo_p ──||──►[INV]─ p ─┐    ┌───────────────┐      ┌───────────────┐      ┌─[BUF]──► out_i_p
+ lo_n ──||──►[INV]─ n ─┴──► │  InC link A   │ ───► │  InC link B   │ ───► ├─[BUF]──► out_q_p
+           kq_input         │ 4 inv + 4 C   │      │ 4 inv + 4 C   │      ├─[BUF]──► out_i_n
+                            │ + band bank   │      │ + band bank   │      └─[BUF]──► out_q_n
+                            └───────▲───────┘      └───────▲───────┘     kq_buffer (vdd_buf)
+ band[2:0] ──► kq_band_decoder ─────┴── en[7:1], en_b[7:1] ┘
+```
+
+## Results
+
+Every figure comes from the schematic, because the core is not drawn yet, and there is no model yet.
+The run behind every figure is `signoff run signoff/kudu_quad.toml` (kind models, schematic netlists),
+which `.ci/run` makes; its tables are left in `build/signoff/kudu_quad/spec/table.md`. The figure is the
+worst over the row's corners and frequencies unless the row says where.
+
+| row | limit | figure | where | from | status |
+|---|---|---|---|---|---|
+| function_typ (order of the four outputs) | 1 | 1 | typ, 5.4 GHz | schematic | met |
+| function_corners | 1 | 0 | slow_cold, all three frequencies | schematic | missed, pending |
+| phase_error | ≤ 1.5° | 0.47° / 0.77° / 2.27° at typ 4.9 / 5.4 / 5.9 GHz; 5.41° at fast_cold 5.9 GHz; 41.7° at slow_hot 5.9 GHz; no quadrature at slow_cold | | schematic | missed, pending |
+| phase_mismatch (sigma, 30 seeds) | ≤ 0.7° | 1.99° | typ, 5.4 GHz | schematic | missed, pending |
+| amplitude_imbalance | ≤ 0.5 dB | 0.28 dB at typ 5.4 GHz; 1.16 dB at typ 5.9 GHz; 13.0 dB at slow_cold 5.9 GHz | | schematic | missed, pending |
+| output_swing | ≥ 0.85 V | 0.94 V at typ 5.4 GHz; 0.67 V at typ 5.9 GHz; 0.008 V at slow_cold 4.9 GHz | | schematic | missed, pending |
+| supply_power | ≤ 14 mW | 7.03 mW (vdd 2.50, vdd_buf 4.53) | typ, 5.4 GHz | schematic | met |
+| startup_settle | ≤ 60 mV | 11.0 mV | slow_hot, 5.9 GHz | schematic | met |
+| stability_idle | ≤ 10 mV | 2.2 mV | slow_hot, 4.9 GHz | schematic | met |
+| model_agreement | ≤ 0.3° | not built | | model | pending |
+| logic_bench, logic_reset | 0 | not built | | | pending |
+| flow_setup_slack, flow_hold_slack, flow_route | ≥ 0 ns, 0 | not built | | | pending |
+| phase_noise_floor (stretch, estimate from .noise) | ≤ -150 dBc/Hz | -151.3 dBc/Hz | slow_hot, 5.9 GHz | schematic | met |
+| reverse_isolation (stretch) | ≥ 30 dB | 110.9 dB | fast_cold, 5.9 GHz | schematic | met |
+
+The planted fault that leaves out the links' damping inverters is caught by stability_idle (1045 mV at
+slow_cold, 5.9 GHz). The Γ table of the link inverter, from `make gamma-table`, is in the design notes, section
+"Γ table of the link inverter".
+
+## Using it
+
+| pin | type | direction | lowest | highest | description |
+|---|---|---|---|---|---|
+| lo_p, lo_n | signal | input | AC-coupled | AC-coupled | differential LO, 0.4 Vpp per side from a 100 ohm differential source |
+| band0, band1, band2 | digital | input | 0 V | vdd | static band code from the band table, CMOS levels |
+| out_i_p, out_q_p, out_i_n, out_q_n | signal | output | 0 V | vdd_buf | the four phases in lagging order; each drives one sg13_lv nmos gate (W 40 um, L 0.13 um) and 20 fF |
+| vdd | power | | 1.08 V | 1.32 V | input stage, links and decoder |
+| vdd_buf | power | | 1.08 V | 1.32 V | the four output buffers, at the same voltage as vdd |
+| vss | ground | | 0 V | 0 V | |
+
+The default conditions are those of the typical corner: tt, 1.2 V, 27 C, 5.4 GHz, band code 4. The band
+code for a frequency comes from one table, `data/kq_band_table.spice`, in whole MHz: take
+mhz = round(1000 f_GHz) and the highest code whose lowest frequency is at most mhz. A frequency outside
+4900 to 5900 MHz is an error. Every bench prints the code it used as `band_code`.
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| lowest frequency, MHz | 4900 | 4971 | 5114 | 5257 | 5400 | 5543 | 5686 | 5829 |
+
+## What changed from 130 nm at 10 GHz
+
+The reference design runs plain self-biased inverters at 1.2 V in a 130 nm process and tunes by width
+alone. On sg13_lv at 1.08 V and -40 C, the sum of the two thresholds is close to the supply, so a plain
+self-biased inverter hardly conducts there while at ff and 1.32 V it runs class A: its gm,eff moves 3.5 : 1
+(see the design notes, section "Why the link inverter is split-gate and current-limited"). kudu-quad therefore:
+
+- splits each link inverter's gates: the nmos gate sits on a bias line that follows the nmos threshold,
+  the pmos gate is self-biased from the output, and footers limit the average current, so gm,eff follows
+  a limit current instead of the thresholds;
+- AC-couples every link inverter's gates through their own cap_cmim, each with its own rppd bias, so no
+  trip-point offset passes from stage to stage;
+- tunes gm with a band bank of seven source-switched unit segments in every link inverter, set by a
+  decoder of kit standard cells from a 3-bit code, at every corner from the same table;
+- damps the common-mode patterns of each link with Nauta's four-inverter arrangement;
+- splits the gates of the input stage in the same way, which a plain self-biased inverter could not give
+  gain at the slow corner;
+- drives each mixer switch gate (40 um) through a buffer of five AC-coupled, self-biased stages from its
+  own supply pin `vdd_buf`.
+
+## Building and testing
+
+The project needs the `signoff` command, the project's sign-off tool, installed on this machine; only its
+last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed stands in
+`signoff/pending`. It also needs ngspice 45, Yosys with `read_slang`, Icarus Verilog, Tcl 8.6 with tcllib,
+and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+Run the main job, the whole circuit at typical and 5.4 GHz, which prints its figures:
+
+    make quad
+
+Run the tests (band table readers in Tcl, SystemVerilog and ngspice, the decoder's RTL and gate
+netlist, and the measurement scripts on synthetic waveforms):
+
+    make test
+
+`make gamma-table` reruns the gm,eff bench of a link inverter at every corner and test frequency.
+`.ci/run` builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and
+prints `signoff/pending` and its own time.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuits/ | one block a file, hand-written SPICE subcircuits |
+| rtl/ | the band decoder, its synthesis script and netlist converter, and the band table package |
+| benches/ | plain ngspice decks: quad, startup, idle, gm_eff, noise, isolation; buffer/ holds the buffer's design decks |
+| scripts/ | measurement scripts in Tcl, product code |
+| data/ | the band table |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests, their own inputs in tests/cases/, and the planted fault in tests/faults/ |
+| doc/ | design notes, the buffer's notes, the measurement definitions and the design review table |
