@@ -5,7 +5,7 @@
 * the output where the pmos carries that current. A plain self-biased inverter has almost
 * no gain at ss, 1.08 V and -40 C, where its trip point is near both thresholds.
 .subckt kq_input lo_p lo_n p n vdd vss
-* bias: 35 uA into a 1 um diode, mirrored 10:1 into each nmos
+* bias: about 30 uA into a 1 um diode, mirrored 10:1 into each nmos
 xrref vdd bn vss rppd w=1u l=80u
 xmref bn bn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcbn bn vss cap_cmim w=10u l=10u

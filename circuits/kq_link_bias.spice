@@ -3,7 +3,8 @@
 * into the footers of all four inverters. Each band line carries the footer bias when
 * its segment is enabled and is held at vss when not.
 .subckt kq_link_bias bn fb f1 f2 f3 f4 f5 f6 f7 en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 vdd vss
-* limit current, about 115 uA at typical: 10 footer units, 11.5 uA each
+* limit current, about 95 uA at typical (62 at slow_cold, 128 at fast_cold, from an op run):
+* 10 footer units, so 9.5 uA per unit
 xrref vdd fb vss rppd w=1u l=22u
 xmref fb fb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 * holds the footer bias against the footers' drain coupling

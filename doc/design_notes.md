@@ -87,7 +87,7 @@ The common-mode damping inverters were designed in as the plan asks. With them l
 `tests/faults/no_damping.patch` makes), the sign-off run's idle bench finds the pattern without signal
 oscillating at slow_cold: 1045 mV peak-to-peak at 5.9 GHz, 2 of the 12 corner and frequency points over
 the 10 mV limit. With the damping in place, the worst ripple is 2.2 mV (slow_hot, 4.9 GHz). Earlier
-design runs, with the smaller first-cut inverters and 39 uA of limit current, had found no oscillation
+design runs, with the smaller first-cut inverters (2.4/4.8 um) and about 60 uA of limit current, had found no oscillation
 without the damping at typ, slow_cold and fast_cold at 5.9 GHz; the larger inverters of the present cut
 raise the loop gain of that pattern above one at slow_cold.
 
@@ -97,8 +97,8 @@ raise the loop gain of that pattern above one at slow_cold.
   sits at a trip point near both thresholds; the input stage gave 0.09 V into link A from 0.2 V (design run
   at slow_cold 4.9 GHz). Fix: split gates with a mirrored nmos current, as in the links; the same run then
   gave 0.27 V.
-- **Link nodes too small at typical.** Cause: the first limit current (39 uA) and 2.4/4.8 um inverters
-  left link B's outputs at 0.075 V. Fix: limit current 115 uA, inverters 3.6/7.2 um and a larger input
+- **Link nodes too small at typical.** Cause: the first limit current (about 30 uA, from 70 squares of rppd) and 2.4/4.8 um inverters
+  left link B's outputs at 0.075 V. Fix: limit current about 95 uA, inverters 3.6/7.2 um and a larger input
   stage; link B's outputs now carry 0.19 V at typical.
 - **Power figure multiplied by a waveform.** Cause: the deck named the supply `vdd`, which in ngspice's
   control language is also the node vector v(vdd), so the power came out as a vector. Fix: the supply
