@@ -1,5 +1,5 @@
 isolation: reverse isolation from an output to the LO input
-* The LO runs as in quad. A tone at 9/8 of the LO frequency is driven into out_i_p through
+* The LO runs as in quad, for 40 periods. A tone at 9/8 of the LO frequency is driven into out_i_p through
 * 50 ohm, and the measurement script compares the tone on out_i_p with the tone across the
 * LO input pins over the last 9 tone periods (8 LO periods), as reverse_db.
 .param freq_ghz=5.4
@@ -39,9 +39,10 @@ echo "band_code = $&band_code"
 echo "tone_ghz = $&tone_ghz"
 option method=gear
 let period = 1/(freq_ghz*1e9)
-let tstop = 108*period
-let tstep = period/104
-tran $&tstep $&tstop 0 $&tstep
+let tsave = 30*period
+let tstop = 40*period
+let tstep = period/64
+tran $&tstep $&tstop $&tsave $&tstep
 set wr_singlescale
 set wr_vecnames
 wrdata isolation.dat v(out_i_p) v(lo_p) v(lo_n)

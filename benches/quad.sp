@@ -1,9 +1,10 @@
 quad: four-phase output of the whole generator
 * The LO comes as a sine through 50 ohm per side, 0.4 Vpp per side. Each output drives a
 * real sg13_lv nmos gate (W 40 um, L 0.13 um) and 20 fF of wire. The run starts from the
-* operating point, lets the bias settle for 100 LO periods after the drive starts (the buffers' AC-coupled
-* stages take about 20 ns to find their DC points under signal), and
-* writes the four outputs for the measurement script, which takes the last 8 whole periods.
+* operating point and lasts 108 LO periods. The last 25 are written, outputs and the
+* core's phase nets b0 to b3, and the measurement script takes them as three windows
+* of 8 periods: the figures come from the last window, and the change from window to
+* window shows what is still left to settle.
 .param freq_ghz=5.4
 .include $ROOT/data/kq_band_table.spice
 .include $ROOT/benches/kq_band_pins.spice
@@ -35,10 +36,11 @@ end
 echo "band_code = $&band_code"
 option method=gear
 let period = 1/(freq_ghz*1e9)
+let tsave = 83*period
 let tstart = 100*period
 let tstop = 108*period
 let tstep = period/104
-tran $&tstep $&tstop 0 $&tstep
+tran $&tstep $&tstop $&tsave $&tstep
 meas tran ivdd avg i(vvdd) from=$&tstart to=$&tstop
 meas tran ivdd_buf avg i(vvdd_buf) from=$&tstart to=$&tstop
 let power_vdd_mw = -ivdd*vsupply*1e3

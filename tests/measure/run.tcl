@@ -156,6 +156,12 @@ proc case {name} {
 
 set quadNames {order_ok phase_err_deg phase_iq_deg amp_imb_db swing_min_vpp
     step_1_deg step_2_deg step_3_deg step_4_deg amp_i_p_v amp_q_p_v amp_i_n_v amp_q_n_v}
+set settleNames {settle_step_1_deg settle_step_2_deg settle_step_3_deg settle_step_4_deg
+    settle_amp_imb_db settle_swing_min_vpp}
+set coreNames {}
+foreach figure [concat $quadNames $settleNames] {
+    lappend coreNames core_$figure
+}
 set gmNames {gm_eff_ms xi_deg v_amp_v i_amp_ua}
 set gmDrainNames [concat $gmNames vd_amp_v vd_phase_deg]
 
@@ -327,54 +333,102 @@ expect_library peak_to_peak {
 puts "quadrature"
 
 # Check exact quadrature
-expect_figures quad_exact_5g4 $quad [list [case quad_exact_5g4] 5.4] $quadNames \
+expect_figures quad_exact_5g4 $quad [list [case quad_exact_5g4] 5.4 --windows 1] $quadNames \
     [quad_checks 1 0 0 0 1.32 {90 90 90 90} {0.6 0.6 0.6 0.6}]
-expect_figures quad_exact_periods_4 $quad [list [case quad_exact_5g4] 5.4 --periods 4] $quadNames \
+expect_figures quad_exact_periods_4 $quad [list [case quad_exact_5g4] 5.4 --periods 4 --windows 1] $quadNames \
     [quad_checks 1 0 0 0 1.32 {90 90 90 90} {0.6 0.6 0.6 0.6}]
-expect_figures quad_exact_from $quad [list [case quad_exact_5g4] 5.4 --from 0.2] $quadNames \
+expect_figures quad_exact_from $quad [list [case quad_exact_5g4] 5.4 --from 0.2 --windows 1] $quadNames \
     [quad_checks 1 0 0 0 1.32 {90 90 90 90} {0.6 0.6 0.6 0.6}]
-expect_figures quad_columns_5g9 $quad [list [case quad_columns_5g9] 5.9 --periods 4] $quadNames \
+expect_figures quad_columns_5g9 $quad [list [case quad_columns_5g9] 5.9 --periods 4 --windows 1] $quadNames \
     [quad_checks 1 0 0 0 1.32 {90 90 90 90} {0.6 0.6 0.6 0.6}]
-expect_figures quad_wrong_frequency $quad [list [case quad_exact_5g4] 4.9 --periods 6] $quadNames \
+expect_figures quad_wrong_frequency $quad [list [case quad_exact_5g4] 4.9 --periods 6 --windows 1] $quadNames \
     [list {amp_i_p_v >= 0} {phase_err_deg >= 0.5}]
 
 # Check one degree skews
-expect_figures quad_skew_qp_lag $quad [list [case quad_skew_qp_lag] 5.4 --periods 4] $quadNames \
+expect_figures quad_skew_qp_lag $quad [list [case quad_skew_qp_lag] 5.4 --periods 4 --windows 1] $quadNames \
     [quad_checks 1 1 0.5 0 {} {91 89 90 90} {0.6 0.6 0.6 0.6}]
-expect_figures quad_skew_qn_early $quad [list [case quad_skew_qn_early] 5.4 --periods 4] $quadNames \
+expect_figures quad_skew_qn_early $quad [list [case quad_skew_qn_early] 5.4 --periods 4 --windows 1] $quadNames \
     [quad_checks 1 1 -0.5 0 {} {90 90 89 91} {0.6 0.6 0.6 0.6}]
-expect_figures quad_skew_in_lag_4g9 $quad [list [case quad_skew_in_lag] 4.9 --periods 4] $quadNames \
+expect_figures quad_skew_in_lag_4g9 $quad [list [case quad_skew_in_lag] 4.9 --periods 4 --windows 1] $quadNames \
     [quad_checks 1 1 -0.5 0 1.32 {90 91 89 90} {0.6 0.6 0.6 0.6}]
 
 # Check wrong phase orders
-expect_figures quad_swap_ip_qp $quad [list [case quad_swap_ip_qp] 5.4 --periods 4] $quadNames \
+expect_figures quad_swap_ip_qp $quad [list [case quad_swap_ip_qp] 5.4 --periods 4 --windows 1] $quadNames \
     [list {order_ok = 0 0} {phase_err_deg >= 179.99} {step_1_deg = -90 0.01} \
     {step_2_deg abs 180 0.01} {step_3_deg = 90 0.01} {step_4_deg abs 180 0.01} \
     {phase_iq_deg = -90 0.01}]
-expect_figures quad_reverse $quad [list [case quad_reverse] 5.4 --periods 4] $quadNames \
+expect_figures quad_reverse $quad [list [case quad_reverse] 5.4 --periods 4 --windows 1] $quadNames \
     [list {order_ok = 0 0} {phase_err_deg = 180 0.01} {step_1_deg = -90 0.01} \
     {step_2_deg = -90 0.01} {step_3_deg = -90 0.01} {step_4_deg = -90 0.01} \
     {phase_iq_deg abs 180 0.01} {amp_imb_db = 0 0.002}]
-expect_figures quad_step_inside $quad [list [case quad_step_inside] 5.4 --periods 4] $quadNames \
+expect_figures quad_step_inside $quad [list [case quad_step_inside] 5.4 --periods 4 --windows 1] $quadNames \
     [quad_checks 1 40 -20 0 1.32 {50 130 90 90} {0.6 0.6 0.6 0.6}]
-expect_figures quad_step_outside $quad [list [case quad_step_outside] 5.4 --periods 4] $quadNames \
+expect_figures quad_step_outside $quad [list [case quad_step_outside] 5.4 --periods 4 --windows 1] $quadNames \
     [quad_checks 0 50 -25 0 1.32 {40 140 90 90} {0.6 0.6 0.6 0.6}]
 
 # Check unequal amplitudes
-expect_figures quad_amp_ip_high $quad [list [case quad_amp_ip_high] 5.4 --periods 4] $quadNames \
+expect_figures quad_amp_ip_high $quad [list [case quad_amp_ip_high] 5.4 --periods 4 --windows 1] $quadNames \
     [quad_checks 1 0 0 0.3 1.32 {90 90 90 90} [list $up 0.6 0.6 0.6]]
-expect_figures quad_amp_qp_high $quad [list [case quad_amp_qp_high] 5.4 --periods 4] $quadNames \
+expect_figures quad_amp_qp_high $quad [list [case quad_amp_qp_high] 5.4 --periods 4 --windows 1] $quadNames \
     [quad_checks 1 0 0 0.3 1.32 {90 90 90 90} [list 0.6 $up 0.6 0.6]]
-expect_figures quad_amp_spread_a $quad [list [case quad_amp_spread_a] 5.4 --periods 4] $quadNames \
+expect_figures quad_amp_spread_a $quad [list [case quad_amp_spread_a] 5.4 --periods 4 --windows 1] $quadNames \
     [quad_checks 1 0 0 $spread [expr {2.2 * 0.582}] {90 90 90 90} {0.600 0.582 0.612 0.594}]
-expect_figures quad_amp_spread_b $quad [list [case quad_amp_spread_b] 5.4 --periods 4] $quadNames \
+expect_figures quad_amp_spread_b $quad [list [case quad_amp_spread_b] 5.4 --periods 4 --windows 1] $quadNames \
     [quad_checks 1 0 0 $spread [expr {2.2 * 0.582}] {90 90 90 90} {0.612 0.600 0.594 0.582}]
-expect_figures quad_double_qn $quad [list [case quad_double_qn] 5.4 --periods 4] $quadNames \
+expect_figures quad_double_qn $quad [list [case quad_double_qn] 5.4 --periods 4 --windows 1] $quadNames \
     [quad_checks 1 0 0 $double 1.32 {90 90 90 90} {0.6 0.6 0.6 1.2}]
-expect_figures quad_half_ip $quad [list [case quad_half_ip] 5.4 --periods 4] $quadNames \
+expect_figures quad_half_ip $quad [list [case quad_half_ip] 5.4 --periods 4 --windows 1] $quadNames \
     [quad_checks 1 0 0 $double 0.66 {90 90 90 90} {0.3 0.6 0.6 0.6}]
-expect_figures quad_harmonic_unequal $quad [list [case quad_harmonic_unequal] 5.4 --periods 4] $quadNames \
+expect_figures quad_harmonic_unequal $quad [list [case quad_harmonic_unequal] 5.4 --periods 4 --windows 1] $quadNames \
     [quad_checks 1 0 0 0 1.2 {90 90 90 90} {0.6 0.6 0.6 0.6}]
+
+puts "settling"
+
+# Check a settled record
+expect_figures quad_exact_windows $quad [list [case quad_core] 5.4 --periods 4] \
+    [concat $quadNames $settleNames] \
+    [concat [quad_checks 1 0 0 0 1.32 {90 90 90 90} {0.6 0.6 0.6 0.6}] \
+    {{settle_step_1_deg = 0 0.01} {settle_step_2_deg = 0 0.01} {settle_step_3_deg = 0 0.01}
+    {settle_step_4_deg = 0 0.01} {settle_amp_imb_db = 0 0.01} {settle_swing_min_vpp = 0 0.005}}]
+
+# Check a fast exponential drift
+#
+# Q+ lags by 0.6 exp(-t/0.5 ns) degrees; the windows are 4 periods from 0.5
+# periods on. Over the last window the lag averages m3, which is also what is
+# still to come off step 1 (and to come on step 2).
+set length [expr {4 / 5.4e9}]
+set last [expr {8.5 / 5.4e9}]
+set m3 [expr {0.6 * 0.5e-9 / $length * (exp(-$last / 0.5e-9) - exp(-($last + $length) / 0.5e-9))}]
+expect_figures quad_settle_fast $quad [list [case quad_settle_fast] 5.4 --periods 4] \
+    [concat $quadNames $settleNames] \
+    [list [list step_1_deg = [expr {90 + $m3}] 0.003] [list step_2_deg = [expr {90 - $m3}] 0.003] \
+    [list settle_step_1_deg = [expr {-$m3}] 0.003] [list settle_step_2_deg = $m3 0.003] \
+    {settle_step_3_deg = 0 0.003} {settle_step_4_deg = 0 0.003}]
+
+# Check drifts that must stop the run
+expect_failure quad_settle_slow $quad [list [case quad_settle_slow] 5.4 --periods 4] \
+    "step_1_deg .*has not settled under signal"
+expect_failure quad_settle_ramp $quad [list [case quad_settle_ramp] 5.4 --periods 4] \
+    "step_1_deg does not decay"
+
+puts "core phase nets"
+
+# Check the core's figures beside the outputs
+set coreHigh [expr {0.3 * pow(10.0, 1.0 / 20.0)}]
+expect_figures quad_core $quad [list [case quad_core] 5.4 --periods 4 --core b0,b1,b2,b3] \
+    [concat $quadNames $settleNames $coreNames] \
+    [concat [quad_checks 1 0 0 0 1.32 {90 90 90 90} {0.6 0.6 0.6 0.6}] \
+    [list {core_order_ok = 1 0} {core_phase_err_deg = 1 0.01} {core_phase_iq_deg = 0.5 0.01} \
+    {core_amp_imb_db = 1 0.002} {core_swing_min_vpp = 0.66 0.002} \
+    {core_step_1_deg = 91 0.01} {core_step_2_deg = 89 0.01} {core_step_3_deg = 90 0.01} \
+    {core_step_4_deg = 90 0.01} {core_amp_i_p_v = 0.3 0.0006} \
+    [list core_amp_i_n_v = $coreHigh 0.0006] {core_settle_step_1_deg = 0 0.01}]]
+expect_failure quad_core_missing $quad [list [case quad_settle_fast] 5.4 --periods 4 --core b0,b1,b2,b3] \
+    "no voltage vector named b0"
+expect_failure quad_core_three $quad [list [case quad_core] 5.4 --periods 4 --core b0,b1,b2] \
+    "four net names"
+expect_failure quad_windows_two $quad [list [case quad_core] 5.4 --periods 4 --windows 2] \
+    "neither 1 nor 3"
 
 puts "effective transconductance"
 
@@ -393,39 +447,39 @@ expect_figures gm_double_5g9 $gm [list [case gm_double] 5.9 --periods 4] $gmName
 puts "faulty input"
 
 # Check the base of the faults
-expect_figures quad_short_base $quad [list [case quad_short_base] 5.4 --periods 2] $quadNames \
+expect_figures quad_short_base $quad [list [case quad_short_base] 5.4 --periods 2 --windows 1] $quadNames \
     [quad_checks 1 0 0 0 1.32 {90 90 90 90} {0.6 0.6 0.6 0.6}]
 
 # Check input faults
-expect_failure quad_missing_file $quad [list [case no_such_case] 5.4] "no such file"
-expect_failure quad_truncated_row $quad [list [case bad_truncated] 5.4 --periods 2] "fields where the header names 5"
-expect_failure quad_short $quad [list [case bad_short] 5.4] "fewer than 2 whole periods"
-expect_failure quad_short_one_period $quad [list [case bad_short] 5.4 --periods 1] "fewer than 2 whole periods"
-expect_failure quad_garbled $quad [list [case bad_garbled] 5.4 --periods 2] "is not a number"
-expect_failure quad_nan $quad [list [case bad_not_a_number] 5.4 --periods 2] "'nan' .* is not a number"
-expect_failure quad_extra_field $quad [list [case bad_extra_field] 5.4 --periods 2] "6 fields"
-expect_failure quad_time_order $quad [list [case bad_time_order] 5.4 --periods 2] "does not increase"
-expect_failure quad_header_only $quad [list [case bad_header_only] 5.4 --periods 2] "no data rows"
-expect_failure quad_empty $quad [list [case bad_empty] 5.4 --periods 2] "empty file"
-expect_failure quad_no_header $quad [list [case bad_no_header] 5.4 --periods 2] "not vector names"
-expect_failure quad_two_times $quad [list [case bad_two_times] 5.4 --periods 2] "time is written more than once"
-expect_failure quad_missing_column $quad [list [case bad_missing_column] 5.4 --periods 2] "no voltage vector named out_q_n"
-expect_failure quad_ambiguous $quad [list [case bad_ambiguous] 5.4 --periods 2] "more than one voltage vector matches out_i_p"
-expect_failure quad_gm_file $quad [list [case gm_lag5] 5.4] "no voltage vector named out_i_p"
+expect_failure quad_missing_file $quad [list [case no_such_case] 5.4 --windows 1] "no such file"
+expect_failure quad_truncated_row $quad [list [case bad_truncated] 5.4 --periods 2 --windows 1] "fields where the header names 5"
+expect_failure quad_short $quad [list [case bad_short] 5.4 --windows 1] "fewer than 2 whole periods"
+expect_failure quad_short_one_period $quad [list [case bad_short] 5.4 --periods 1 --windows 1] "fewer than 2 whole periods"
+expect_failure quad_garbled $quad [list [case bad_garbled] 5.4 --periods 2 --windows 1] "is not a number"
+expect_failure quad_nan $quad [list [case bad_not_a_number] 5.4 --periods 2 --windows 1] "'nan' .* is not a number"
+expect_failure quad_extra_field $quad [list [case bad_extra_field] 5.4 --periods 2 --windows 1] "6 fields"
+expect_failure quad_time_order $quad [list [case bad_time_order] 5.4 --periods 2 --windows 1] "does not increase"
+expect_failure quad_header_only $quad [list [case bad_header_only] 5.4 --periods 2 --windows 1] "no data rows"
+expect_failure quad_empty $quad [list [case bad_empty] 5.4 --periods 2 --windows 1] "empty file"
+expect_failure quad_no_header $quad [list [case bad_no_header] 5.4 --periods 2 --windows 1] "not vector names"
+expect_failure quad_two_times $quad [list [case bad_two_times] 5.4 --periods 2 --windows 1] "time is written more than once"
+expect_failure quad_missing_column $quad [list [case bad_missing_column] 5.4 --periods 2 --windows 1] "no voltage vector named out_q_n"
+expect_failure quad_ambiguous $quad [list [case bad_ambiguous] 5.4 --periods 2 --windows 1] "more than one voltage vector matches out_i_p"
+expect_failure quad_gm_file $quad [list [case gm_lag5] 5.4 --windows 1] "no voltage vector named out_i_p"
 expect_failure gm_missing_current $gm [list [case gm_missing_current] 5.4 --periods 2] "no current vector named vd"
 expect_failure gm_truncated_row $gm [list [case bad_truncated] 5.4 --periods 2] "fields where the header names 5"
 expect_failure gm_quad_file $gm [list [case quad_exact_5g4] 5.4] "no voltage vector named g"
 expect_failure gm_missing_file $gm [list [case no_such_case] 5.4] "no such file"
 
 # Check argument faults
-expect_failure quad_too_many_periods $quad [list [case quad_exact_5g4] 5.4 --periods 9] "9 periods asked for"
-expect_failure quad_zero_periods $quad [list [case quad_exact_5g4] 5.4 --periods 0] "not a whole number"
-expect_failure quad_fractional_periods $quad [list [case quad_exact_5g4] 5.4 --periods 2.5] "not a whole number"
-expect_failure quad_from_outside $quad [list [case quad_exact_5g4] 5.4 --from 5] "outside the data"
-expect_failure quad_from_and_periods $quad [list [case quad_exact_5g4] 5.4 --from 0.2 --periods 4] "not both"
-expect_failure quad_bad_frequency $quad [list [case quad_exact_5g4] abc] "not a positive number"
+expect_failure quad_too_many_periods $quad [list [case quad_exact_5g4] 5.4 --periods 9 --windows 1] "9 periods asked for"
+expect_failure quad_zero_periods $quad [list [case quad_exact_5g4] 5.4 --periods 0 --windows 1] "not a whole number"
+expect_failure quad_fractional_periods $quad [list [case quad_exact_5g4] 5.4 --periods 2.5 --windows 1] "not a whole number"
+expect_failure quad_from_outside $quad [list [case quad_exact_5g4] 5.4 --from 5 --windows 1] "outside the data"
+expect_failure quad_from_and_periods $quad [list [case quad_exact_5g4] 5.4 --from 0.2 --periods 4 --windows 1] "not both"
+expect_failure quad_bad_frequency $quad [list [case quad_exact_5g4] abc --windows 1] "not a positive number"
 expect_failure quad_no_frequency $quad [list [case quad_exact_5g4]] "FREQ_GHZ are required"
-expect_failure quad_unknown_option $quad [list [case quad_exact_5g4] 5.4 --window 8] "unknown option"
+expect_failure quad_unknown_option $quad [list [case quad_exact_5g4] 5.4 --window 8 --windows 1] "unknown option"
 expect_failure gm_bad_sign $gm [list [case gm_lag5] 5.4 --sign 2] "neither 1 nor -1"
 
 if {[llength $misses] > 0} {

@@ -43,8 +43,18 @@ proc grid {seed span} {
 # Evaluate one tone
 #
 # v = offset + amplitude (cos x + h3 cos(3x + psi)), x = 2 pi f t + phase.
-proc tone {time freq offset amplitude phase h3 psi} {
+# A drift moves the phase with time: {exp A TAU_NS} lags it by A exp(-t/TAU)
+# degrees, {ramp RATE} by RATE degrees per ns.
+proc tone {time freq offset amplitude phase h3 psi {drift {}}} {
     global pi
+    switch -- [lindex $drift 0] {
+        exp {
+            set phase [expr {$phase - [lindex $drift 1] * exp(-$time * 1e9 / [lindex $drift 2])}]
+        }
+        ramp {
+            set phase [expr {$phase - [lindex $drift 1] * $time * 1e9}]
+        }
+    }
     set x [expr {2.0 * $pi * $freq * $time + $phase * $pi / 180.0}]
     return [expr {$offset + $amplitude * (cos($x) + $h3 * cos(3.0 * $x + $psi * $pi / 180.0))}]
 }
@@ -76,8 +86,8 @@ proc write_case {name note freq_ghz periods seed signals {layout plain}} {
     foreach time $times {
         set row [list $time]
         foreach signal $signals {
-            lassign $signal label offset amplitude phase h3 psi
-            lappend row [tone $time $freq $offset $amplitude $phase $h3 $psi]
+            lassign $signal label offset amplitude phase h3 psi drift
+            lappend row [tone $time $freq $offset $amplitude $phase $h3 $psi $drift]
         }
         if {$layout eq "ngspice"} {
             set line ""
@@ -169,6 +179,28 @@ write_case quad_half_ip "I+ at half the amplitude" \
     5.4 4.6 23 [quad_signals {0.3 0.6 0.6 0.6} $quadrature $third]
 write_case quad_harmonic_unequal "equal fundamentals, third harmonic on I+ alone" \
     5.4 4.6 24 [quad_signals $even $quadrature {{0.1 0} {0 0} {0 0} {0 0}}]
+
+# Write settling cases
+#
+# 12.5 periods at 5.4 GHz, read as three windows of 4 periods. Q+ lags by a
+# drift that dies out fast, slowly, or not at all.
+set drifting [quad_signals $even $quadrature $third]
+lset drifting 1 end+1 {exp 0.6 0.5}
+write_case quad_settle_fast "Q+ lags by 0.6 exp(-t/0.5 ns) degrees" 5.4 12.5 51 $drifting
+lset drifting 1 end {exp 1.0 16}
+write_case quad_settle_slow "Q+ lags by 1.0 exp(-t/16 ns) degrees" 5.4 12.5 52 $drifting
+lset drifting 1 end {ramp 0.05}
+write_case quad_settle_ramp "Q+ lags by 0.05 degrees more every ns" 5.4 12.5 53 $drifting
+
+# Write the core's phase nets beside the outputs
+#
+# The outputs are exact; the core's nets b0 to b3 are 0.3 V with Q+ lagging
+# 1 degree more and I- 1 dB above the others.
+set coreAmplitude [expr {0.3 * pow(10.0, 1.0 / 20.0)}]
+write_case quad_core "exact outputs, core nets with Q+ 1 degree late and I- 1 dB high" \
+    5.4 12.5 54 [concat [quad_signals $even $quadrature $third] \
+    [quad_signals [list 0.3 0.3 $coreAmplitude 0.3] {0 -91 -180 -270} $third \
+    {v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)}]]
 
 # Write transconductor cases
 #
