@@ -1,17 +1,23 @@
 Output buffer start-up after a supply ramp
 .param ramp=1u
 .param settle=20n
+.param ib=51.5u
+.param rise_time=1u
 .csparam tmeasure = {ramp+settle}
+.csparam tquiet = {60n}
 
-* ramp the supply, link node at rest
-vbuf vdd_buf 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-vsource source 0 dc {vdd/2} pwl(0 0 {ramp} {vdd/2})
-rsource source in 1.5k
-cwire_in in 0 1f
-xbuf in out vdd_buf 0 kq_buffer
+* ramp the supply and the bias current, link node at rest
+* ibias stands in for the kq_bias mirror output, which follows the supply and gives 51.5, 29.7,
+* 37.8 and 67 uA at typ, slow_cold, slow_hot and fast_cold; pass the corner's value with --at ib=...
+vbuf vdd_buf 0 dc {vdd} pwl(0 0 {rise_time} {vdd})
+ibias vdd_buf ibias dc {ib} pwl(0 0 {rise_time} {ib})
+vsource source 0 dc {vdd/2} pwl(0 0 {rise_time} {vdd/2})
+rsource source node 1.5k
+cnode node 0 40f
+xbuf node out ibias vdd_buf 0 kq_buffer
 
 * load with switch gate and wire
-xswitch 0 out 0 0 sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xswitch 0 out 0 0 sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=6.08p ps=48.84u pd=43.04u
 cwire out 0 20f
 
 .options method=gear reltol=1e-4
@@ -21,24 +27,37 @@ let count = 10
 let nominal = vector(count)
 let settled = vector(count)
 
-* take the DC point at full supply
-op
+* take the DC point from a transient at full supply
+alterparam rise_time = 1p
+reset
+save v(ibias) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.s2) v(xbuf.gn3) v(xbuf.gp3) v(out) i(vbuf)
+tran 0.1n $&tquiet 0 0.1n
 let k = 0
-foreach node xbuf.g1 xbuf.s1 xbuf.g2 xbuf.s2 xbuf.g3 xbuf.s3 xbuf.g4 xbuf.s4 xbuf.g5 out
-  let nominal[k] = v($node)
+foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.gn3 xbuf.gp3 out
+  let level = -10
+  meas tran level find v($node) at=$&tquiet
+  if level < -5
+    echo "error: $node not measured at rest"
+    let failures = failures + 1
+  end
+  let nominal[k] = level
   let k = k + 1
 end
+let rest_ma = -i(vbuf)[length(time)-1]*1e3
+echo "rest current $&rest_ma mA"
 set dcplot = $curplot
 
 * ramp and wait
-save v(xbuf.g1) v(xbuf.s1) v(xbuf.g2) v(xbuf.s2) v(xbuf.g3) v(xbuf.s3) v(xbuf.g4) v(xbuf.s4) v(xbuf.g5) v(out)
-tran 0.5n $&tmeasure 0 0.5n
+alterparam rise_time = 1u
+reset
+save v(ibias) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.s2) v(xbuf.gn3) v(xbuf.gp3) v(out)
+tran 0.5n $&tmeasure 0 0.5n uic
 let k = 0
-foreach node xbuf.g1 xbuf.s1 xbuf.g2 xbuf.s2 xbuf.g3 xbuf.s3 xbuf.g4 xbuf.s4 xbuf.g5 out
+foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.gn3 xbuf.gp3 out
   let level = -10
   meas tran level find v($node) at=$&tmeasure
   if level < -5
-    echo "error: $node not measured"
+    echo "error: $node not measured after the ramp"
     let failures = failures + 1
   end
   let settled[k] = level
@@ -48,7 +67,7 @@ end
 * compare with the DC point
 let error_mv = abs(settled - {$dcplot}.nominal)*1e3
 let k = 0
-foreach node xbuf.g1 xbuf.s1 xbuf.g2 xbuf.s2 xbuf.g3 xbuf.s3 xbuf.g4 xbuf.s4 xbuf.g5 out
+foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.gn3 xbuf.gp3 out
   let dc_v = {$dcplot}.nominal[k]
   let now_v = settled[k]
   let node_error = error_mv[k]

@@ -1,185 +1,233 @@
 # Output buffer kq_buffer
 
-kq_buffer takes one link node of the filter and drives one gate of the quadrature passive mixer. It is a
-chain of five inverters on sg13_lv MOS at L = 0.13 µm. Each inverter's gate is AC-coupled from the node
-before it through its own cap_cmim, and an rppd from its own output to its own gate holds it at its own
-trip point. The chain tapers by 1.55 per stage from a first stage that loads the link node with about
-9 fF to an output stage sized for the switch gate and its wire. kq_top uses four copies, one per phase.
+kq_buffer takes one node of link B and drives one gate of the quadrature passive mixer. It is a chain of
+three split-gate inverters on sg13_lv MOS at L = 0.13 µm. In every stage both gates are AC-coupled from
+the node before it, each through its own cap_cmim. The nmos gate takes its DC level through an rppd from
+the bias line, which is the buffer's own diode fed by kq_bias, so the stage current follows the mirror
+and not the thresholds. The pmos gate is self-biased from the stage's own output through an rppd, which
+holds the output where the pmos carries the nmos current. kq_top uses four copies, one per phase.
 
-Five stages invert the signal. All four copies invert alike, so the phase order and the 90° steps at the
-mixer are kept, and each output carries the phase of the opposite link node.
+Three stages invert the signal, as the first cut's five did. kq_top therefore keeps taking I+ from the
+core's I− net b2, and each output carries the phase of the opposite link node.
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
-| in | input | link node of the filter, near-sine, DC-isolated by the stage-1 capacitor |
+| in | input | link B node, near-sine, DC-isolated by the stage-1 capacitors |
 | out | output | one mixer switch gate (sg13_lv nmos, W 40 µm, L 0.13 µm) and 20 fF of wire |
+| ibias | input | bias current from kq_bias, sunk by the buffer's diode; the pin sits at 0.73 to 0.75 V at every corner |
 | vdd_buf | supply | buffer supply, the same voltage as vdd |
 | vss | ground | also the substrate pin of every rppd |
 
+kq_bias sources 51.5, 29.7, 37.8 and 67 µA into `ibias` at typ, slow_cold, slow_hot and fast_cold. Every
+figure below uses the current of its corner.
+
 ## Circuit
 
-| stage | nmos W (fingers) | pmos W (fingers) | coupling C | bias R | R·(C + C_gate) |
+| stage | nmos W (fingers) | pmos W (fingers) | coupling C, nmos / pmos | bias R, nmos / pmos | current at rest, typ |
 |---|---|---|---|---|---|
-| 1 | 2.0 µm (2) | 2.6 µm (2) | 7 × 7 µm, 75 fF | 72 µm × 0.5 µm, 36.7 kΩ | 3.0 ns |
-| 2 | 3.1 µm (2) | 4.0 µm (2) | 8.5 × 8.5 µm, 110 fF | 49 µm, 25.0 kΩ | 3.0 ns |
-| 3 | 4.8 µm (4) | 6.2 µm (4) | 10.5 × 10.5 µm, 167 fF | 32 µm, 16.4 kΩ | 3.0 ns |
-| 4 | 7.4 µm (4) | 9.6 µm (4) | 13 × 13 µm, 256 fF | 21 µm, 10.8 kΩ | 3.0 ns |
-| 5 | 11.6 µm (8) | 15.0 µm (8) | 16.5 × 16.5 µm, 411 fF | 13 µm, 6.7 kΩ | 3.0 ns |
+| bias diode | 0.85 µm (1) | | | | 51.5 µA |
+| 1 | 4 µm (2) | 8 µm (2) | 6.9 / 7.9 µm square, 73 / 95 fF | 23.5 / 23 µm × 0.5 µm, 12 / 12 kΩ | 0.24 mA |
+| 2 | 8 µm (4) | 16 µm (8) | 9.9 / 11.2 µm, 149 / 190 fF | 11.5 / 12 µm, 6 / 6 kΩ | 0.49 mA |
+| 3 (output) | 10 µm (8) | 22 µm (8) | 11 / 13.1 µm, 183 / 259 fF | 9.5 / 8.5 µm, 4.8 / 4.3 kΩ | 0.61 mA |
 
-Every MOS carries its junction areas and perimeters for its finger count (shared drains for even
-counts). The time constants use a gate estimate of 1.5 fF per µm of total width and grow to 3.7 ns
-with the worst-case passives at 85 °C. The stage-1 capacitor has its top plate on `in`, so that its
-bottom plate does not load the link node, and the other four have their bottom plates on the driving
-output. The kit's cap_cmim has no plate parasitic, so the schematic leaves it out.
+Every MOS carries its junction areas and perimeters for its finger count. Each coupling capacitor is at
+least six times the gate it drives, Miller part included: the ratio of the gate's fundamental to the
+drop across the capacitor is 6.0 to 8.5 at fast_cold, 7.2 to 10.3 at typ and 9.0 to 13.8 at the slow
+corners (design runs at 0.5 Vpp, 5.9 GHz, 5.4 GHz at typ). R·(C + C_gate) is 1.0 ns on the nmos gates
+and 1.3 ns on the pmos gates, before the loop gain of the self-bias. The supply current at rest is
+1.39 mA at typ, 0.77 mA at slow_cold, 0.97 mA at slow_hot and 1.88 mA at fast_cold
+(`buffer_startup.sp`, DC point from a transient).
 
 ## Sizing
 
-**Gain per stage sets everything.** A self-biased sg13_lv inverter at fanout 1 has little gain at these
-frequencies, and none in small signal at the slow corners, where the trip point sits in weak inversion
-(`stage_gain.sp`, stage of 2.0/2.6 µm, gate driven at 0.8 Vpp for the large-signal figure):
+**Gain per stage.** At 5.9 GHz an sg13_lv inverter at fanout 2 gives a gain of 1 to 1.5 at the slow
+corners, so the chain needs all three stages biased and none of them starved. The stages run at about
+60 µA per µm of nmos width at typ. At 25 µA/µm stage 1 lost gain (0.29 Vpp out of 0.41 Vpp in at
+slow_cold). Stage 1 is the narrowest that still gives 0.85 Vpp at slow_hot from 0.5 Vpp at the node.
+In design runs with 50 µA at every corner, 3/7 µm gave 0.82 Vpp there and 4/8 µm gave 0.86 Vpp.
 
-| corner | trip point | bias current | small-signal gain 4.9 / 5.9 GHz | gain at 0.8 Vpp 4.9 / 5.9 GHz |
-|---|---|---|---|---|
-| typ | 0.596 V | 35 µA | 2.01 / 1.71 | 1.47 / 1.40 |
-| slow_cold | 0.537 V | 2.8 µA | 0.60 / 0.54 | 1.15 / 1.06 |
-| slow_hot | 0.536 V | 11.5 µA | 1.05 / 0.91 | 1.17 / 1.12 |
-| fast_cold | 0.657 V | 83 µA | 3.34 / 2.83 | 1.67 / 1.65 |
+**Bias diode.** kq_bias's current falls at the slow corners, by 42% at slow_cold. A plain mirror from
+one diode at the stages' own current density keeps the stages' gm close to the reference, and only this
+arrangement gave 0.85 Vpp at slow_hot with 37.8 µA. A level-shifted bias (eight 1 µm diodes below a
+4 kΩ rppd) halved the delay spread from mismatch, but its IR shift falls with the current, and it gave
+0.80 Vpp at slow_hot and 0.82 Vpp at slow_cold (see Design failures, item 7).
 
-The chain must go from about 9 fF at its input to 73 fF of switch gate and wire (typical), a fanout of
-about 10 in all. A taper steeper than 1.55 loses gain at 5.9 GHz, and a gentler one adds a stage and
-power. The pmos is 1.3 times the nmos, which gives the same gain as a ratio of 2 for less capacitance.
-The trip point does not matter, because every stage biases itself. Stage 1 is the largest inverter
-that keeps the input capacitance near 10 fF. A larger output stage (13.0/16.9 µm, with a 2.2 µm stage-1
-nmos) gave 0.04 V more swing at 0.3 Vpp for 0.06 mW more.
+**pmos width.** The pmos is twice the nmos, 2.2 times in the output stage. Three times in every stage
+(3/9, 8/22 and 10/28 µm) raised the rest point of the outputs but gave 0.80 Vpp at slow_hot against
+0.82 Vpp, because a wider pmos loads the stage before it more than it adds gain.
 
-**Coupling capacitors** are ten times the estimated gate. The divider ratio of each coupling, taken
-from the fundamentals at the drive and the gate (`buffer_delay.sp`, 5.4 GHz, 0.55 Vpp), gives an
-effective C_c/C_gate of at least 8.0 at typical, 9.6 at slow_hot, 9.7 at slow_cold and 6.5 at
-fast_cold. That ratio includes the Miller part and the rppd's own capacitance, so every stage keeps
-more than the five times of the architecture (section Biasing).
-
-**Bias resistors** give 3.0 ns, which leaves the 4 ns of the start-up budget for the worst-case
-passives. A smaller R loads the gate with its Miller current at 5.9 GHz, and a longer rppd adds its own
-substrate capacitance to the gate (about 0.18 fF per kΩ at 0.5 µm width).
+**Coupling and bias resistors.** The nmos capacitors are twice the size that six times the bare gate
+would give, because the Miller part of the nmos gate at fast_cold brought the first sizing down to 2.9
+times. The nmos resistors were halved with them, so that each nmos gate keeps R·C = 1.0 ns. A longer
+rppd adds its substrate capacitance to the gate and slows the bias line (with the first resistors, the
+delay still moved by 0.2° after 100 periods at the slow corners). A shorter pmos resistor shunts its
+gate through the self-bias path and costs gain (0.85 against 0.88 Vpp at slow_hot for 1.0 ns in place
+of 1.3 ns).
 
 ## Results
 
-Figures are from the schematic. Each deck was run at each corner of the specification with the kit
-header of that corner prepended. The swing is the smallest over inputs of 0.3, 0.55 and 0.8 Vpp from
-a 1.5 kΩ source, and the other figures of `buffer_sine.sp` are the worst over the same three inputs.
+Figures are from the schematic. Each was run with `signoff sim` on a configuration of kind models that
+holds the four corners of the specification and these decks as benches, one thread a run. The link node
+is a 1.5 kΩ source with 40 fF of node capacitance, raised so that the node itself carries the stated
+amplitude with the buffer on it. Swing, edges, duty, power and input capacitance are taken over the
+last 10 of 110 LO periods.
 
-| corner | GHz | swing min | edges 10-90 % | duty | power | C_in | AM-to-PM 0.3 to 0.8 Vpp | input for 0.85 Vpp |
-|---|---|---|---|---|---|---|---|---|
-| typ | 4.9 | 0.96 V | 61.6 ps | 50.8 to 52.8 % | 1.55 mW | 9.37 fF | 37.0° | 0.3 Vpp |
-| typ | 5.4 | 0.67 V | 57.5 ps | 51.2 to 52.8 % | 1.57 mW | 9.36 fF | 31.2° | 0.4 Vpp |
-| typ | 5.9 | 0.46 V | not switching at 0.3 Vpp | 51.9 to 53.0 % | 1.55 mW | 9.34 fF | 23.5° | 0.6 Vpp |
-| slow_cold | 4.9 | 1.7 mV | not switching | | 0.11 mW | 8.67 fF | | none up to 1.2 Vpp (0.17 V) |
-| slow_cold | 5.4 | 1.2 mV | not switching | | 0.10 mW | 8.68 fF | | none |
-| slow_cold | 5.9 | 0.8 mV | not switching | | 0.10 mW | 8.69 fF | | none up to 1.2 Vpp (0.03 V) |
-| slow_hot | 4.9 | 42 mV | not switching | | 0.34 mW | 8.80 fF | | none up to 1.2 Vpp (0.61 V) |
-| slow_hot | 5.4 | 28 mV | not switching | | 0.30 mW | 8.81 fF | | none |
-| slow_hot | 5.9 | 19 mV | not switching | | 0.27 mW | 8.82 fF | | none up to 1.2 Vpp (0.19 V) |
-| fast_cold | 4.9 | 1.35 V | 39.6 ps | 50.4 % | 2.31 mW | 10.14 fF | 28.3° | 0.3 Vpp |
-| fast_cold | 5.4 | 1.35 V | 39.9 ps | 50.4 % | 2.47 mW | 10.07 fF | 29.6° | 0.3 Vpp |
-| fast_cold | 5.9 | 1.34 V | 40.0 ps | 50.4 to 50.5 % | 2.61 mW | 10.03 fF | 30.0° | 0.3 Vpp |
+### Swing, edges and power at 5.9 GHz (`buffer_sine.sp`, 56 to 78 s a run)
 
-The last column is from `buffer_threshold.sp`, which steps the input from 0.3 to 1.2 Vpp in 0.1 V steps.
-In parentheses is the swing that 1.2 Vpp gives. At typical and 5.4 GHz the buffer gives 0.67, 1.10 and
-1.18 Vpp for 0.3, 0.55 and 0.8 Vpp in, and its power is 0.93, 1.34 and 1.57 mW. The worst slope of the
-delay against input amplitude is 5.2° per dB at typical and 5.4 GHz, and 3.6° per dB at fast_cold.
+| corner | node amplitude | swing | node amplitude for 0.85 Vpp | edges 10 to 90% | duty | power | C_in |
+|---|---|---|---|---|---|---|---|
+| typ, 51.5 µA | 0.48 Vpp | 1.16 Vpp | 0.28 Vpp | 45.3 ps | 51.0% | 1.88 mW | 19.7 fF |
+| slow_cold, 29.7 µA | 0.49 Vpp | 0.91 Vpp | 0.38 Vpp | 50.3 ps | 50.0 to 50.3% | 1.14 mW | 18.6 fF |
+| slow_hot, 37.8 µA | 0.49 Vpp | 0.88 Vpp | 0.44 Vpp | 50.6 ps | 50.5 to 50.8% | 1.21 mW | 18.2 fF |
+| fast_cold, 67 µA | 0.46 Vpp | 1.33 Vpp | 0.27 Vpp | 34.7 ps | 51.8 to 52.0% | 2.63 mW | 21.4 fF |
 
-**Start-up** (`buffer_startup.sp`, 1 µs supply ramp, link node following the ramp at half supply). The
-figure is the largest distance of any of the ten gates and outputs from its DC operating point at full
-supply, 20 ns after the ramp ends:
+The deck aims its lowest design point at 0.5 Vpp on the node, and the node carries 0.46 to 0.49 Vpp
+with the buffer on it, so the swing column is on the safe side. Edges, duty and C_in are the worst over
+node amplitudes of 0.5 to 1.1 Vpp. At 4.9 and 5.4 GHz the swing at the design point is 0.99 and 0.95 Vpp
+at slow_cold and 0.97 and 0.93 Vpp at slow_hot, and the slowest edge is 58.6 ps (slow_hot, 4.9 GHz).
+C_in reaches 22.5 fF at fast_cold and 4.9 GHz.
 
-| corner | settle error |
-|---|---|
-| typ | 0.009 mV |
-| slow_cold | 0.004 mV |
-| slow_hot | 0.011 mV |
-| fast_cold | 0.002 mV |
-| ff, 1.08 V, 85 °C | 0.001 mV |
-| ss, 1.32 V, −40 °C | 0.016 mV |
-| tt, rppd wcs, cap_cmim bcs | 0.009 mV |
-| tt, rppd bcs, cap_cmim wcs | 0.005 mV |
+Swing against node amplitude at 5.9 GHz (the deck's points; the node amplitude is 0.92 to 0.98 times
+the nominal one):
 
-The worst is 0.016 mV against the 60 mV of the specification. As a harder case, a 1 ns supply step with
-the input held at 0 V leaves 16 mV at typical, 39 mV at slow_cold and 68 mV at slow_hot after 20 ns.
+| nominal node amplitude | 0.3 | 0.4 | 0.5 | 0.65 | 0.8 | 0.95 | 1.1 Vpp |
+|---|---|---|---|---|---|---|---|
+| typ | 1.06 | 1.13 | 1.16 | 1.18 | 1.20 | 1.21 | 1.21 |
+| slow_cold | 0.77 | 0.85 | 0.91 | 0.96 | 0.99 | 1.02 | 1.04 |
+| slow_hot | 0.73 | 0.82 | 0.88 | 0.93 | 0.96 | 0.98 | 1.00 |
+| fast_cold | 1.29 | 1.31 | 1.33 | 1.34 | 1.35 | 1.35 | 1.36 |
 
-**Mismatch** (`buffer_delay.sp`, typical, 5.4 GHz, mos, res and cap mismatch sections, `.option seed`
-1 to 30). The delay is the phase of the output's fundamental against that of `in`, as a time:
+**Power** at typ and 5.4 GHz is 1.80 mW at the design point and 1.90 mW at 1.1 Vpp, with the switch gate
+and wire (`buffer_sine.sp`, typ, 5.4 GHz, 54 s). Four buffers take 7.2 to 7.6 mW. The power at rest is
+1.67 mW, so the bias current, not the load, sets it.
 
-| input | delay mean | delay sigma | from the source, sigma | duty sigma | swing sigma |
-|---|---|---|---|---|---|
-| 0.55 Vpp | 82.05 ps | 1.35 ps | 1.36 ps | 0.20 % | 16 mV |
-| 0.8 Vpp | 73.41 ps | 1.31 ps | 1.32 ps | 0.14 % | 7 mV |
+**AM-to-PM.** The delay from the node to the output shortens as the node amplitude grows. Over 0.5 to
+1.1 Vpp the output phase moves by 14.4° at typ, 11.6° at slow_cold, 8.4° at slow_hot and 18.0° at
+fast_cold (5.9 GHz), and 14.9° at typ and 5.4 GHz. The steepest step is 2.4° per dB at typ (5.4 and
+5.9 GHz), 2.3 at slow_cold, 1.7 at slow_hot and 2.8 at fast_cold.
 
-The MOS alone give about 1.0 ps (10 seeds). Threshold, mobility and the absolute width and length
-draws each take a similar share, and no one of them dominates. MOS mismatch of stage 1 alone gives
-0.62 ps and of the output stage alone 0.34 ps (10 seeds each).
+**Settling under signal.** The deck takes the delay in three windows (80 to 90, 90 to 100 and 100 to
+110 periods) and estimates what is still to come from the ratio of the two steps. The estimate is
+0.005° at typ and 0.05° at slow_cold and slow_hot (5.9 GHz, 1.1 Vpp), against a window resolution of
+0.005°. A 300-period run (23 s) at slow_cold, 5.9 GHz and 0.5 Vpp shows the delay settling with a
+time constant of about 2.5 ns, 0.02° from its final value after 100 periods. Under signal the bias line settles 4 mV
+below its rest value, as the gates rectify.
 
-**Crossings**, shortest benches at 0.55 Vpp: ff at 1.08 V and 85 °C gives 0.94 Vpp at 5.9 GHz, ss at
-1.32 V and −40 °C gives 0.76 Vpp at 5.9 GHz, and tt with the passives crossed gives 1.11 and 1.10 Vpp
-at 5.4 GHz. The low supply with slow MOS is what fails, not the cold or the passives.
+**In the whole circuit** (`quad`, typ, 5.4 GHz, with kq_bias and the core as it stands, 121 s), link B's
+nodes carry 0.35 Vpp, the four outputs swing 1.14 V, the outputs' phase error is 1.23° against the
+core's 1.22°, the imbalance is 0.007 dB and vdd_buf takes 6.77 mW for the four buffers and their loads.
+
+### Start-up (`buffer_startup.sp`, about 2 s a run)
+
+1 µs ramp of vdd_buf and of the bias current, link node at half supply. The figure is the largest
+distance of `ibias`, the six gates and the three stage outputs from the DC point that a transient at full
+supply gives, 20 ns after the ramp ends.
+
+| corner | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| settle error | 0.004 mV | 0.027 mV | 0.025 mV | 0.0004 mV |
+
+### Mismatch (`buffer_delay.sp`, typ, 5.4 GHz, 0.5 Vpp, 30 fixed seeds, 143 s on two threads)
+
+| figure | range | sigma |
+|---|---|---|
+| delay | 168.1 to 174.3 ps | 1.55 ps |
+| swing | 1.173 to 1.182 Vpp | 2.8 mV |
+| duty | 50.4 to 51.5% | 0.29% |
+
+The delay moves by −1.6 ps for +10% of bias current (46.35, 51.5 and 56.65 µA give 173.1, 171.4 and
+169.8 ps, 22 s), so 1% of mismatch in the kq_bias mirror adds about 0.16 ps to each path. The bias
+diode (0.85 × 0.13 µm) carries most of the spread, because its threshold draw moves every stage's
+current. Runs of 10 seeds with the mismatch of all other MOS switched off (`mm_ok=0`, a design
+experiment on the version with six-times coupling) gave 1.24 ps for the diode, 0.42, 0.44 and 0.27 ps
+for stages 1, 2 and 3, and 0.08 ps for the rppd and cap_cmim alone, which every one of these runs
+includes. With the level-shifted bias of item 7 the 30-seed run gave 0.79 ps.
+
+### Crossings (`buffer_sine.sp`, 5.9 GHz, 29.7 µA, the lowest current of any corner, 50 to 68 s a run)
+
+| case | swing at 0.5 Vpp | edges |
+|---|---|---|
+| ff, 1.08 V, 85 °C | 0.96 Vpp | 48.1 ps |
+| ss, 1.32 V, −40 °C | 1.25 Vpp | 46.5 ps |
+| tt, rppd wcs, cap_cmim bcs | 1.11 Vpp | 47.9 ps |
+| tt, rppd bcs, cap_cmim wcs | 1.09 Vpp | 48.2 ps |
 
 ## What is not met
 
-These are the architecture's budgets for the buffer (section Blocks and section Budgets) and the
-specification's swing row. None of them is met at every corner.
+- **AM-to-PM.** 1.7 to 2.8° per dB against 0.5° per dB. The first cut gave 5.2° per dB. Each stage passes
+  from near-linear to limiting over the node's range. Read from the stage outputs at typ and 5.4 GHz
+  (23 s), stage 1 adds 3.5°, stage 2 4.7° and the output stage, whose input is not yet a full swing,
+  6.7° of the 14.9°. A short pmos self-bias resistor, which feeds each stage back resistively, brought
+  the slope down to 0.1 to 0.25° per dB at slow_hot in design runs of the level-shifted variant, but
+  took 0.09 to 0.32 Vpp of swing, so it needs more gain than the power allows.
+- **Delay sigma.** 1.55 ps against 0.15 ps. The kit draws threshold and an absolute length error for
+  every instance. A small bias diode at the stages' current density moves every stage at once, and the
+  delay follows the stage current at 17 ps per unit of ln(I). The level-shifted bias gave 0.79 ps but
+  does not hold the swing at the slow corners with kq_bias's falling current.
+- **Input capacitance** is 18.2 to 21.4 fF at 5.9 GHz (22.5 fF at fast_cold, 4.9 GHz), above the 10 to
+  15 fF aimed at. Link B's node must count it.
+- **Swing margin at slow_hot.** 0.88 Vpp from 0.49 Vpp; 0.85 Vpp needs 0.44 Vpp on the node.
+- **Whole circuit at slow_cold.** In `quad` at slow_cold and 5.9 GHz (201 s), link B's nodes carry only
+  0.19 to 0.20 Vpp, far below the 0.5 Vpp that the buffer is designed for, and the outputs swing 0.58 V.
+  The outputs' steps also move by up to 0.5° from one 8-period window to the next while the core's stay
+  within 0.03°, so the bench's settling check stops. A 150 fF capacitor on `ibias`, against coupling
+  between the four buffers through kq_bias's mirror, left this unchanged (design experiment, 188 s). Alone,
+  from the bench's source at 0.2 Vpp and slow_cold, the buffer's delay stays within 0.03° after 80
+  periods (300 periods, 26 s). The cause in the whole circuit is not yet found.
 
-- **Swing at the slow corners.** No input up to 1.2 Vpp gives 0.85 Vpp at slow_cold or slow_hot, at
-  any of the three frequencies. The best stage gain there is 1.06 to 1.17 at 0.8 Vpp and fanout 1
-  with ideal coupling, and a fanout of 10 cannot be covered with it. More stages at a gentler taper
-  do not help, because a stage loses gain faster with fanout than the taper saves. This holds for an
-  inverter chain from a 9 fF input at any power, so the filter has to hand the buffer a near rail to
-  rail signal at the slow corners, or the swing row needs another drive.
-- **Swing at typical for small inputs.** 0.3 Vpp is enough at 4.9 GHz only. 5.4 GHz needs 0.4 Vpp and
-  5.9 GHz needs 0.6 Vpp.
-- **Edges at slow_hot.** There is no switching waveform to measure. At typical the edges are 52 to
-  62 ps, at fast_cold 40 ps.
-- **AM-to-PM.** The delay moves by 31° at 5.4 GHz from 0.3 to 0.8 Vpp, against 0.2°. The stages pass
-  from near-linear to limiting over this range, and the phase of each moves with it (the output stage
-  alone moves 21°). For the systematic phase error what counts is the slope, 5.2° per dB, times the
-  amplitude difference between the four link nodes.
-- **Mismatch.** 1.35 ps sigma against 0.15 ps. The same amplitude dependence turns every device's
-  drive error into delay, and at L = 0.13 µm the sizes that the power and the input capacitance allow
-  cannot average it down by a factor of nine.
-- **Input capacitance** is 10.1 fF at fast_cold, just over the 10 fF aimed at.
-
-Power at typical is 1.57 mW at 0.8 Vpp, inside the 1.75 mW budget. The fast corner draws 2.6 mW, which
-no row limits.
+Power at typ (1.80 mW), edges (at most 50.6 ps at 5.9 GHz), coupling (6.0 times or more), bias time
+constants (1.0 and 1.3 ns), settling and start-up are within their budgets.
 
 ## Design failures
 
-1. **DC-coupled stages after the self-biased first stage latched to a rail** at every corner. Cause:
-   each inverter has a DC gain of about 17 but a gain of about 1 to 1.7 at 5.4 GHz, so the shift of each
-   stage's mean by rectification (tens of mV) grows faster from stage to stage than the signal. Fix:
-   every stage is AC-coupled and biased at its own trip point.
-2. **Swing read wrong after 40 cycles.** In an early six-stage version the bias loops settled together
-   with a slow ring of about 7 ns period after the bench started from the operating point. Fix: the benches measure after 100
-   cycles.
-3. **Negative fall times.** A window that opened during a falling edge paired the wrong crossings. Fix:
-   the edge is timed from the first crossing of one level to the next crossing of the other.
-4. **Edges reported for a 20 mV sine.** 10 to 90 % of a small sine is a fixed fraction of the period.
-   Fix: edges are measured only when the swing is at least 0.5 V, and otherwise counted as a failure,
-   and `edge_max_ps` is not printed.
+1. **DC-coupled stages latched to a rail** (first cut). A stage's DC gain of about 17 against a gain of
+   1 to 1.7 at 5.4 GHz let each stage's rectified shift grow along the chain. Fix: AC coupling of every
+   stage.
+2. **Swing read before the bias loops settled** (first cut). Fix: measure after 100 periods; the present
+   deck also estimates what is still to come (item 11).
+3. **Negative fall times** (first cut). A window that opened during a falling edge paired the wrong
+   crossings. Fix: time each edge from one level's crossing to the next crossing of the other.
+4. **Edges reported for a 20 mV sine** (first cut). Fix: edges count only at a swing of 0.5 V or more.
+5. **No swing at the slow corners** (first cut, five plain self-biased stages, 1 to 42 mV at slow_cold and
+   slow_hot). Their trip points sat in weak inversion. Fix: split-gate stages biased from kq_bias.
+6. **Stage 1 without gain at 25 µA/µm.** 0.29 Vpp out of 0.41 Vpp at slow_cold, 5.9 GHz. Fix: about
+   60 µA/µm.
+7. **Level-shifted bias lost the slow corners.** Eight 1 µm diodes at 6 µA/µm below a 4 kΩ rppd set the
+   stages at 50 µA/µm with less diode mismatch (delay sigma 0.79 ps, 30 seeds) and met the swing with
+   50 µA at every corner. With kq_bias's 29.7 and 37.8 µA the shift fell with the current and the swing
+   fell to 0.82 and 0.80 Vpp. Fix: a plain mirror from one 0.85 µm diode, at the cost of the delay sigma
+   (1.55 ps). A 1.5 kΩ shift over two diodes gave 0.81 Vpp at slow_hot and was dropped too.
+8. **Separate single-finger instances against the length draw.** Splitting every device into
+   one- and two-finger instances added junction capacitance, took 0.05 Vpp at slow_cold and moved the
+   delay sigma from 0.81 to 0.75 ps (10 seeds, within the spread of 10 seeds). Dropped.
+9. **Bias resistors too long or too short.** 2.5 ns: Cin 19.3 fF and 0.80 Vpp at slow_hot. 0.25 to
+   0.5 ns: 0.50 to 0.72 Vpp. Ten times coupling with 1 ns on every gate also lost swing (0.80 Vpp),
+   through the lower pmos resistors. Fix: 1.0 ns on the nmos gates and 1.3 ns on the pmos gates.
+10. **Coupling short of five times the gate.** Sized at six times the bare gate, the stage-1 nmos
+    capacitor was 2.9 times the gate with its Miller part at fast_cold (3.4 and 4.1 in stages 2 and 3).
+    Doubling the nmos capacitors with the same resistors left the delay moving by 0.2° after 100
+    periods at the slow corners. Fix: nmos capacitors doubled, pmos capacitors 1.3 times, nmos resistors
+    halved; 6.0 times or more at every corner, and 0.88 in place of 0.86 Vpp at slow_hot.
+11. **Settling estimate read the windows as drift.** The last window held one sample more than the
+    others, which looked like a 0.04° step and failed the check at 5.4 GHz. Fix: a time step of one
+    400th of the period, windows aligned to it, and a resolution of 0.005°.
 
 ## Benches
 
-Decks in `benches/buffer/` take the models, `.param vdd` and `.temp` from the sign-off tool and
-instantiate `kq_buffer`. To run one by hand, put the kit header of the corner after the title line,
-include `circuits/kq_buffer.spice`, and run ngspice in batch mode with one thread.
+Decks in `benches/buffer/` are design decks, not benches of the sign-off configuration. They take the
+models, `.param vdd` and `.temp` from the sign-off tool and instantiate `kq_buffer`, so you run them from
+a configuration of kind models that holds the corners of the specification and names them as benches. The current source on `ibias` stands in for kq_bias. Pass the corner's current
+and frequency, for example `--corner slow_hot --at freq_ghz=5.9 --at ib=37.8u`.
 
 | deck | stimulus | figures |
 |---|---|---|
-| buffer_sine.sp | sine at `freq_ghz` through 1.5 kΩ, 0.3, 0.55 and 0.8 Vpp | swing_min_vpp, edge_max_ps, duty_min_pct, duty_max_pct, power_max_mw, cin_max_ff, ampm_deg, ampm_slope_deg_per_db, failures |
-| buffer_delay.sp | the same at one amplitude `amp_vpp` | delay_ps, delay_source_ps, swing_vpp, duty_pct, coupling_ratio_min |
-| buffer_threshold.sp | amplitude steps from 0.3 to 1.2 Vpp | amp_min_vpp, printed only when one step reaches `swing_goal` |
-| buffer_startup.sp | 1 µs supply ramp, link node at rest | settle_err_mv, failures |
-| stage_gain.sp | one inverter of the stage-1 size at fanout 1 | gain_small, gain_large |
+| buffer_sine.sp | sine at `freq_ghz` on the link node, node amplitudes 0.3 to 1.1 Vpp in seven steps | node_design_vpp, swing_design_vpp, swing_min_vpp, node_for_goal_vpp, edge_max_ps, duty_min_pct, duty_max_pct, power_design_mw, power_max_mw, cin_max_ff, ampm_deg, ampm_slope_deg_per_db, settle_deg, failures |
+| buffer_delay.sp | the same at one amplitude `amp_vpp` | in_vpp, delay_ps, swing_vpp, duty_pct; the deck for a mismatch run |
+| buffer_startup.sp | 1 µs ramp of supply and bias current, link node at rest | settle_err_mv, failures |
 
-Every sine deck measures over 10 whole cycles after 100, from the fundamental for delay and input
-capacitance. The delay is a phase and is known only modulo one period. `buffer_delay.sp` is the deck
-for a mismatch run.
+The stage-by-stage phases, the coupling ratios, the 300-period settling runs and the mismatch split by
+device come from design-experiment decks that are not kept in the project. The delay is a phase of the
+fundamental and is known only modulo one period. The "design" figures are
+those at 0.5 Vpp, and the worst-case figures cover 0.5 to 1.1 Vpp.
