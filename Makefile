@@ -3,9 +3,9 @@
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC_DIR := build/logic
 
-.PHONY: all deps decoder test-logic
+.PHONY: all deps decoder test-logic layout layout-png rules test-rules
 
-all: decoder
+all: decoder layout
 
 # Debian packages that the build, tests and plots use; installs only what is missing
 PACKAGES := tcl tcllib patch gawk gnuplot-nox
@@ -17,6 +17,29 @@ deps:
 	    echo "installing$$missing"; \
 	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing >/dev/null; \
 	fi
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+# Drawn core, GDS with EXTBlock over the rppd bodies
+# Magic's exit status does not report a failed script, so the script deletes its GDS on failure.
+layout:
+	rm -f build/layout/kq_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kq_core.tcl </dev/null
+	test -s build/layout/kq_core.gds
+
+# Picture of the core for the notes
+layout-png: layout
+	$(PYTHON_EXE) layout/kq_render.py build/layout/kq_core.gds doc/kq_core_layout.png 1400
+
+# The project's own checks of LU.b and the wide-line spacing on the drawn core
+rules: layout
+	$(PYTHON_EXE) scripts/kq_rules.py build/layout/kq_core.gds
+
+# Tests of the rule checks and of the phase-net balance bench
+test-rules:
+	$(PYTHON_EXE) tests/rules/kq_rules_test.py
+	$(PYTHON_EXE) tests/rules/kq_balance_test.py
 
 # Band decoder gate netlist
 decoder: $(LOGIC_DIR)/kq_band_decoder.v $(LOGIC_DIR)/kq_band_decoder.spice
@@ -39,15 +62,15 @@ test-measure: deps
 	tclsh tests/measure/run.tcl
 
 # Every test of the project
-test: test-logic test-measure
+test: test-logic test-measure test-rules rules
 
 # Main job: the whole circuit at typical and 5.4 GHz
 quad: deps decoder
 	signoff sim signoff/kudu_quad.toml quad --corner typ --at freq_ghz=5.4 --samples 0
 
-# Gamma table of a bare link inverter: every corner, the three test frequencies (codes 0, 4, 7)
-# and the drive of link A (0.3) and link B (0.16)
+# Gamma table of the link inverter pairs in the whole circuit: every corner and the three
+# test frequencies (codes 0, 4, 7)
 gamma-table: decoder
 	mkdir -p build
 	signoff sim signoff/kudu_quad.toml gm_eff --corner typ,slow_cold,slow_hot,fast_cold \
-	    --at freq_ghz=4.9,5.4,5.9 --at amp=0.3,0.16 -j 2 --out build/gamma | grep '^gm_eff' | tee build/gamma_table.txt
+	    --at freq_ghz=4.9,5.4,5.9 -j 2 --out build/gamma | grep '^gm_eff' | tee build/gamma_table.txt

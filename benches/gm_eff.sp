@@ -1,55 +1,42 @@
-gm_eff: effective transconductance of one link inverter
-* One link inverter with its own bias block, band code set directly. The gate is driven
-* through a source resistance at the amplitude that the link sees; the drain is held at
-* RF ground by a large capacitor, so it finds its own DC point. The fundamental of the
-* drain current against the gate voltage gives gm,eff and xi. A link capacitor beside
-* it, driven by the same gate signal, gives w*C at this corner for gamma. The band code
-* comes from the table at {freq_ghz}; amp 0.3 is the drive that link A's inverters see
-* in the whole circuit, amp 0.16 that of link B's.
-.param freq_ghz=5.4 amp=0.3 cw=4u
+gm_eff: effective transconductance of each link inverter pair in the whole circuit
+* The whole generator runs as in quad: the LO as a sine through 50 ohm per side, the band
+* from the table, the mixer loads on the outputs. Each link inverter's output current is
+* the sum of the channel currents of its base and its seven segments, pmos sourcing minus
+* nmos sinking, so the capacitive currents of its junctions and overlaps stay with the
+* nodes. Opposite inverters of a link form a pair, taken differentially: link A's pair a0
+* (inverters 0 and 2) has its gate in phase with its link capacitor's input, pair a1
+* (inverters 1 and 3) in opposition; link B's pairs b0 and b1 likewise. Two cap_cmim of
+* the links' sizes on a separate source give w*C at this corner for gamma. The run lasts
+* 108 LO periods, as quad, and the last 16 are written; the scripts take the last 8.
+.param freq_ghz=5.4
 .include $ROOT/data/kq_band_table.spice
 .include $ROOT/benches/kq_band_pins.spice
-.param code={band_code}
+.include $ROOT/circuits/kq_top.spice
 .param f={freq_ghz*1e9}
-.param b1={code>=1 ? 1 : 0} b2={code>=2 ? 1 : 0} b3={code>=3 ? 1 : 0} b4={code>=4 ? 1 : 0}
-.param b5={code>=5 ? 1 : 0} b6={code>=6 ? 1 : 0} b7={code>=7 ? 1 : 0}
 .csparam freq_ghz={freq_ghz}
 
-vdd vdd 0 {vdd}
-vss vss 0 0
+vvdd vdd 0 {vdd}
+vvdd_buf vdd_buf 0 {vdd}
+vvss vss 0 0
 
-* band lines as the decoder drives them
-ven1 en1 0 {vdd*b1}
-ven2 en2 0 {vdd*b2}
-ven3 en3 0 {vdd*b3}
-ven4 en4 0 {vdd*b4}
-ven5 en5 0 {vdd*b5}
-ven6 en6 0 {vdd*b6}
-ven7 en7 0 {vdd*b7}
-venb1 en_b1 0 {vdd*(1-b1)}
-venb2 en_b2 0 {vdd*(1-b2)}
-venb3 en_b3 0 {vdd*(1-b3)}
-venb4 en_b4 0 {vdd*(1-b4)}
-venb5 en_b5 0 {vdd*(1-b5)}
-venb6 en_b6 0 {vdd*(1-b6)}
-venb7 en_b7 0 {vdd*(1-b7)}
+* LO through 50 ohm per side
+vlop lo_src_p 0 dc 0 sin(0 0.2 {f})
+vlon lo_src_n 0 dc 0 sin(0 -0.2 {f})
+rlop lo_src_p lo_p 50
+rlon lo_src_n lo_n 50
 
-* gate drive through 300 ohm
-vs s 0 dc 0 sin(0 {amp} {f})
-rs s g 300
+xdut lo_p lo_n band0 band1 band2 out_i_p out_q_p out_i_n out_q_n vdd vdd_buf vss kq_top
 
-xinv g d bn fb f1 f2 f3 f4 f5 f6 f7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 vdd vss kq_link_inverter
-xbias bn fb f1 f2 f3 f4 f5 f6 f7 en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 vdd vss kq_link_bias
+* mixer switch gates and wire
+.include $ROOT/benches/kq_mixer_load.spice
 
-* drain at RF ground through the current probe
-vd d dc 0
-cd dc 0 10p
+* link capacitor references, apart from the circuit
+vref cref 0 dc 0 sin(0 0.1 {f})
+xcra cref cra cap_cmim w={kq_cw_a} l={kq_cw_a}
+vcra cra 0 0
+xcrb cref crb cap_cmim w={kq_cw_b} l={kq_cw_b}
+vcrb crb 0 0
 
-* link capacitor reference, same gate signal
-xcl g cx cap_cmim w={cw} l={cw}
-vcx cx 0 0
-
-.ic v(d)={vdd/2} v(dc)={vdd/2}
 .control
 if band_valid = 0
   echo "error: band_mhz = $&band_mhz MHz is outside the band table, $&band_table_lowest to $&band_table_top MHz"
@@ -57,13 +44,72 @@ if band_valid = 0
 end
 echo "band_code = $&band_code"
 option method=gear
+save xdut.p xdut.n xdut.xcore.a0 xdut.xcore.a1 xdut.xcore.a2 xdut.xcore.a3 xdut.b0 xdut.b1 xdut.b2 xdut.b3 cref i(vcra) i(vcrb)
+save @n.xdut.xcore.xa.xi0.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi0.xs1.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi0.xs2.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi0.xs3.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xa.xi0.xs4.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi0.xs5.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi0.xs6.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi0.xs7.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xa.xi0.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi0.xs1.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi0.xs2.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi0.xs3.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xa.xi0.xs4.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi0.xs5.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi0.xs6.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi0.xs7.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xa.xi1.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi1.xs1.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi1.xs2.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi1.xs3.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xa.xi1.xs4.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi1.xs5.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi1.xs6.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi1.xs7.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xa.xi1.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi1.xs1.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi1.xs2.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi1.xs3.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xa.xi1.xs4.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi1.xs5.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi1.xs6.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi1.xs7.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xa.xi2.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi2.xs1.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi2.xs2.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi2.xs3.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xa.xi2.xs4.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi2.xs5.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi2.xs6.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi2.xs7.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xa.xi2.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi2.xs1.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi2.xs2.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi2.xs3.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xa.xi2.xs4.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi2.xs5.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi2.xs6.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi2.xs7.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xa.xi3.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi3.xs1.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi3.xs2.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi3.xs3.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xa.xi3.xs4.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi3.xs5.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi3.xs6.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi3.xs7.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xa.xi3.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi3.xs1.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi3.xs2.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi3.xs3.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xa.xi3.xs4.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi3.xs5.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi3.xs6.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi3.xs7.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xb.xi0.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi0.xs1.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi0.xs2.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi0.xs3.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xb.xi0.xs4.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi0.xs5.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi0.xs6.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi0.xs7.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xb.xi0.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi0.xs1.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi0.xs2.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi0.xs3.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xb.xi0.xs4.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi0.xs5.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi0.xs6.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi0.xs7.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xb.xi1.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi1.xs1.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi1.xs2.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi1.xs3.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xb.xi1.xs4.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi1.xs5.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi1.xs6.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi1.xs7.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xb.xi1.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi1.xs1.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi1.xs2.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi1.xs3.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xb.xi1.xs4.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi1.xs5.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi1.xs6.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi1.xs7.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xb.xi2.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi2.xs1.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi2.xs2.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi2.xs3.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xb.xi2.xs4.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi2.xs5.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi2.xs6.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi2.xs7.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xb.xi2.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi2.xs1.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi2.xs2.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi2.xs3.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xb.xi2.xs4.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi2.xs5.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi2.xs6.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi2.xs7.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xb.xi3.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi3.xs1.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi3.xs2.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi3.xs3.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xb.xi3.xs4.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi3.xs5.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi3.xs6.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xb.xi3.xs7.xn.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xb.xi3.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi3.xs1.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi3.xs2.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi3.xs3.xp.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xb.xi3.xs4.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi3.xs5.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi3.xs6.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xb.xi3.xs7.xp.nsg13_lv_pmos[ids]
 let period = 1/(freq_ghz*1e9)
-let tstop = 40*period
-let tstart = 32*period
-let tstep = period/100
-tran $&tstep $&tstop 0 $&tstep uic
+let tsave = 92*period
+let tstop = 108*period
+let tstep = period/104
+tran $&tstep $&tstop $&tsave $&tstep
+
+* output current of each inverter
+let ia0 = (@n.xdut.xcore.xa.xi0.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi0.xs1.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi0.xs2.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi0.xs3.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi0.xs4.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi0.xs5.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi0.xs6.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi0.xs7.xp.nsg13_lv_pmos[ids]) - (@n.xdut.xcore.xa.xi0.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi0.xs1.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi0.xs2.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi0.xs3.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi0.xs4.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi0.xs5.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi0.xs6.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi0.xs7.xn.nsg13_lv_nmos[ids])
+let ia1 = (@n.xdut.xcore.xa.xi1.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi1.xs1.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi1.xs2.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi1.xs3.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi1.xs4.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi1.xs5.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi1.xs6.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi1.xs7.xp.nsg13_lv_pmos[ids]) - (@n.xdut.xcore.xa.xi1.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi1.xs1.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi1.xs2.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi1.xs3.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi1.xs4.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi1.xs5.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi1.xs6.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi1.xs7.xn.nsg13_lv_nmos[ids])
+let ia2 = (@n.xdut.xcore.xa.xi2.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi2.xs1.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi2.xs2.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi2.xs3.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi2.xs4.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi2.xs5.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi2.xs6.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi2.xs7.xp.nsg13_lv_pmos[ids]) - (@n.xdut.xcore.xa.xi2.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi2.xs1.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi2.xs2.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi2.xs3.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi2.xs4.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi2.xs5.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi2.xs6.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi2.xs7.xn.nsg13_lv_nmos[ids])
+let ia3 = (@n.xdut.xcore.xa.xi3.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi3.xs1.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi3.xs2.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi3.xs3.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi3.xs4.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi3.xs5.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi3.xs6.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xa.xi3.xs7.xp.nsg13_lv_pmos[ids]) - (@n.xdut.xcore.xa.xi3.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi3.xs1.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi3.xs2.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi3.xs3.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi3.xs4.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi3.xs5.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi3.xs6.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xa.xi3.xs7.xn.nsg13_lv_nmos[ids])
+let ib0 = (@n.xdut.xcore.xb.xi0.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi0.xs1.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi0.xs2.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi0.xs3.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi0.xs4.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi0.xs5.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi0.xs6.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi0.xs7.xp.nsg13_lv_pmos[ids]) - (@n.xdut.xcore.xb.xi0.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi0.xs1.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi0.xs2.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi0.xs3.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi0.xs4.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi0.xs5.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi0.xs6.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi0.xs7.xn.nsg13_lv_nmos[ids])
+let ib1 = (@n.xdut.xcore.xb.xi1.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi1.xs1.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi1.xs2.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi1.xs3.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi1.xs4.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi1.xs5.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi1.xs6.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi1.xs7.xp.nsg13_lv_pmos[ids]) - (@n.xdut.xcore.xb.xi1.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi1.xs1.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi1.xs2.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi1.xs3.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi1.xs4.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi1.xs5.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi1.xs6.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi1.xs7.xn.nsg13_lv_nmos[ids])
+let ib2 = (@n.xdut.xcore.xb.xi2.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi2.xs1.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi2.xs2.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi2.xs3.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi2.xs4.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi2.xs5.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi2.xs6.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi2.xs7.xp.nsg13_lv_pmos[ids]) - (@n.xdut.xcore.xb.xi2.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi2.xs1.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi2.xs2.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi2.xs3.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi2.xs4.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi2.xs5.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi2.xs6.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi2.xs7.xn.nsg13_lv_nmos[ids])
+let ib3 = (@n.xdut.xcore.xb.xi3.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi3.xs1.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi3.xs2.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi3.xs3.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi3.xs4.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi3.xs5.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi3.xs6.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi3.xs7.xp.nsg13_lv_pmos[ids]) - (@n.xdut.xcore.xb.xi3.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi3.xs1.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi3.xs2.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi3.xs3.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi3.xs4.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi3.xs5.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi3.xs6.xn.nsg13_lv_nmos[ids] + @n.xdut.xcore.xb.xi3.xs7.xn.nsg13_lv_nmos[ids])
+* pairs, differential
+let g_a0 = (v(xdut.p) - v(xdut.n))/2
+let i_a0 = (ia0 - ia2)/2
+let d_a0 = (v(xdut.xcore.a0) - v(xdut.xcore.a2))/2
+let g_a1 = (v(xdut.n) - v(xdut.p))/2
+let i_a1 = (ia1 - ia3)/2
+let d_a1 = (v(xdut.xcore.a1) - v(xdut.xcore.a3))/2
+let g_b0 = (v(xdut.xcore.a1) - v(xdut.xcore.a3))/2
+let i_b0 = (ib0 - ib2)/2
+let d_b0 = (v(xdut.b0) - v(xdut.b2))/2
+let g_b1 = (v(xdut.xcore.a2) - v(xdut.xcore.a0))/2
+let i_b1 = (ib1 - ib3)/2
+let d_b1 = (v(xdut.b1) - v(xdut.b3))/2
+let vref = v(cref)
+let cref_a = i(vcra)
+let cref_b = i(vcrb)
 set wr_singlescale
 set wr_vecnames
-wrdata gm_eff.dat v(g) i(vd) i(vcx)
+wrdata gm_eff.dat g_a0 i_a0 d_a0 g_a1 i_a1 d_a1 g_b0 i_b0 d_b0 g_b1 i_b1 d_b1 vref cref_a cref_b
 .endc
 .end

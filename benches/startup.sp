@@ -30,12 +30,13 @@ if band_valid = 0
 end
 echo "band_code = $&band_code"
 option method=gear
-tran 50p 1.221u 0 50p uic
+* steps of at most 0.5 ns, a tenth of the shortest bias time constant
+tran 50p 1.221u 0 0.5n uic
 
 * every self-biased node, bias lines included
 let worst = 0
 let drift = 0
-foreach node xdut.xin.gnp xdut.xin.gpp xdut.xin.gnn xdut.xin.gpn xdut.p xdut.n xdut.xin.bn xdut.xcore.xa.bn xdut.xcore.xa.fb xdut.xcore.xb.bn xdut.xcore.xb.fb xdut.xcore.a0 xdut.xcore.a1 xdut.xcore.a2 xdut.xcore.a3 xdut.b0 xdut.b1 xdut.b2 xdut.b3 xdut.xcore.xa.xi0.gn xdut.xcore.xa.xi0.gp xdut.xcore.xa.xi1.gn xdut.xcore.xa.xi1.gp xdut.xcore.xa.xi2.gn xdut.xcore.xa.xi2.gp xdut.xcore.xa.xi3.gn xdut.xcore.xa.xi3.gp xdut.xcore.xb.xi0.gn xdut.xcore.xb.xi0.gp xdut.xcore.xb.xi1.gn xdut.xcore.xb.xi1.gp xdut.xcore.xb.xi2.gn xdut.xcore.xb.xi2.gp xdut.xcore.xb.xi3.gn xdut.xcore.xb.xi3.gp xdut.xbi_p.g1 xdut.xbi_p.s1 xdut.xbi_p.g2 xdut.xbi_p.s2 xdut.xbi_p.g3 xdut.xbi_p.s3 xdut.xbi_p.g4 xdut.xbi_p.s4 xdut.xbi_p.g5 xdut.xbq_p.g1 xdut.xbq_p.s1 xdut.xbq_p.g2 xdut.xbq_p.s2 xdut.xbq_p.g3 xdut.xbq_p.s3 xdut.xbq_p.g4 xdut.xbq_p.s4 xdut.xbq_p.g5 xdut.xbi_n.g1 xdut.xbi_n.s1 xdut.xbi_n.g2 xdut.xbi_n.s2 xdut.xbi_n.g3 xdut.xbi_n.s3 xdut.xbi_n.g4 xdut.xbi_n.s4 xdut.xbi_n.g5 xdut.xbq_n.g1 xdut.xbq_n.s1 xdut.xbq_n.g2 xdut.xbq_n.s2 xdut.xbq_n.g3 xdut.xbq_n.s3 xdut.xbq_n.g4 xdut.xbq_n.s4 xdut.xbq_n.g5 out_i_p out_q_p out_i_n out_q_n
+foreach node xdut.xbias.pg xdut.xbias.d1 xdut.xbias.n1 xdut.bin xdut.bna xdut.fba xdut.pba xdut.bnb xdut.fbb xdut.pbb xdut.bnd xdut.bpd xdut.ib_buf0 xdut.ib_buf1 xdut.ib_buf2 xdut.ib_buf3 xdut.xin.gnp xdut.xin.gpp xdut.xin.gnn xdut.xin.gpn xdut.p xdut.n xdut.xcore.a0 xdut.xcore.a1 xdut.xcore.a2 xdut.xcore.a3 xdut.b0 xdut.b1 xdut.b2 xdut.b3 xdut.xcore.xa.xi0.gn xdut.xcore.xa.xi0.gp xdut.xcore.xa.xi1.gn xdut.xcore.xa.xi1.gp xdut.xcore.xa.xi2.gn xdut.xcore.xa.xi2.gp xdut.xcore.xa.xi3.gn xdut.xcore.xa.xi3.gp xdut.xcore.xa.xd02.gna xdut.xcore.xa.xd02.gpa xdut.xcore.xa.xd02.gnb xdut.xcore.xa.xd02.gpb xdut.xcore.xa.xd13.gna xdut.xcore.xa.xd13.gpa xdut.xcore.xa.xd13.gnb xdut.xcore.xa.xd13.gpb xdut.xcore.xb.xi0.gn xdut.xcore.xb.xi0.gp xdut.xcore.xb.xi1.gn xdut.xcore.xb.xi1.gp xdut.xcore.xb.xi2.gn xdut.xcore.xb.xi2.gp xdut.xcore.xb.xi3.gn xdut.xcore.xb.xi3.gp xdut.xcore.xb.xd02.gna xdut.xcore.xb.xd02.gpa xdut.xcore.xb.xd02.gnb xdut.xcore.xb.xd02.gpb xdut.xcore.xb.xd13.gna xdut.xcore.xb.xd13.gpa xdut.xcore.xb.xd13.gnb xdut.xcore.xb.xd13.gpb xdut.xbi_p.gn1 xdut.xbi_p.gp1 xdut.xbi_p.s1 xdut.xbi_p.gn2 xdut.xbi_p.gp2 xdut.xbi_p.s2 xdut.xbi_p.gn3 xdut.xbi_p.gp3 xdut.xbq_p.gn1 xdut.xbq_p.gp1 xdut.xbq_p.s1 xdut.xbq_p.gn2 xdut.xbq_p.gp2 xdut.xbq_p.s2 xdut.xbq_p.gn3 xdut.xbq_p.gp3 xdut.xbi_n.gn1 xdut.xbi_n.gp1 xdut.xbi_n.s1 xdut.xbi_n.gn2 xdut.xbi_n.gp2 xdut.xbi_n.s2 xdut.xbi_n.gn3 xdut.xbi_n.gp3 xdut.xbq_n.gn1 xdut.xbq_n.gp1 xdut.xbq_n.s1 xdut.xbq_n.gn2 xdut.xbq_n.gp2 xdut.xbq_n.s2 xdut.xbq_n.gn3 xdut.xbq_n.gp3 out_i_p out_q_p out_i_n out_q_n
   meas tran v_check find v($node) at=1.02u
   meas tran v_near find v($node) at=1.21u
   meas tran v_settled find v($node) at=1.22u

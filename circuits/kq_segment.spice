@@ -1,15 +1,10 @@
 * kq_segment: band unit of a link inverter
-* One unit step of gm. The nmos footer takes its gate from a switched bias line, so
-* that an enabled segment adds one unit of limit current; the pmos switch is a rail
-* switch. A disabled segment keeps its gate and drain load on the phase net.
-.subckt kq_segment out gn gp bias en_b vdd vss
+.subckt kq_segment out gn gp fline hline vdd vss
 * unit inverter, gates shared with the base
-xn out gn sn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* Wp/Wn = 2: the pmos carries the same average current as the limited nmos
-xp out gp sp vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn out gn sn vss sg13_lv_nmos w=0.24u l=0.13u as=0.0816p ad=0.0816p ps=1.16u pd=1.16u $ 1/15 of the base: seven steps span the band's 1.2:1 in gm
+xp out gp sp vdd sg13_lv_pmos w=0.48u l=0.13u as=0.1632p ad=0.1632p ps=1.64u pd=1.64u $ Wp/Wn 2, as the base
 
-* footer: one unit of limit current from the bias line, off at vss
-xf sn bias vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* header: rail switch, wide so that it drops little of the pmos headroom
-xs sp en_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* limits, off at the rails when disabled
+xf sn fline vss vss sg13_lv_nmos w=0.24u l=0.13u as=0.0816p ad=0.0816p ps=1.16u pd=1.16u $ 1/42 of the base footer
+xh sp hline vdd vdd sg13_lv_pmos w=0.77u l=0.13u as=0.2618p ad=0.2618p ps=2.22u pd=2.22u $ 1.2x the footer's limit
 .ends kq_segment

@@ -1,4 +1,4 @@
-# Gamma of one link inverter against its link capacitor
+# Gamma of one link inverter, or of each inverter pair of a whole-circuit run, against its link capacitor
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] kq_fourier.tcl]
@@ -7,6 +7,44 @@ set usage "usage: tclsh kq_gamma.tcl FILE FREQ_GHZ"
 
 proc progress {text} {
     puts stderr "kq_gamma: $text"
+}
+
+# Gamma of every pair against its own link's capacitor
+proc pairs {table frequency frequencyGhz} {
+    set times [kq_fourier::column $table 0]
+    lassign [kq_fourier::window_last $times $frequency 8] t0 t1
+    set reference [kq_fourier::column $table [kq_fourier::find_column $table vref voltage]]
+    lassign [kq_fourier::fundamental $times $reference $frequency $t0 $t1] referenceAmplitude
+    if {!($referenceAmplitude > 0.0)} {
+        error "the reference source carries no fundamental at $frequencyGhz GHz"
+    }
+    set lines {}
+    set omegaC [dict create]
+    foreach link {a b} {
+        set index [kq_fourier::find_column $table cref_$link current]
+        lassign [kq_fourier::fundamental $times [kq_fourier::column $table $index] \
+            $frequency $t0 $t1] capacitorAmplitude
+        dict set omegaC $link [expr {$capacitorAmplitude / $referenceAmplitude}]
+        set capacitance [expr {[dict get $omegaC $link] / (2.0 * acos(-1.0) * $frequency)}]
+        progress [format "link %s: w C = %.4f mS, C = %.2f fF" $link \
+            [expr {[dict get $omegaC $link] * 1e3}] [expr {$capacitance * 1e15}]]
+        lappend lines [kq_fourier::figure link_c_ff_$link %.3f [expr {$capacitance * 1e15}]]
+    }
+    foreach vector [dict get $table names] {
+        if {![regexp {^g_(([ab])[0-9]+)$} [string tolower $vector] -> pair link]} {
+            continue
+        }
+        set gate [kq_fourier::column $table [kq_fourier::find_column $table g_$pair voltage]]
+        set current [kq_fourier::column $table [kq_fourier::find_column $table i_$pair current]]
+        lassign [kq_fourier::fundamental $times $gate $frequency $t0 $t1] gateAmplitude
+        lassign [kq_fourier::fundamental $times $current $frequency $t0 $t1] currentAmplitude
+        if {!($gateAmplitude > 0.0) || !([dict get $omegaC $link] > 0.0)} {
+            error "pair $pair: the gate or the link capacitor carries no fundamental at $frequencyGhz GHz"
+        }
+        lappend lines [kq_fourier::figure gamma_$pair %.4f \
+            [expr {$currentAmplitude / $gateAmplitude / [dict get $omegaC $link]}]]
+    }
+    puts [join $lines "\n"]
 }
 
 proc main {arguments} {
@@ -20,9 +58,12 @@ proc main {arguments} {
     }
     set frequency [expr {$frequencyGhz * 1e9}]
 
-    # Read gate, drain current and capacitor current
+    # Read the table; a reference column vref means a whole-circuit run with pairs
     progress "reading $path"
     set table [kq_fourier::read_table $path]
+    if {[kq_fourier::find_column $table vref voltage 0] ne ""} {
+        return [pairs $table $frequency $frequencyGhz]
+    }
     set times [kq_fourier::column $table 0]
     set gate [kq_fourier::column $table [kq_fourier::find_column $table g voltage]]
     set drain [kq_fourier::column $table [kq_fourier::find_column $table vd current]]

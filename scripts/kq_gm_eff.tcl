@@ -1,4 +1,4 @@
-# Effective transconductance of one inverter
+# Effective transconductance of one inverter, or of each inverter pair of a whole-circuit run
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] kq_fourier.tcl]
@@ -54,14 +54,76 @@ proc parse {arguments} {
     return $options
 }
 
+# Names of the inverter pairs in a whole-circuit table
+proc pair_names {table} {
+    set names {}
+    foreach vector [dict get $table names] {
+        if {[regexp {^g_([a-z0-9]+)$} [string tolower $vector] -> pair]} {
+            lappend names $pair
+        }
+    }
+    return $names
+}
+
+# gm,eff and xi of every pair in a whole-circuit table
+proc pairs {options table} {
+    set path [dict get $options file]
+    set frequency [expr {[dict get $options freq_ghz] * 1e9}]
+    set times [kq_fourier::column $table 0]
+    if {[dict get $options from] ne ""} {
+        set window [list kq_fourier::window_from $times $frequency \
+            [expr {[dict get $options from] * 1e-9}]]
+    } else {
+        set window [list kq_fourier::window_last $times $frequency [dict get $options periods]]
+    }
+    if {[catch $window found]} {
+        error "$path: $found"
+    }
+    lassign $found t0 t1
+    progress [format "window %.4f to %.4f ns, %d periods at %.4f GHz" \
+        [expr {$t0 * 1e9}] [expr {$t1 * 1e9}] [expr {round(($t1 - $t0) * $frequency)}] \
+        [dict get $options freq_ghz]]
+    set lines {}
+    foreach pair [pair_names $table] {
+        set gate [kq_fourier::column $table [kq_fourier::find_column $table g_$pair voltage]]
+        set current [kq_fourier::column $table [kq_fourier::find_column $table i_$pair current]]
+        lassign [kq_fourier::fundamental $times $gate $frequency $t0 $t1] gateAmplitude gatePhase
+        lassign [kq_fourier::fundamental $times $current $frequency $t0 $t1] currentAmplitude currentPhase
+        if {[dict get $options sign] < 0} {
+            set currentPhase [kq_fourier::wrap_deg [expr {$currentPhase + 180.0}]]
+        }
+        if {!($gateAmplitude > 0.0)} {
+            error "pair $pair: the gate voltage has no fundamental at [dict get $options freq_ghz] GHz"
+        }
+        progress [format "pair %s: gate %.5f V at %.4f deg, output current %.3f uA at %.4f deg" \
+            $pair $gateAmplitude $gatePhase [expr {$currentAmplitude * 1e6}] $currentPhase]
+        lappend lines [kq_fourier::figure gm_eff_ms_$pair %.4f [expr {$currentAmplitude / $gateAmplitude * 1e3}]]
+        lappend lines [kq_fourier::figure xi_deg_$pair %.4f \
+            [kq_fourier::wrap_deg [expr {$currentPhase - $gatePhase - 180.0}]]]
+        lappend lines [kq_fourier::figure v_amp_v_$pair %.5f $gateAmplitude]
+        set drainIndex [kq_fourier::find_column $table d_$pair voltage 0]
+        if {$drainIndex ne ""} {
+            lassign [kq_fourier::fundamental $times [kq_fourier::column $table $drainIndex] \
+                $frequency $t0 $t1] drainAmplitude drainPhase
+            lappend lines [kq_fourier::figure vd_amp_v_$pair %.5f $drainAmplitude]
+            lappend lines [kq_fourier::figure vd_phase_deg_$pair %.4f \
+                [kq_fourier::wrap_deg [expr {$drainPhase - $gatePhase}]]]
+        }
+    }
+    puts [join $lines "\n"]
+}
+
 proc main {arguments} {
     set options [parse $arguments]
     set path [dict get $options file]
     set frequency [expr {[dict get $options freq_ghz] * 1e9}]
 
-    # Read gate, current and drain
+    # Read the table; pair columns g_NAME and i_NAME mean a whole-circuit run
     progress "reading $path"
     set table [kq_fourier::read_table $path]
+    if {[kq_fourier::find_column $table vd current 0] eq "" && [llength [pair_names $table]] > 0} {
+        return [pairs $options $table]
+    }
     set times [kq_fourier::column $table 0]
     set gateIndex [kq_fourier::find_column $table g voltage]
     set currentIndex [kq_fourier::find_column $table vd current]

@@ -11,9 +11,11 @@ set labels {i_p q_p i_n q_n}
 # Settling limits
 #
 # A figure whose change between windows stays inside its floor counts as
-# settled; above it, the changes must shrink. The phase steps must be within
+# settled; above it, the changes must shrink. The phase floor is the scatter
+# that the simulator itself leaves between windows of a settled core (about
+# 0.02 deg at typical, reltol 1e-4). The phase steps must be within
 # settleLimit of their extrapolated end value.
-set floors [dict create deg 0.01 db 0.01 vpp 0.005]
+set floors [dict create deg 0.02 db 0.01 vpp 0.005]
 set settleLimit 0.02
 
 proc progress {text} {

@@ -68,8 +68,10 @@ of 1.3 ns).
 
 ## Results
 
-Figures are from the schematic. Each was run with `signoff sim` on a configuration of kind models that
-holds the four corners of the specification and these decks as benches, one thread a run. The link node
+Figures are from the schematic. Each was run with `signoff sim` on `benches/buffer/kq_buffer_design.toml`, a configuration of kind
+models that holds the four corners of the specification, the crossings and these decks as benches, one
+thread a run (for example `signoff sim benches/buffer/kq_buffer_design.toml sine --corner slow_cold
+--at freq_ghz=5.9 --at ib=29.7u`). The link node
 is a 1.5 kΩ source with 40 fF of node capacitance, raised so that the node itself carries the stated
 amplitude with the buffer on it. Swing, edges, duty, power and input capacitance are taken over the
 last 10 of 110 LO periods.

@@ -1,0 +1,415 @@
+# Design notes: bias, input stage, links and damping (the filter core)
+
+These notes cover kq_bias, kq_input and kq_core with everything under it (kq_link,
+kq_link_inverter, kq_segment, kq_band_switch, kq_damping, kq_core_wires), and the benches that
+measure them (gm_eff, idle, startup). Every figure is from the schematic with estimated wire
+loads; nothing here is extracted. "Core" figures are read from link B's nodes b0 to b3, before
+the buffers, over whole LO periods; the sign of a step is that of the first step, I+ to Q+,
+minus 90 degrees. Each run is named by bench, corner, frequency and its wall time on one thread
+(three runs shared the machine with other work, so times vary).
+
+Two decks were used besides the project's benches: `qd`, a copy of the quad deck that also
+writes link A's nodes a0 to a3 and starts writing at 60 LO periods, and small decks of kq_bias
+alone. Design experiments ran on copies of the circuits with one change each; they are no part
+of the product.
+
+## What changed from the first cut
+
+| block | first cut | now |
+|---|---|---|
+| bias | a supply fraction across an rppd in each link and in the input stage | one block, kq_bias: a delta-VGS reference mirrored to every line, and to the four buffers |
+| link inverter | nmos footer from the link's own bias; pmos half free | nmos footer and pmos header, each from a kq_bias line; a disabled segment has its footer at vss and its header at vdd |
+| band switch | one line (footer) per segment | two lines per segment (footer and header), each a transmission gate with a rail clamp |
+| damping | plain self-biased inverters on their thresholds | split-gate inverters: each gate AC-coupled from its net, nmos gates biased from bnd, pmos gates from bpd |
+| input stage | its own bias diode | nmos gate line bin from kq_bias |
+| core ports | p, n, b0..b3, band lines | plus the bias lines bna fba pba (link A), bnb fbb pbb (link B), bnd bpd (damping) |
+
+The core's topology was frozen at 02:44 UTC and handed to the layout in
+`/tmp/kq/shared/core_topology_frozen`; later changes are sizes only and are listed there.
+
+## kq_bias
+
+### Reference comparison
+
+The reference must fit one gate voltage plus one saturation voltage at ss, 1.08 V, -40 C, and
+should not rise at the fast corner, where the link's gamma is already highest. Four cells were
+simulated alone (each mirrored by a 4 um pmos into a 0.5 V source; 1 us supply ramp, read 290 ns
+after it):
+
+| cell | slow_cold | typ | slow_hot | fast_cold | note |
+|---|---|---|---|---|---|
+| constant-gm, K = 4, 2 um / 8 um, 3.1 kOhm | 18.4 uA | 36.5 | 25.7 | 49.1 | start-up device needed |
+| constant-gm, K = 4, 8 um / 32 um | 11.3 | 26.0 | 18.1 | 35.0 | |
+| weak-inversion PTAT, K = 8 | 9.8 | 19.4 | 14.5 | 24.7 | meant to be 0.78 : 1 : 1.19 : 0.86 |
+| delta-VGS from a supply-fraction diode (chosen) | 24.6 | 40.3 | 29.8 | 52.4 | no zero-current state |
+
+At L = 0.13 um none of them holds its textbook trend: drain-induced barrier lowering of the
+wide device (its drain sits at vdd minus a pmos VSG, the diode's at one VGS) and the short
+channel's output conductance make every cell follow the supply (constant-gm at typical: 29.7,
+36.5 and 43.5 uA at 1.08, 1.2 and 1.32 V), and the two corners that matter pair low supply with
+slow devices and high supply with fast ones.
+
+Both references were run in the whole circuit (first core sizes: link capacitor sides 4 and
+4.8 um, footers at the first cut's ratio), core figures after 100 LO periods:
+
+| reference | run | slow_cold 4.9 GHz | typ 5.4 GHz | slow_hot 5.9 GHz | fast_cold 5.9 GHz |
+|---|---|---|---|---|---|
+| constant-gm | qd | -3.92 deg (149 s) | +1.00 deg (121 s) | not run | -1.32 deg (136 s) |
+| delta-VGS | qd | -1.27 deg (122 s) | +0.83 deg (122 s) | +0.37 deg (108 s) | -1.74 deg (110 s) |
+
+The constant-gm cell was not rerun on the final sizes.
+
+The delta-VGS cell was kept: it loses less at slow_cold, needs no start-up device, and its
+current follows the supply fraction, about 0.6 : 1 : 0.75 : 1.3 over slow_cold, typ, slow_hot,
+fast_cold.
+
+### Sensitivity of the core to the reference
+
+Scaling the constant-gm reference alone (rppd 7 um for 1.7x, 20 um for 0.6x) moved link A's
+first step from -18.3 to -3.9 deg at slow_cold 4.9 GHz and from +16.5 to +6.8 deg at fast_cold
+5.9 GHz: the links' gamma follows the reference about as I^0.4. The chain is not current-limited
+at the amplitudes it runs at, so the common reference does not cancel in gamma; what narrows
+the spread is the current trend and the limits' setting (below).
+
+### Buffer currents
+
+Each `ib_buf` net gets a pmos mirror output of the reference; the buffer sinks it in its own
+diode. kq_bias alone, each net into an nmos diode of 2 um, 290 ns after a 1 us ramp:
+
+| corner | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| ib_buf, uA | 51.5 | 29.7 | 37.8 | 67.0 |
+
+The same figures stand in `/tmp/kq/shared/kq_bias_currents.txt`. The trend is the reference's:
+it falls at the slow corners, where the buffers would want more.
+
+### Start-up and time constants
+
+The delta-VGS cell has no zero-current state: the diode xd1 is fed through an rppd from vdd,
+so the cell conducts as soon as the supply exceeds one threshold. Each line's diode and its
+150 fF capacitor give 0.2 to 1.5 ns; the slowest loops are the link inverters' pmos self-bias
+(15.6 kOhm with about 99 fF, 1.5 ns) and the input stage's gate bias (2.6 ns).
+
+The startup bench's node list now holds every bias line of kq_bias (its internal nodes pg, d1
+and n1 too), the input stage's gates and outputs, every link inverter's two gates, every
+damping gate, the link nodes, and the buffers' gates and stage outputs as the buffer now names
+them. startup, slow_cold, 4.9 GHz: settle_err_mv 3.73 on the first sizes (187 s), 0.36 on the
+committed sizes (worst node: link B inverter 0's pmos gate; 205 s). signoff takes 0.36 mV for a
+figure printed in the wrong unit unless the startup bench is given `as_printed`.
+
+## Links
+
+### Limits on both halves
+
+Every link inverter and segment now has an nmos footer on a line from fba or fbb and a pmos
+header on a line from pba or pbb. The header's limit is 1.2 times the footer's, so the footer
+sets the average and the header cuts only the pmos peaks. The limits' setting was measured:
+
+| limits (footer, header) at | link A gamma, slow_cold 4.9 / typ 5.4 / fast_cold 5.9 | spread | run |
+|---|---|---|---|
+| 1.5x the rest current (half the first cut's), input stage 2x | 0.38 / 0.70 / 0.86 | 2.3 : 1 | e6 |
+| 3x (the first cut's) | 0.83 / 1.14 / 1.37 | 1.65 : 1 | rdv |
+| 6x | 1.04 / 1.35 / 1.58 | 1.52 : 1 | e7 |
+| 12x (capacitor sides 4.6 / 5.5 um) | 0.97 / 1.24 / 1.43 | 1.47 : 1 | e8 |
+| 12x footers, 3x headers | 0.83 / 1.15 / 1.37 | 1.64 : 1 | e10 |
+
+(gamma from link A's first step, 2 atan(gamma) - 90 deg.) A tight limit starves slow_cold
+first, where the headroom is smallest, so the limits are set at about 11 times the rest
+current (four times the first cut's) at each line's own density (126 uA/um footers, 48 uA/um headers) and act on the peaks
+at the fast corner. The line currents stay at 24 uA each; the diodes were made narrow instead.
+
+### Stagger
+
+All runs on the qd deck, core figures after 100 LO periods (window 93 to 101), link A's first
+step and imbalance beside them. e1 to e3 vary the capacitors on the first sizes, e4 widens
+the link pmos to 3.3 times the nmos, e5 doubles the input stage, e6 to e10 vary the limits,
+e11 and e12 recentre on e8's limits; e12 also shrinks the band segments to 0.8 of their width.
+
+| run: link capacitor sides A / B, change | point | time | core step, deg | core imb dB | core min Vpp | link A step, deg | link A imb dB |
+|---|---|---|---|---|---|---|---|
+| rdv: 4 / 4.8 um, limits 3x | slow_cold 4.9 | 122s | -1.27 | 0.52 | 0.167 | -10.93 | 1.39 |
+| rdv: 4 / 4.8 um, limits 3x | typ 5.4 | 122s | +0.83 | 0.03 | 0.283 | +7.69 | 1.20 |
+| rdv: 4 / 4.8 um, limits 3x | fast_cold 5.9 | 110s | -1.74 | 0.23 | 0.407 | +17.58 | 1.17 |
+| e1: 4 / 5.6 | slow_cold 4.9 | 152s | -2.81 | 0.67 | 0.168 | -10.57 | 1.35 |
+| e1: 4 / 5.6 | typ 5.4 | 111s | +1.89 | 0.15 | 0.282 | +7.30 | 1.16 |
+| e1: 4 / 5.6 | fast_cold 5.9 | 106s | +0.92 | 0.06 | 0.409 | +16.52 | 1.14 |
+| e2: 4.6 / 4.8 | slow_cold 4.9 | 128s | -3.75 | 0.67 | 0.166 | -21.92 | 1.23 |
+| e2: 4.6 / 4.8 | typ 5.4 | 103s | +0.60 | 0.09 | 0.277 | -2.72 | 1.06 |
+| e2: 4.6 / 4.8 | fast_cold 5.9 | 104s | -0.64 | 0.14 | 0.400 | +8.52 | 0.99 |
+| e3: 3.5 / 4.8 | slow_cold 4.9 | 156s | +1.04 | 0.37 | 0.166 | -0.38 | 1.51 |
+| e3: 3.5 / 4.8 | typ 5.4 | 109s | +1.06 | 0.14 | 0.286 | +16.86 | 1.31 |
+| e3: 3.5 / 4.8 | fast_cold 5.9 | 124s | -2.64 | 0.31 | 0.410 | +25.26 | 1.32 |
+| e4: 4 / 4.8, link pmos 3.3x nmos | slow_cold 4.9 | 161s | +0.72 | 0.60 | 0.136 | -7.86 | 2.10 |
+| e4: 4 / 4.8, link pmos 3.3x nmos | typ 5.4 | 120s | +1.14 | 0.17 | 0.229 | +10.91 | 1.67 |
+| e4: 4 / 4.8, link pmos 3.3x nmos | fast_cold 5.9 | 114s | -2.39 | 0.44 | 0.325 | +20.77 | 1.51 |
+| e5: 4 / 4.8, input stage 2x | slow_cold 4.9 | 155s | -3.41 | 0.73 | 0.223 | -19.54 | 1.42 |
+| e5: 4 / 4.8, input stage 2x | typ 5.4 | 130s | +0.81 | 0.12 | 0.371 | +1.00 | 1.21 |
+| e5: 4 / 4.8, input stage 2x | fast_cold 5.9 | 147s | -0.54 | 0.09 | 0.510 | +11.52 | 1.16 |
+| e6: 4 / 4.8, input 2x, limits 1.5x | slow_cold 4.9 | 167s | -16.72 | 0.91 | 0.159 | -40.72 | 1.21 |
+| e6: 4 / 4.8, input 2x, limits 1.5x | typ 5.4 | 110s | -3.87 | 0.45 | 0.240 | -20.22 | 0.97 |
+| e6: 4 / 4.8, input 2x, limits 1.5x | fast_cold 5.9 | 127s | -0.16 | 0.18 | 0.315 | -8.82 | 0.88 |
+| e7: 4 / 4.8, limits 6x | slow_cold 4.9 | 151s | +1.37 | 0.15 | 0.223 | +2.43 | 1.48 |
+| e7: 4 / 4.8, limits 6x | typ 5.4 | 134s | -0.80 | 0.28 | 0.378 | +17.03 | 1.30 |
+| e7: 4 / 4.8, limits 6x | fast_cold 5.9 | 115s | -5.38 | 0.47 | 0.562 | +25.33 | 1.46 |
+| e8: 4.6 / 5.5, limits 12x | slow_cold 4.9 | 145s | +0.61 | 0.27 | 0.256 | -1.61 | 1.29 |
+| e8: 4.6 / 5.5, limits 12x | typ 5.4 | 110s | +0.28 | 0.15 | 0.440 | +12.24 | 1.15 |
+| e8: 4.6 / 5.5, limits 12x | fast_cold 5.9 | 105s | -3.11 | 0.38 | 0.664 | +20.32 | 1.42 |
+| e9: 4.5 / 5.4, limits 6x | slow_cold 4.9 | 176s | -0.51 | 0.43 | 0.217 | -6.75 | 1.35 |
+| e9: 4.5 / 5.4, limits 6x | typ 5.4 | 127s | +0.87 | 0.05 | 0.371 | +8.87 | 1.14 |
+| e9: 4.5 / 5.4, limits 6x | fast_cold 5.9 | 144s | -1.68 | 0.25 | 0.549 | +17.99 | 1.25 |
+| e9: 4.5 / 5.4, limits 6x | typ 4.9 | 123s | +1.09 | 0.01 | 0.377 | +6.80 | 1.19 |
+| e9: 4.5 / 5.4, limits 6x | typ 5.9 | 147s | +0.78 | 0.07 | 0.349 | +9.66 | 1.12 |
+| e9: 4.5 / 5.4, limits 6x | fast_cold 4.9 | 143s | -0.62 | 0.20 | 0.575 | +15.48 | 1.27 |
+| e10: 4.6 / 5.5, footers 12x, headers 3x | slow_cold 4.9 | 150s | -2.20 | 0.30 | 0.208 | -10.28 | 0.69 |
+| e10: 4.6 / 5.5, footers 12x, headers 3x | typ 5.4 | 121s | +0.71 | 0.04 | 0.368 | +7.94 | 0.86 |
+| e10: 4.6 / 5.5, footers 12x, headers 3x | fast_cold 5.9 | 121s | -1.73 | 0.21 | 0.547 | +17.62 | 1.05 |
+| e11: 4.7 / 6.0, limits 12x | slow_cold 4.9 | 178s | -0.02 | 0.39 | 0.254 | -3.18 | 1.24 |
+| e11: 4.7 / 6.0, limits 12x | typ 5.4 | 138s | +1.21 | 0.04 | 0.439 | +10.55 | 1.10 |
+| e11: 4.7 / 6.0, limits 12x | fast_cold 5.9 | 133s | -1.20 | 0.24 | 0.661 | +18.41 | 1.35 |
+| e12: 4.8 / 6.0, limits 12x, segments 0.8x | slow_cold 4.9 | 270s | -0.53 | 0.37 | 0.270 | -4.63 | 1.12 |
+| e12: 4.8 / 6.0, limits 12x, segments 0.8x | typ 4.9 | 120s | +1.19 | 0.04 | 0.459 | +6.83 | 1.02 |
+| e12: 4.8 / 6.0, limits 12x, segments 0.8x | fast_cold 5.9 | 126s | -0.82 | 0.19 | 0.675 | +16.50 | 1.24 |
+| e13: 4.8 / 5.8, final limits and segments | typ 4.9 | 158s | +1.06 | 0.03 | 0.354 | +6.46 | 1.10 |
+| e13: 4.8 / 5.8, final limits and segments | typ 5.4 | 127s | +0.96 | 0.02 | 0.346 | +8.26 | 1.09 |
+| e13: 4.8 / 5.8, final limits and segments | fast_cold 5.9 | 130s | -1.07 | 0.22 | 0.502 | +17.06 | 1.22 |
+
+The core's error against link A's gamma has a hump near gamma 1.1 (typical) and falls on both
+sides, so the capacitors alone cannot hold +-1.0 deg once link A's gamma spreads 1.65 : 1: a
+linear fit over e1 to e3 puts the best stagger at +-1.19 deg. Raising the limits to 12x narrowed
+the spread to 1.47 : 1 and moved the optimum to sides of 4.8 um (link A) and 6 um (link B), and
+the band segments were shrunk by 0.8 after typical showed link A's gamma rising with frequency
+(e9: first step +6.8 deg at 4.9 GHz, +9.7 at 5.9 GHz).
+
+### Final core, all corners and frequencies
+
+The committed sizes (link capacitor sides 4.8 and 5.8 um, limits at about 11x the rest
+current, segments 0.24 um, pmos self-bias 15.6 kOhm), the project's quad bench, `signoff sim
+signoff/kudu_quad.toml quad --corner C --at freq_ghz=F --samples 0`, 108 LO periods, core
+figures from quad's own core lines (b0 to b3, last of three 8-period windows, 84 to 108
+periods). Columns as in the second sweep below.
+
+| corner | GHz | time | first step | core error deg | core imb dB | core min Vpp | vdd mW | settling deg | quad |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 4.9 | 135s | +1.04 | 1.04 | 0.05 | 0.356 | 3.20 | 0.002 / 0.001 | ok |
+| typ | 5.4 | 133s | +0.98 | 0.99 | 0.00 | 0.352 | 3.37 | 0.003 / 0.002 | ok |
+| typ | 5.9 | 128s | +0.97 | 0.97 | 0.01 | 0.333 | 3.50 | 0.003 / 0.003 | ok |
+| slow_cold | 4.9 | 233s | -1.00 | 1.00 | 0.40 | 0.215 | 1.73 | 0.005 / 0.004 | post error |
+| slow_cold | 5.4 | 228s | -0.47 | 0.48 | 0.35 | 0.207 | 1.81 | 0.008 / 0.008 | post error |
+| slow_cold | 5.9 | 207s | -0.33 | 0.34 | 0.35 | 0.193 | 1.86 | 0.027 / 0.005 | post error |
+| slow_hot | 4.9 | 132s | -0.69 | 0.69 | 0.36 | 0.217 | 2.04 | 0.005 / 0.002 | ok |
+| slow_hot | 5.4 | 146s | -0.12 | 0.12 | 0.30 | 0.210 | 2.15 | 0.007 / 0.004 | post error |
+| slow_hot | 5.9 | 141s | +0.03 | 0.04 | 0.29 | 0.197 | 2.23 | 0.019 / 0.004 | post error |
+| fast_cold | 4.9 | 173s | -0.11 | 0.11 | 0.14 | 0.526 | 4.72 | 0.002 / 0.001 | ok |
+| fast_cold | 5.4 | 158s | -0.66 | 0.67 | 0.18 | 0.526 | 4.99 | 0.002 / 0.001 | ok |
+| fast_cold | 5.9 | 171s | -0.88 | 0.88 | 0.20 | 0.505 | 5.17 | 0.003 / 0.001 | ok |
+
+Worst core phase error 1.04 deg (typ 4.9 GHz) against the core's share of 1.0 deg; 1.00 at
+slow_cold 4.9 GHz; every other point 0.99 deg or less. Worst core imbalance 0.40 dB (slow_cold
+4.9 GHz, limit 0.4). Link B's nodes carry 0.19 to 0.36 Vpp at the slow and typical corners and
+0.51 to 0.53 at fast_cold, against the aim of 0.5 Vpp everywhere. The core settles at every
+point: its steps change by at most 0.027 deg between windows and quad's remaining estimate is
+at most 0.008 deg; where quad stopped ("post error") it stopped on the buffers' outputs. The
+vdd pin takes 3.37 mW at typical 5.4 GHz (bias with the buffers' 4 x 51.5 uA, input stage,
+links and damping; budget for these 5.4 mW).
+
+#### Second sweep, link B's side 6 um (stopped after six points)
+
+After the fix of design failure 7, with the buffer as it then stood, the project's quad bench
+at six points. The table's columns, here and in the final sweep: the first step minus 90 deg,
+the core's phase error (largest step error), core imbalance, core minimum swing, vdd power,
+and the settling of the core's steps over quad's three windows (largest change between windows
+/ largest remaining error that quad estimates); "post error" marks runs in which quad's
+settling check stopped on the outputs (the buffers), not on the core.
+
+| corner | GHz | time | first step | core error deg | core imb dB | core min Vpp | vdd mW | settling deg | quad |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 4.9 | 159s | +1.21 | 1.21 | 0.09 | 0.355 | 3.20 | 0.002 / 0.001 | ok |
+| typ | 5.4 | 162s | +1.22 | 1.22 | 0.04 | 0.351 | 3.37 | 0.003 / 0.002 | ok |
+| typ | 5.9 | 156s | +1.22 | 1.22 | 0.02 | 0.333 | 3.50 | 0.003 / 0.003 | ok |
+| slow_cold | 4.9 | 252s | -1.23 | 1.23 | 0.43 | 0.215 | 1.73 | 0.005 / 0.004 | post error |
+| slow_hot | 5.9 | 126s | -0.09 | 0.09 | 0.33 | 0.197 | 2.23 | 0.020 / 0.004 | post error |
+| fast_cold | 5.9 | 183s | -0.31 | 0.31 | 0.15 | 0.506 | 5.17 | 0.003 / 0.001 | ok |
+
+Typical is flat over the band (+1.21 to +1.22 deg) and sits above the core's share; slow_cold
+went to -1.23 deg with the smaller self-bias resistor. The sweep was stopped and link B's side
+taken to 5.8 um, the e13 direction: about -0.27 deg at typical, +0.4 at slow_cold and -0.7 at
+fast_cold by the fits of e1 to e3.
+
+#### First sweep, before the fix of design failure 7
+
+The project's quad bench, `signoff sim signoff/kudu_quad.toml quad --corner C --at freq_ghz=F
+--samples 0`, 108 LO periods; core figures from b0 to b3 over the last window (100 to 108
+periods), with the three windows 84 to 108 compared for settling. Sizes as committed except
+the link inverter's pmos self-bias resistor (31 kOhm here): link capacitor sides 4.8 and 6 um, limits at about 11x, segments 0.24 um. The largest step error is the
+core's phase error; power is the vdd pin (bias with the buffers' 4 x 51.5 uA, input, links,
+damping).
+
+| corner | GHz | run time | core phase error, first step's sign | core imb dB | core min Vpp | vdd mW | settling |
+|---|---|---|---|---|---|---|---|
+| typ | 4.9 | 118 s | +1.26 | 0.06 | 0.353 | 3.19 | steady |
+| typ | 5.4 | 99 s | +1.16 | 0.03 | 0.431 | 3.17 | steady (0.02 deg between windows) |
+| typ | 5.9 | 134 s | +1.22 | 0.01 | 0.326 | 3.49 | steady |
+| slow_cold | 4.9 | 266 s | -0.86 | 0.40 | 0.263 | 1.62 | 0.12 deg between windows |
+| slow_cold | 5.4 | 189 s | -0.32 | 0.37 | 0.205 | 1.80 | not settled: 0.69, 0.42, 0.32 deg |
+| slow_cold | 5.9 | 192 s | -0.22 | 0.39 | 0.188 | 1.85 | not settled: 0.80, 0.56, 0.22 deg |
+| slow_hot | 4.9 | 146 s | -0.56 | 0.38 | 0.213 | 2.03 | steady |
+| slow_hot | 5.4 | 134 s | +0.06 | 0.32 | 0.206 | 2.14 | not settled at 0.1 deg |
+| slow_hot | 5.9 | 116 s | +0.24 | 0.32 | 0.191 | 2.22 | not settled: 0.21, 0.17, 0.24 deg |
+| fast_cold | 4.9 | 155 s | +0.22 | 0.12 | 0.532 | 4.73 | steady |
+| fast_cold | 5.4 | 149 s | -0.29 | 0.16 | 0.528 | 4.99 | steady |
+| fast_cold | 5.9 | 118 s | -0.26 | 0.14 | 0.627 | 4.91 | steady |
+
+Worst: +1.26 deg at typ 4.9 GHz (limit of the core's share 1.0), 0.40 dB at slow_cold (limit
+0.4), 0.19 Vpp at slow_cold 5.9 GHz (aim 0.5). At the slow corners at 5.4 and 5.9 GHz the
+core has not settled: b0 and b2 carry a differential wander near 160 MHz of about 4 mV that
+decays with a time constant near 20 ns (read from the qd run at slow_cold 4.9 GHz, 290 s, per
+period from 60 to 108 periods). See design failure 7.
+
+One variant was run at three points after this sweep: link B's side 5.8 um (e13, qd deck)
+gave +1.06 deg at typ 4.9 GHz (158 s), +0.96 at typ 5.4 (127 s) and -1.07 at fast_cold 5.9
+(130 s), with 0.35 Vpp at typ 5.4 GHz; it trades the typical hump for the fast corner and
+amplitude and was not taken.
+
+### Gamma in situ
+
+The gm_eff bench (`signoff sim signoff/kudu_quad.toml gm_eff --corner C --at freq_ghz=F
+--samples 0`) runs the whole circuit as quad does, 108 LO periods, and takes the last 8. Each
+inverter's output current is the sum of the channel currents (PSP's `ids`) of its base and its
+seven segments, pmos sourcing minus nmos sinking, so the capacitive currents of its junctions
+and overlaps stay with the nodes. Opposite inverters form a pair, taken differentially: a0
+(inverters 0 and 2 of link A, gate in phase with the capacitor's input), a1 (inverters 1 and 3,
+gate in opposition), b0 and b1 likewise in link B. The drive is the pair's input net (the
+coupling capacitors belong to the inverter). gamma = gm,eff / (w C) with C from a cap_cmim of
+the link's own size on a separate source at that corner.
+
+| run (time) | code | pair | gm,eff mS | xi deg | gate amplitude V | gamma | link C fF |
+|---|---|---|---|---|---|---|---|
+| slow_cold 4.9 GHz (227 s) | 0 | a0 / a1 | 1.109 / 1.000 | 3.5 / 3.0 | 0.224 | 0.928 / 0.837 | 38.8 |
+| | | b0 / b1 | 1.105 / 1.085 | 7.2 / 6.1 | 0.113 / 0.129 | 0.594 / 0.583 | 60.4 |
+| typ 5.4 GHz (136 s) | 4 | a0 / a1 | 1.629 / 1.430 | 5.3 / 4.3 | 0.273 | 1.357 / 1.192 | 35.4 |
+| | | b0 / b1 | 1.577 / 1.599 | 9.6 / 8.5 | 0.184 / 0.206 | 0.845 / 0.856 | 55.0 |
+| slow_hot 5.9 GHz (185 s) | 7 | a0 / a1 | 1.448 / 1.296 | 3.7 / 3.1 | 0.183 | 1.006 / 0.900 | 38.8 |
+| | | b0 / b1 | 1.413 / 1.400 | 7.7 / 6.6 | 0.097 / 0.111 | 0.630 / 0.625 | 60.4 |
+| fast_cold 5.9 GHz (160 s) | 7 | a0 / a1 | 2.119 / 1.885 | 6.3 / 4.8 | 0.314 | 1.791 / 1.594 | 31.9 |
+| | | b0 / b1 | 2.048 / 2.107 | 9.5 / 8.5 | 0.218 / 0.251 | 1.114 / 1.146 | 49.6 |
+
+Read in situ, gamma spreads 1.93 : 1 in link A (pair a0) and 1.88 : 1 in link B, of which the
+capacitor alone gives 1.22 : 1 (38.8 against 31.9 fF). This is wider than the spread read from
+link A's first step (1.47 : 1), because the channel current leaves out the devices' own
+capacitive currents, which the step includes; the model must take both. Link A's two pairs
+differ by 12 % in gm,eff and 1 to 1.5 deg in xi, as the paper's Section 3 expects for a skewed
+input. gm,eff rises with the gate amplitude across the corners (0.11 V to 0.31 V), so the chain
+runs below the amplitude where the limits would hold gm,eff to a current over an amplitude.
+
+These runs were taken with the link inverter's pmos self-bias resistor at 31 kOhm and link
+B's side at 6 um, before the fix of design failure 7. Rerun on the committed sizes:
+
+| run (time) | code | pair | gm,eff mS | xi deg | gate amplitude V | gamma | link C fF |
+|---|---|---|---|---|---|---|---|
+| typ 5.4 GHz (119 s) | 4 | a0 / a1 | 1.630 / 1.448 | 5.2 / 4.3 | 0.271 | 1.358 / 1.207 | 35.4 |
+| | | b0 / b1 | 1.585 / 1.604 | 8.8 / 7.8 | 0.168 / 0.191 | 0.908 / 0.919 | 51.5 |
+
+The output admittance per pair (a second run with the amplitude moved by a known step) is not
+built.
+
+## Damping
+
+Each link carries Nauta's four inverters on each opposite-phase pair (out0 with out2, out1 with
+out3). Every damping inverter is split-gate: its nmos gate is AC-coupled from its net (14 fF,
+five times the two nmos gates it drives) and biased from bnd through 31 kOhm, its pmos gate
+likewise from bpd (24 fF); the self-loaded and the cross-coupled inverter of a net share that
+net's two coupling capacitors. Both halves are mirrors of kq_bias lines (10 uA each at
+typical), so the damping follows the links' gm over the corners instead of the thresholds. The
+idle bench prints each damping inverter's conductance at rest (gm of its nmos plus its pmos)
+and link inverter 0's gm at rest (each device's gm degenerated by its footer or header,
+base plus enabled segments), and their ratio on one net, self-loaded plus cross-coupled over
+the link's gm:
+
+| run | code | each damping inverter | link inverter gm at rest | ratio, link A | ratio, link B | ripple_mvpp |
+|---|---|---|---|---|---|---|
+| idle, slow_cold, 5.9 GHz (139 s) | 7 | 109.4 uS (all 16 within 0.05 uS) | 1641 uS | 0.133 | 0.133 | 3.83 |
+| idle, fast_cold, 5.9 GHz (122 s) | 7 | 216.9 uS | 2722 uS | 0.159 | 0.159 | 0.085 |
+
+Both corners sit inside 0.13 to 0.17. Left out (the planted fault `tests/faults/no_damping.patch`,
+applied to a copy of the project), idle gives:
+
+| sizes | run (time) | ripple_mvpp | verdict |
+|---|---|---|---|
+| self-bias 31 kOhm, link B side 6 um | idle, slow_cold, 5.9 GHz (190 s) | 1101 | fails, as it should |
+| self-bias 15.6 kOhm, link B side 6 um | idle, slow_cold, 5.9 GHz (166 s) | 0.019 | passes |
+| self-bias 15.6 kOhm, link B side 5.8 um | idle, fast_cold, 5.9 GHz (127 s) | 0.000016 | passes |
+| self-bias 15.6 kOhm, link B side 5.8 um | idle, typ, 5.9 GHz (105 s) | 0.00062 | passes |
+| self-bias 15.6 kOhm, link B side 5.8 um | idle, slow_hot, 5.9 GHz (96 s) | 0.012 | passes |
+| self-bias 15.6 kOhm, link B side 5.8 um | idle, slow_cold, 4.9 GHz (297 s) | 0.011 | passes |
+| self-bias 15.6 kOhm, link B side 5.8 um | idle, slow_cold, 5.9 GHz (126 s) | 0.019 | passes |
+
+With the smaller pmos self-bias resistor (design failure 7's fix), the links no longer
+oscillate without their damping at the points run, so the planted fault is no longer caught
+there: see design failure 8.
+
+The conductance figures above were read with the 31 kOhm self-bias resistor. On the committed
+sizes idle gives the same conductances and ratios: 0.133 at slow_cold 5.9 GHz (131 s, ripple
+0.037 mV instead of 3.83 mV, which was the ringing of failure 7) and 0.159 at fast_cold 5.9 GHz
+(113 s, ripple 0.00004 mV).
+
+## Design failures
+
+1. **Start-up device left on (constant-gm cell).** Cause: the detector nmos (1 um) could not pull
+   its node below the start-up device's threshold against a 52 kOhm pull-up, so the start-up
+   nmos kept injecting and set the current itself (node at 0.41 V at typical; current 37 uA
+   at R 12 um and only 19 % less at R 24 um). Fix: detector 16 um, pull-up 208 kOhm; the node
+   then sits at 2 to 24 mV. The chosen delta-VGS cell needs no start-up device at all.
+2. **PTAT cell that is not PTAT.** Cause: at L = 0.13 um the wide device's drain-induced
+   barrier lowering (its drain at vdd minus a pmos VSG) is comparable to the 70 mV of delta-VGS,
+   so the weak-inversion cell followed the supply (2.5 : 1 from slow_cold to fast_cold instead of
+   1.1 : 1). Fix: not fixed in the cell; the comparison moved to the delta-VGS cell, whose trend
+   is at least known and flatter at slow_cold.
+3. **Tight limits starve slow_cold (e6).** Cause: footers and headers at 1.5 times the rest
+   current drop the headroom that slow_cold lacks first; link A's gamma fell to 0.38 there and
+   the core to -16.7 deg. Fix: limits at about 11 times the rest current (e8 onwards).
+4. **Narrow pmos header (e10).** Cause: with the header at 1.2 times the first cut's footer, the
+   pmos half was limited at slow_cold as much as at fast_cold and the spread went back to
+   1.64 : 1. Fix: header at 1.2 times the (raised) footer, 48 uA/um.
+5. **Wider link pmos (e4) and a doubled input stage (e5) do not narrow the spread.** Both only
+   moved every corner's gamma the same way (1.66 and 1.72 : 1) and cost amplitude or power; both
+   were dropped.
+6. **Core steps wobble by about 0.02 deg between windows.** Seen in quad at typical 5.4 GHz:
+   core steps 91.161, 91.166, 91.156 deg over the three windows. Cause not found within the
+   session; its size is that of the simulator's tolerance on the phase nets (reltol 1e-4 of
+   0.5 V is 50 uV, 0.013 deg at 0.22 V). Not fixed.
+7. **Link B rang near 160 MHz at the slow corners.** Seen in the first sweep of the committed
+   sizes: at slow_cold and slow_hot, 5.4 and 5.9 GHz, the core's steps moved by 0.3 to 0.6 deg
+   between windows (slow_cold 5.9 GHz: 0.80, 0.56, 0.22 deg). Per-period DC levels of the qd run
+   at slow_cold 4.9 GHz (290 s) showed b0 and b2 moving in opposition, about 4 mV at about
+   160 MHz, decaying with a time constant near 20 ns. Cause: the link inverter's pmos self-bias
+   (31 kOhm into about 99 fF, 3.0 ns) rings with the rest of the link B loop at the slow
+   corners. Fix: 15.6 kOhm (1.5 ns); the same run then shows 0.09 mV peak-to-peak over the last
+   24 periods (e15, qd, slow_cold 4.9 GHz, 204 s; core step -1.22 deg against -0.84). Quadrupling
+   the damping inverters' gate bias resistors instead (e14, 312 s)
+   left 1.5 mV and cost amplitude.
+8. **The planted fault is no longer caught.** With the damping left out, idle gave 1101 mV at
+   slow_cold 5.9 GHz with the 31 kOhm self-bias resistor, and 0.019 mV with 15.6 kOhm (table in
+   "Damping"). Cause: the resistor from each link node to its pmos gate also loads the node,
+   and 64 uS on each of the eight nodes instead of 32 uS takes the common-mode loop below unity
+   gain at the points run. Not fixed: with 23 kOhm the fault still passes (idle without the
+   damping, slow_cold 5.9 GHz: 0.080 mV; e17, 156 s), so the fault is caught only with a
+   resistor that also lets link B ring (failure 7). The circuit as committed is stable without
+   its damping at the six points run; the fault, or the kick of the idle bench, has to be
+   reconsidered.
+
+## Still open
+
+- The core's phase error is 1.04 deg at typ 4.9 GHz and 1.00 at slow_cold 4.9 GHz against its
+  1.0 deg share: the hump of the two-link response near gamma 1.1 and the 1.47 : 1 spread of
+  link A's gamma leave no margin. A reference with a flatter corner trend (the Vgs/R family
+  with an inverting stage, which needs a compensated loop) is the next lever; it was not built.
+- Link B's nodes carry 0.19 to 0.36 Vpp at the slow and typical corners, against 0.5 Vpp; the
+  input stage at twice its size (e5) gave more amplitude with more spread, so amplitude and
+  spread were not both met.
+- The planted no-damping fault is not caught at the points run since failure 7's fix (failure
+  8).
+- The output admittance per pair (a second run with the amplitude moved by a known step) is not
+  built; the gm_eff bench gives gm,eff, xi and gamma per pair only.
+- Link A's output imbalance stays 1.0 to 1.3 dB; it was not worked on.
+- The buffer currents fall at the slow corners, the reference's own trend.
+- The constant-gm reference was not rerun on the final sizes.
