@@ -68,6 +68,17 @@ test: test-logic test-measure test-rules rules
 quad: deps decoder
 	signoff sim signoff/kudu_quad.toml quad --corner typ --at freq_ghz=5.4 --samples 0
 
+# Datasheet curves from the last sign-off run
+.PHONY: plots
+plots: deps
+	tclsh scripts/kq_plots.tcl build/signoff/kudu_quad/spec doc/plots
+
+# Crossing runs: quad and startup at 5.9 GHz at the six corners that the locked ones leave out
+# Outside CI; the results are recorded in the design notes, failures too.
+.PHONY: crossings
+crossings: decoder
+	signoff run benches/kq_crossings.toml -j 4
+
 # Gamma table of the link inverter pairs in the whole circuit: every corner and the three
 # test frequencies (codes 0, 4, 7)
 gamma-table: decoder

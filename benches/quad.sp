@@ -52,5 +52,8 @@ echo "power_mw = $&power_mw"
 set wr_singlescale
 set wr_vecnames
 wrdata quad.dat v(out_i_p) v(out_q_p) v(out_i_n) v(out_q_n) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+
+* record the run's own cost
+rusage trantime tranpoints rejected
 .endc
 .end

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before the first circuit by reading the specification, the plan, the locked
 limits, the reference paper and the kit's files; nothing was simulated then. A second reading of the
-plan and the specification added three more cases. The table keeps each failing case, its severity,
+plan and the specification added three more cases. The first cut was then reviewed by rerunning its
+quad bench with the core's phase nets read before the buffers (findings C1 to C6), and the second
+version of the plan was reviewed with an ideal eight-node solution of both links (R2-1 to R2-5). The table keeps each failing case, its severity,
 the fix or the reason for none, and the test or run that covers it, with the figure that run gave.
 Figures name their runs; "open" means the case is on the list that CI prints (``signoff/pending``).
 
@@ -117,3 +119,110 @@ Cases of the second reading
      - phase_diff_deg is to be the largest difference of corresponding signed steps; quad already prints
        the four signed steps ``step_1_deg`` to ``step_4_deg``.
      - Not built yet: no model.
+
+Findings of the review of the first cut
+---------------------------------------
+
+Figures of the second cut are from the schematic with estimated wire loads unless they say extracted.
+"Design run" means ``signoff sim signoff/kudu_quad.toml BENCH --corner C --at freq_ghz=F --samples 0``,
+one thread, recorded in the block's notes with its time; "sign-off run" means CI's ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - C1
+     - quad measured before the circuit settled: 0.77° after 100 LO periods at typ 5.4 GHz, 0.08° after
+       300, the core unchanged at 0.74°.
+     - high
+     - quad takes three 8-period windows (84 to 108 periods), prints the remainder of every signed step,
+       of the imbalance and of the swing, for the outputs and the core, and stops when a figure does not
+       decay or a step's remainder exceeds 0.02°. Every bias time constant is at most 4 ns.
+     - ``make test-measure``: a drift of 0.6·exp(−t/0.5 ns)° is predicted within 0.003°, drifts of
+       1.0·exp(−t/16 ns)° and 0.05°/ns stop the script. The first cut's own typ 5.4 GHz record is
+       rejected (step 1 still 0.29° from its end value). Sign-off run: see the README's results.
+   * - C2
+     - The buffers gave no swing at slow_cold and slow_hot (1 to 11 mV).
+     - critical
+     - kq_buffer is three split-gate stages, each nmos gate on a mirror of kq_bias, each pmos gate
+       self-biased; both gates AC-coupled.
+     - Buffer alone at 5.9 GHz from a 0.46 to 0.49 Vpp node (design runs, ``doc/notes/buffer.md``):
+       1.16, 0.91, 0.88 and 1.33 Vpp at typ, slow_cold, slow_hot and fast_cold. In the whole circuit the
+       core gives only 0.19 to 0.22 Vpp at the slow corners, so the outputs still miss there: open.
+   * - C3
+     - The buffers' AM-to-PM turned the core's −3.07° and 0.42 dB into −5.0° at fast_cold 5.4 GHz.
+     - high
+     - Fewer stages (three) and a core imbalance held near 0.4 dB; the core's own error is now within
+       about 1°.
+     - Buffer alone: 1.7 to 2.8°/dB against 0.5°/dB, open. Whole circuit at typ 5.4 GHz (design run):
+       outputs 1.23° against the core's 1.22°, 0.007 dB.
+   * - C4
+     - The core's fast corner was the outlier: −2.23 to −3.43° at fast_cold; the link inverter's pmos
+       half carried no limit.
+     - high
+     - One reference for every line (kq_bias, delta-VGS); footer and header limits at about 11 times the
+       rest current; link capacitor sides 4.8 and 5.8 µm from 14 settled stagger runs.
+     - Core phase error at every corner and frequency (design runs, ``doc/notes/core.md``): at most
+       1.04° (typ 4.9 GHz), −0.11 to −0.88° at fast_cold. Link A's Γ spread 1.47 : 1.
+   * - C5
+     - The Γ table of a bare inverter (drain pinned by 10 pF, 40 periods) did not describe the circuit.
+     - medium
+     - The gm_eff bench runs the whole circuit as quad does and takes each pair's gm,eff and ξ from the
+       sum of its devices' channel currents; link A's two pairs apart.
+     - gm_eff, typ 5.4 GHz (design run, 119 s): Γ 1.358 and 1.207 for link A's pairs, 0.908 and 0.919
+       for link B's. The output admittance per pair is not built yet.
+   * - C6
+     - The short benches cost as much as quad runs; noise and isolation each ran a full transient.
+     - medium
+     - startup steps at most 0.5 ns (20 s a run at slow_cold, was 205 s); idle at most 20 ps (42 s);
+       noise takes its carrier after 64 periods and isolation runs 40 periods. CI prints each sign-off
+       run's CPU-minutes beside its wall time.
+     - CPU table in the design notes; CI's printed CPU-minutes.
+
+Findings of the second review of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - R2-1
+     - Damping inverters on their thresholds: too weak at slow_cold or too strong at typical.
+     - high
+     - Split-gate damping inverters biased from kq_bias (lines bnd and bpd).
+     - idle at code 7 prints each damping inverter's conductance at rest: 0.133 of the link's gm at rest
+       at slow_cold 5.9 GHz (109.4 µS against 1641 µS) and 0.159 at fast_cold 5.9 GHz (216.9 µS against
+       2722 µS), inside 0.13 to 0.17. The planted fault that leaves the damping out is no longer caught by
+       idle, because the links are now stable without it: listed in ``signoff/pending``.
+   * - R2-2
+     - A two-window settling check passes a slow drift.
+     - high
+     - Three windows and the remainder from the ratio of the second change to the first (C1).
+     - ``make test-measure``: the 16 ns drift stops the script.
+   * - R2-3
+     - The CPU budget did not hold at its own ceilings.
+     - high
+     - Short benches shortened (C6); the CPU table run by run in the design notes.
+     - CI prints the CPU-minutes of each sign-off run. A quad run takes 130 to 230 s on the second cut's
+       schematic, against the 90 s target, and about 4 minutes on the extracted core: open.
+   * - R2-4
+     - The phase-error split did not close at the buffer's own limit.
+     - medium
+     - quad prints the core's imbalance; the core is held near 0.4 dB.
+     - Core imbalance at most 0.40 dB (slow_cold 4.9 GHz, design run).
+   * - R2-5
+     - The model's buffer term had no source in CI.
+     - medium
+     - The model bench is to measure each buffer path in its own whole-circuit runs.
+     - Not built yet: the model is open.
+

@@ -7,18 +7,22 @@ inverter-based InC polyphase filter: the resistors of a two-link RC polyphase fi
 designed by effective transconductance, as in *A polyphase filter based on CMOS inverters* (Tillman and
 Sjöland, Sections 2 and 3).
 
-This is the first cut on transistors. It does its job at the typical corner; the slow corners, the
-mismatch row, the layout, the model and the logic flow are still open, and every open item stands in
+This is the second cut. One bias block, kq_bias, now feeds every stage; the link inverters are limited
+on both halves; the buffer is three split-gate stages; and the filter core is drawn, DRC clean and LVS
+matched. The core meets about 1° at every corner on the schematic, but the whole generator still misses
+several rows, and the drawn core does not work yet at its extracted wire loads. Every open item stands in
 `signoff/pending`, which CI prints.
 
 ```
-            cap_cmim                       kq_core
+            cap_cmim                       kq_core (drawn)
  lo_p ──||──►[INV]─ p ─┐    ┌───────────────┐      ┌───────────────┐      ┌─[BUF]──► out_i_p
  lo_n ──||──►[INV]─ n ─┴──► │  InC link A   │ ───► │  InC link B   │ ───► ├─[BUF]──► out_q_p
            kq_input         │ 4 inv + 4 C   │      │ 4 inv + 4 C   │      ├─[BUF]──► out_i_n
-                            │ + band bank   │      │ + band bank   │      └─[BUF]──► out_q_n
-                            └───────▲───────┘      └───────▲───────┘     kq_buffer (vdd_buf)
- band[2:0] ──► kq_band_decoder ─────┴── en[7:1], en_b[7:1] ┘
+               ▲            │ + band bank   │      │ + band bank   │      └─[BUF]──► out_q_n
+               │            └──▲────────▲───┘      └──▲────────▲───┘     kq_buffer (vdd_buf)
+ kq_bias ──────┴───────────────┴─limit  │   ──────────┴─limit  │               ▲
+    └──────────────────────────────────────────────────────────────────────────┘
+ band[2:0] ──► kq_band_decoder ─────────┴── en[7:1], en_b[7:1] ┴
 ```
 
 ## Results
@@ -76,48 +80,58 @@ alone. On sg13_lv at 1.08 V and -40 C, the sum of the two thresholds is close to
 self-biased inverter hardly conducts there while at ff and 1.32 V it runs class A: its gm,eff moves 3.5 : 1
 (see the design notes, section "Why the link inverter is split-gate and current-limited"). kudu-quad therefore:
 
-- splits each link inverter's gates: the nmos gate sits on a bias line that follows the nmos threshold,
-  the pmos gate is self-biased from the output, and footers limit the average current, so gm,eff follows
-  a limit current instead of the thresholds;
-- AC-couples every link inverter's gates through their own cap_cmim, each with its own rppd bias, so no
+- biases every stage from one reference, kq_bias (a delta-VGS cell with no zero-current state), mirrored
+  to the input stage, to both links, to the damping inverters and to the four buffers, so that the
+  currents track each other over the corners;
+- splits each link inverter's gates: the nmos gate sits on a bias line, the pmos gate is self-biased from
+  the output, and an nmos footer and a pmos header limit the current of both halves, so gm,eff follows
+  the reference instead of the thresholds;
+- AC-couples every inverter's gates through their own cap_cmim, each with its own rppd bias, so no
   trip-point offset passes from stage to stage;
-- tunes gm with a band bank of seven source-switched unit segments in every link inverter, set by a
-  decoder of kit standard cells from a 3-bit code, at every corner from the same table;
-- damps the common-mode patterns of each link with Nauta's four-inverter arrangement;
+- tunes gm with a band bank of seven switched unit segments in every link inverter, set by a decoder of
+  kit standard cells from a 3-bit code, at every corner from the same table;
+- damps the common-mode patterns of each link with Nauta's four-inverter arrangement, split-gate and
+  biased from kq_bias;
 - splits the gates of the input stage in the same way, which a plain self-biased inverter could not give
   gain at the slow corner;
-- drives each mixer switch gate (40 um) through a buffer of five AC-coupled, self-biased stages from its
-  own supply pin `vdd_buf`.
+- drives each mixer switch gate (40 um) through a buffer of three AC-coupled split-gate stages biased
+  from kq_bias, from its own supply pin `vdd_buf`.
 
 ## Building and testing
 
 The project needs the `signoff` command, the project's sign-off tool, installed on this machine; only its
 last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed stands in
-`signoff/pending`. It also needs ngspice 45, Yosys with `read_slang`, Icarus Verilog, Tcl 8.6 with tcllib,
-and the IHP SG13G2 kit under `$PDK_ROOT`.
+`signoff/pending`. It also needs ngspice 45, Magic, KLayout's Python module (`$PYTHON_EXE`), Yosys with
+`read_slang`, Icarus Verilog, Tcl 8.6 with tcllib, gnuplot, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Both commands below install the Debian packages they use when they are missing (`make deps`).
 
 Run the main job, the whole circuit at typical and 5.4 GHz, which prints its figures:
 
     make quad
 
 Run the tests (band table readers in Tcl, SystemVerilog and ngspice, the decoder's RTL and gate
-netlist, and the measurement scripts on synthetic waveforms):
+netlist, the measurement scripts on synthetic waveforms, the rule checks and the phase-net balance bench
+on generated layouts, and the rule checks on the drawn core):
 
     make test
 
-`make gamma-table` reruns the gm,eff bench of a link inverter at every corner and test frequency.
-`.ci/run` builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending` and its own time.
+`make layout` draws the core into `build/layout/kq_core.gds`, and `make layout-png` redraws its
+picture. `make gamma-table` reruns the in-situ gm_eff bench at every corner and test frequency.
+`make crossings` runs quad and startup at the six crossing corners (outside CI). `make plots` draws the
+datasheet's curves from the last sign-off run. `.ci/run` builds everything, runs `make test`, then
+`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, each sign-off run's wall
+time and CPU-minutes, and its own time.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE subcircuits |
+| layout/ | the Magic script that draws kq_core, the EXTBlock fix-up, the layout picture and the phase-net balance bench |
 | rtl/ | the band decoder, its synthesis script and netlist converter, and the band table package |
-| benches/ | plain ngspice decks: quad, startup, idle, gm_eff, noise, isolation; buffer/ holds the buffer's design decks |
-| scripts/ | measurement scripts in Tcl, product code |
+| benches/ | plain ngspice decks: quad, startup, idle, gm_eff, noise, isolation; the crossing configuration; buffer/ holds the buffer's design decks and their configuration |
+| scripts/ | measurement scripts in Tcl, the project's own rule checks, the plot script |
 | data/ | the band table |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests, their own inputs in tests/cases/, and the planted fault in tests/faults/ |
-| doc/ | design notes, the buffer's notes, the measurement definitions and the design review table |
+| signoff/ | the sign-off configurations (the whole generator, and the drawn core alone), the locked limits, the shared benches and cells in parts/, and the pending list |
+| tests/ | tests, their own inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design notes, the blocks' notes in notes/, the measurement definitions, the design review table, the plots in plots/ and the core's picture |

@@ -24,9 +24,12 @@ have to fall on a time point. The error grows with the square of the largest tim
 8 periods, a largest step of 2 ps costs at most 0.002 degrees and 0.0003 dB, and 4 ps costs 0.01 degrees,
 so you should hold the transient's maximum step to 2 ps or less.
 
-The default window is the last 8 whole LO periods that end at the last sample. You can ask for another
-count with `--periods N`, or for all whole periods from a start time with `--from TIME_NS`. The file must
-cover at least 2 whole periods and at least the periods asked for.
+The quad script takes three equally long windows in a row, 8 whole LO periods each by default, the last
+one ending at the last sample: its figures come from the last window, and the other two show whether the
+circuit has settled (section Settling). You can ask for another window length with `--periods N`, for
+windows that start at a given time with `--from TIME_NS` (the whole periods from there to the end, split
+into three), or for the last window alone with `--windows 1`. The gm_eff script takes the last 8 periods.
+The file must cover at least 2 whole periods and at least the periods asked for.
 
 ## Input files
 
@@ -53,7 +56,7 @@ too few periods.
 Run the script on the quad bench's file with the LO frequency in GHz:
 
     tclsh scripts/kq_quad.tcl quad.txt 5.4
-    tclsh scripts/kq_quad.tcl quad.txt 5.4 --periods 4
+    tclsh scripts/kq_quad.tcl quad.txt 5.4 --periods 4 --core b0,b1,b2,b3
 
 It reports progress on stderr and prints each figure once on stdout as `name = value`. The four outputs
 are taken in their lagging order I+, Q+, I-, Q- (`out_i_p`, `out_q_p`, `out_i_n`, `out_q_n`). The lag of
@@ -69,6 +72,12 @@ an output behind the one before it is the phase of the earlier output minus its 
 | swing_min_vpp | V | the smallest single-ended peak-to-peak of the four outputs |
 | step_1_deg to step_4_deg | degree | the four lags I+ to Q+, Q+ to I-, I- to Q- and Q- to I+ |
 | amp_i_p_v, amp_q_p_v, amp_i_n_v, amp_q_n_v | V | the fundamental amplitude of each output |
+
+With `--core I_P,Q_P,I_N,Q_N` the script also reads the core's four phase nets, in the same lagging order
+(the quad bench passes `b0,b1,b2,b3`, link B's outputs before the buffers), and prints every figure of the
+table again for them with the prefix `core_` (`core_phase_err_deg`, `core_amp_imb_db`,
+`core_swing_min_vpp`, `core_step_1_deg` and so on). A miss can then be placed in the filter core or in the
+buffers. A named core net that is absent from the file stops the script like a missing output.
 
 **order_ok** tells whether the generator works at all. A swapped pair of outputs or a reverse rotation
 makes at least one step negative or close to a half period, and the figure drops to 0.
@@ -90,6 +99,31 @@ reading would report an output with more harmonic content as larger even at an e
 including the interpolated window ends, and the smallest of the four. Unlike the other figures it is a
 peak value, because the specification's swing is the voltage that the mixer switch sees. A time step of
 2 ps reads the peak-to-peak of a 0.6 V sine at 5.9 GHz low by at most 0.8 mV.
+
+## Settling
+
+A figure taken before the circuit has settled under signal is not a figure. The first cut read 0.77
+degrees after 100 LO periods and 0.08 degrees after 300, because its buffers' bias moved with a time
+constant near 16 ns, and a check of the difference between two windows passes such a slow drift. The
+script therefore measures every figure in each of the three windows, F1, F2 and F3, and takes the
+changes d1 = F2 - F1 and d2 = F3 - F2. For a figure that settles exponentially, the ratio r = d2 / d1 lies
+between -1 and 1, and F3 is still d2 r / (1 - r) from its end value. That remainder is printed for each
+signed step, for the imbalance and for the swing, of the outputs and of the core:
+
+| figure | unit | definition |
+|---|---|---|
+| settle_step_1_deg to settle_step_4_deg | degree | what is still to come on each step, d2 r / (1 - r) |
+| settle_amp_imb_db | dB | the same for amp_imb_db |
+| settle_swing_min_vpp | V | the same for swing_min_vpp |
+| core_settle_... | | the same for the core's phase nets |
+
+A change d2 within a floor counts as settled, and its remainder is d2 itself. The floors are 0.02
+degrees, 0.01 dB and 5 mV. The phase floor is the scatter that the simulator leaves between windows of a
+settled core at typical with a relative tolerance of 1e-4, so a smaller remainder cannot be told from
+zero in these runs. The script stops with an error, and prints no figure, when a change above its floor
+does not shrink (|r| of 1 or more) or when a step's remainder exceeds 0.02 degrees, the settling line of
+the phase error budget. It names each figure that failed and logs the three values of every figure, so
+you can see which block has not settled.
 
 ## Transconductance figures
 
@@ -135,7 +169,10 @@ They print one line for each case and close with `N passed, N failed`, and they 
 case fails. The synthetic waveforms are written by `tests/cases/measure/make_cases.tcl` on a
 non-uniform time grid (steps of 0.4 to 2.2 ps from a fixed-seed generator) with a 10% third harmonic, and
 the first test checks that the committed files are exactly what the generator writes. The known answers
-are exact quadrature at 5.4 and 5.9 GHz, 1 degree skews of Q+, Q- and I- (phase_err_deg 1.000 and
+are exact quadrature at 5.4 and 5.9 GHz, a Q+ lag of 0.6 exp(-t / 0.5 ns) degrees whose remainder the
+script must predict within 0.003 degrees, a lag of 1.0 exp(-t / 16 ns) degrees and a steady ramp of 0.05
+degrees per ns, which must both stop the script, the core's nets beside exact outputs with Q+ 1 degree
+late and I- 1 dB high, 1 degree skews of Q+, Q- and I- (phase_err_deg 1.000 and
 phase_iq_deg of +0.5 or -0.5 within 0.01 degrees, the I- case at 4.9 GHz), swapped and reversed phase orders, steps of 50 and 40
 degrees on either side of the order limit, 0.3 dB and 0.44 dB amplitude steps with the largest and the
 smallest output in different places, a factor of 2 up and down (6.02 dB), equal fundamentals with unequal

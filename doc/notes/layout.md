@@ -1,0 +1,271 @@
+# Layout of kq_core
+
+kq_core is drawn by one Magic script, `layout/kq_core.tcl`, from the IHP kit's device generators
+(sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd of the kit's Magic library). The device sizes stand in one
+table at the top of the script, as the schematic gives them. The script writes
+`build/layout/kq_core.gds`, and because Magic leaves EXTBlock out of the rppd cells that it writes, it
+then runs `layout/kq_extblock.py`, which puts EXTBlock over each rppd body. You build it from the
+project's root with `make layout`, which runs
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/kq_core.tcl
+
+in about 6 s. `layout/kq_render.py` draws the picture below from that GDS. No GDS, Magic view or
+extracted netlist is committed. `signoff run` checks the GDS that is there and does not rebuild it, so
+run `make layout` first.
+
+![kq_core layout](../kq_core_layout.png)
+
+## Floorplan
+
+Link A is a row at the bottom, and link B is the same row upside down at the top. Each row holds, from
+left to right, the seven band switches of the link, a dummy inverter, the four link inverters in phase
+order (outputs 0 to 3), a second dummy inverter, and the two damping cells (outputs 0 and 2, then 1 and
+3). The two link capacitor arrays lie between the rows, over the inverters, with link A's phase lines
+below them and link B's above them. The core is 305.8 µm × 224.8 µm (68,500 µm² by signoff's count).
+
+Every cell of a row is drawn in one frame, so that the cells abut. A cell has an nmos row over a vss
+rail with its substrate ties and a pmos row under a vdd rail with its well ties. Metal3 tracks run
+along the cell in three channels: below the nmos row for nmos drains and sources, between the rows for
+gates, and above the pmos row for pmos drains and sources. Each terminal reaches its track on a short
+Metal2 stub. In the gate channel the nmos gate nets lie below the pmos gate nets, so that no two gate
+stubs cross. The frame's buses (bn, bnd and bpd below the nmos row, fb, f1 to f7, pb and h1 to h7
+between the rows) run through every cell of a row, so abutment joins them. A net that leaves a cell
+comes out on a Metal4 spine at the right of the rows.
+
+The nets that carry the signal (a link inverter's `out`, a damping cell's two outputs) take the tracks
+next to the device rows, with an empty track beside each, so that their stubs are the shortest in the
+cell. nmos devices sit at the bottom of their row and pmos devices at the top of theirs, next to the
+channel that their drains and sources go to. In a damping cell the two outputs swap their order
+between the two channels, and their spines stand with a vss spine between them and a free place on
+each side, so that both outputs see the same neighbours. In a link inverter a free place separates the
+`out` spine from the `gp` spine.
+
+A link inverter holds its base pair, footer, header and seven segments in the two rows, with the limits
+at the left and the devices on `out` next to the `out` spine. The base pair has `out` on its inner
+strips. The gate coupling capacitors are stacked over the spines, and the gate bias resistors lie below
+the vss rail, each in three series pieces (20 µm for the nmos bias, 10 µm for the pmos bias), the pmos
+one nearest the rail because it ends on `out`. A damping cell is drawn the same way with its four
+capacitors and four resistors. The dummy inverters hold the same devices as a link inverter with every
+terminal on its rail, so that the first and the last link inverter of a row see the same neighbours as
+the middle two.
+
+## Link capacitors
+
+Each link capacitor is split into four equal unit cells of half its side (2.4 µm for link A, 2.9 µm for
+link B), and each link's sixteen units form a 4 × 4 common-centroid array inside a ring of 20 dummy
+units. Every row and every column of the inner array holds one unit of each capacitor:
+
+| row | column 1 | column 2 | column 3 | column 4 |
+|---|---|---|---|---|
+| 1 | C0 | C1 | C2 | C3 |
+| 2 | C2 | C3 | C0 | C1 |
+| 3 | C1 | C0 | C3 | C2 |
+| 4 | C3 | C2 | C1 | C0 |
+
+Each unit's bottom plate leaves on a Metal5 tab to a Metal4 drop, and its top plate leaves on TopMetal1
+to an island with a via stack down to a Metal2 drop, both in the gap right of its column, one slot per
+plate. Top-plate and bottom-plate drops alternate, so that no two drops on one metal run side by side.
+A bottom plate takes the slot of its row. In link B a top plate does too; in link A, where C0 and C1
+share the top net p and C2 and C3 share n, the top plates of a column take their slots in the order C0
+to C3 in columns 2 and 4 and C2, C3, C0, C1 in columns 1 and 3, so that only one p drop and one n drop lie side
+by side in a column. The dummies' plates are shorted and joined around the ring on Metal5 to vss. A
+ring left floating is a node held only by capacitors, which stalls ngspice's operating point (see the
+design failures).
+
+## Phase nets
+
+The phase nets run on Metal3 lines at a pitch of 1.6 µm: link A's group (vss, p, n, a0 to a3, vss)
+below the arrays and link B's group (vss, a0 to a3, vss, b0 to b3, vss) above them. The lines of one
+class (p and n, a0 to a3, b0 to b3) in a group have the same length and end at the last riser of their
+class, and vss lines end every group of four, so the four nets of a link see the same neighbours. The
+inverters' outputs and inputs, the damping cells and the array drops reach the lines on vertical
+Metal4 and Metal2 runs. Link A's outputs cross from the lower group to the upper one right of the
+arrays, 3 µm apart, so that the upper a lines end at link B's last input. A step of the placement
+moves the arrays until no vertical run comes within 0.5 µm of another net's run on the same metal.
+
+## Sign-off
+
+`signoff run signoff/kq_core.toml` checks the core alone: zero DRC errors in the kit's KLayout deck, an
+LVS match, the extraction with capacitance only, and one row on the drawn core, phase_net_balance. Its
+bench, `layout/kq_balance.py`, reads the extracted netlist and prints the largest difference in wiring
+capacitance between the four phase nets of one link, relative to their mean. The limit is 2%, and the
+drawn core gives 0.67%. The area goal is 71,000 µm², 3.6% above the drawn 68,500 µm². The bench's
+tests (`tests/rules/kq_balance_test.py`) feed it netlists with a known spread, with the larger value
+first and last and in either link, and a missing file, a missing net, a garbled value and a netlist
+without kq_core or cut short, which must fail.
+
+The table gives the run on this layout in a clean copy of the project (`make layout`, 7 s, then
+`signoff run signoff/kq_core.toml`). It ended SIGNOFF PASS in 26 s.
+
+| check | result | time |
+|---|---|---|
+| DRC, KLayout deck of the kit | 0 errors | 11 s |
+| LVS, Magic and netgen | circuits match uniquely: 716 MOS fingers (200 of them in the shorted dummies), 104 cap_cmim, 96 rppd pieces | 15 s |
+| extraction, capacitance only | 4,530 capacitors | 5 s |
+| phase_net_balance | 0.673% (limit 2%) | 13 s with the extraction |
+| planted fault | caught by phase_net_balance (51.7%) | 11 s |
+
+The schematic matches the layout with two changes that it now holds: kq_core has no instance of the
+estimated wire loads (kq_core_wires), and each link capacitor is four parallel unit capacitors of half
+the side, because netgen adds the areas and the perimeters of parallel cap_cmim and compares both
+within 1%, and four units have twice the perimeter of one capacitor of the same area.
+
+## Extracted capacitance of the phase nets
+
+Total capacitance of each phase net in the extracted netlist, with the parts to the supplies, to the
+other phase nets and to the nodes inside the cells (fF):
+
+| net | total | to vss and vdd | to other phase nets | to other nodes |
+|---|---|---|---|---|
+| p | 47.9 | 22.2 | 18.8 | 6.8 |
+| n | 48.3 | 19.3 | 22.1 | 6.9 |
+| a0 | 95.4 | 37.8 | 37.3 | 20.3 |
+| a1 | 95.5 | 31.2 | 44.0 | 20.3 |
+| a2 | 95.8 | 30.7 | 44.1 | 21.0 |
+| a3 | 96.1 | 40.8 | 34.5 | 20.8 |
+| b0 | 63.2 | 26.1 | 20.3 | 16.9 |
+| b1 | 63.6 | 20.3 | 26.4 | 16.9 |
+| b2 | 63.4 | 19.3 | 26.5 | 17.6 |
+| b3 | 63.4 | 24.9 | 21.2 | 17.4 |
+
+The four nets of each link agree within 0.7 fF (a0 to a3) and 0.4 fF (b0 to b3).
+
+Where an a net's 96 fF sit, from each cell extracted alone and from the core's own wiring extracted
+with the cells as subcells (Magic, capacitance only; the parts overlap a little at the cells' edges):
+
+| part | a net | b net | p, n |
+|---|---|---|---|
+| lines, crossovers and risers between the cells | 36 to 38 | 21 | 20 |
+| link inverter, `out` (its driver) | 19.1 | 19.1 | |
+| link inverter, `in` (each inverter that it drives) | 4.0 | | 2 × 4.0 |
+| damping cell, one output | 11.0 | 10.7 | |
+| capacitor array of link A | 11.4 | | 19.7 |
+| capacitor array of link B | 13.7 | 12.5 | |
+
+The cells alone put about 59 fF on every a net and 42 fF on every b net before any wire joins them.
+
+### Steps
+
+Each step was built with `make layout` (about 6 s) and extracted with
+`signoff extract signoff/kq_core.toml kq_core` (about 5 s, which checks LVS first); the figures are the
+totals of `layout/kq_balance.py` and of the same netlist's p and n (fF), and the balance row's figure.
+
+| step | a0 to a3 | b0 to b3 | p, n | balance |
+|---|---|---|---|---|
+| first floorplan, sizes of 03:59 | 129.7 to 131.5 | 88.7 to 89.7 | 62.8, 61.8 | 1.39% |
+| signal nets on the tracks next to their rows | 113.3 to 116.1 | 72.4 to 74.3 | 62.8, 61.8 | 2.68% |
+| damping outputs in swapped order in the pmos channel | 113.6 to 115.8 | 72.6 to 74.1 | 62.8, 61.8 | 1.95% |
+| lines of each class only as long as their risers reach | 108.1 to 110.5 | 69.9 to 72.0 | 56.2, 55.2 | 2.89% |
+| damping spines vss, a, b | 110.0 to 111.1 | 71.8 to 72.6 | 56.2, 55.2 | 1.07% |
+| pmos bias resistor nearest the rail | 109.2 to 110.3 | 71.0 to 71.7 | 56.2, 55.2 | 1.09% |
+| link A's top-plate drops in the order of their capacitors | 109.2 to 110.4 | 71.0 to 71.7 | 50.0, 50.2 | 1.09% |
+| an empty track beside each signal track | 107.8 to 109.0 | 69.6 to 70.3 | 50.0, 50.2 | 1.12% |
+| crossovers 3.0 µm apart instead of 0.8 µm | 105.6 to 106.8 | 69.6 to 70.3 | 50.0, 50.2 | 1.13% |
+| link B's capacitors of 5.8 µm (the schematic's change of 04:10) | 105.5 to 106.4 | 69.0 to 70.3 | 50.1, 50.3 | 1.74% |
+| a vss line between link B's inputs and outputs | 105.6 to 106.7 | 70.4 to 71.1 | 50.1, 50.3 | 0.99% |
+| pmos devices at the top of their row | 100.7 to 101.7 | 65.5 to 66.2 | 50.1, 50.3 | 0.97% |
+| all four crossovers right of the arrays | 97.5 to 98.9 | 65.5 to 66.2 | 50.1, 50.2 | 1.46% |
+| damping spines a, free, vss, free, b | 95.6 to 96.9 | 63.7 to 64.2 | 50.1, 50.2 | 1.32% |
+| a free place between the inverter's gp and out spines | 95.3 to 96.1 | 63.2 to 63.6 | 50.2, 50.3 | 0.83% |
+| link A's top-plate drops paired by net in every column | 95.4 to 96.1 | 63.2 to 63.6 | 47.9, 48.3 | 0.67% |
+
+Tried and not kept, each against the step before it:
+
+| change | a0 to a3 | b0 to b3 | p, n | why not kept |
+|---|---|---|---|---|
+| lines at 2.4 µm pitch | 110.2 to 113.0 | 71.7 to 73.3 | | 3 fF for 6.4% more area; 3.2 µm gave more |
+| lines on Metal5 | 111.3 to 113.0 | 71.5 to 73.6 | 50.8, 51.0 | more, not less: the via stacks and the Metal4 runs under the lines |
+| link B's inputs straight down to one lower group, the arrays at its sides | 99.4 to 103.5 | 76.3 to 79.9 | 56.6, 56.8 | a nets 6 fF less, b nets 9 fF and p, n 6 fF more, balance 4.6% |
+| link inverter spines at 2.0 µm pitch | 107.8 to 108.5 | 69.3 to 70.3 | 50.5, 50.6 | no gain, row 9.6 µm longer |
+| 0.9 µm slots in the arrays | 101.1 to 103.1 | 63.1 to 64.0 | 51.0, 50.9 | a nets 0.5 fF more, balance 1.96% |
+| second damping cell turned sideways | 97.9 to 99.4 | 66.0 to 66.7 | | its outputs lie mid-cell, so no gain; ContBar errors |
+| pmos drain and source vias at the top of their strips | 100.3 to 101.2 | 65.1 to 65.7 | | 0.5 fF for 252 M1.b and 336 M2.b errors |
+
+## The project's own rule checks
+
+`scripts/kq_rules.py` measures LU.b and the wide-line spacing rules on the drawn core (`make rules`),
+prints its figures and the number of violations, and exits non-zero on a violation or on a layout that
+is missing or cannot be read. On this layout:
+
+| rule | figure | violations |
+|---|---|---|
+| LU.b, largest distance from N+ outside NWell to a contacted substrate tie | 13.41 µm (limit 20 µm), 250 N+ areas, 114 ties | 0 |
+| Metal1 beside lines wider than 0.3 µm, run above 1 µm | 4 wide lines, no neighbour within 0.44 µm | 0 |
+| Metal2 to Metal5 beside lines wider than 0.39 µm, run above 1 µm | 252 wide lines, closest neighbour 0.400 µm (limit 0.24 µm) | 0 |
+| Metal1 to Metal5, width and run above 10 µm | no such line | 0 |
+| TopMetal2 beside lines wider than 5 µm, run above 50 µm | no such line (the core has no TopMetal2) | 0 |
+
+Its tests (`make test-rules`, about 2 s) draw their own layouts: one clean layout with each rule met at
+its limit, a tie at 19.5 µm and one at 21.5 µm, no tie at all, a Metal1 and a Metal3 line at 0.02 µm
+under their wide spacing, a 10 µm Metal2 plate at 0.5 µm, a TopMetal2 pair at 4 µm, and a missing and
+a garbled file. All ten pass, and the nine tests of the balance bench pass.
+
+## Planted layout fault
+
+`tests/faults/dummy_on_b3.patch` ties every terminal of link B's right-hand dummy inverter to b3 instead
+of its rails. LVS still matches, because a shorted dummy is dropped, but b3 goes from 63.4 fF to
+100.8 fF of wiring and carries the 50 shorted MOS of the dummy, while b0 to b2 stay within 0.1 fF of
+their values. phase_net_balance reads 51.7% and fails, which is the [[fault]] entry of
+`signoff/kq_core.toml`. The whole generator's phase_error row would see the same fault only once the
+extracted core does its job (see below).
+
+## Design failures
+
+| failure | cause | fix |
+|---|---|---|
+| TopMetal1 width errors on 2.0 µm units (link A's first size) | the generator draws the top plate's TopMetal1 0.2 µm inside each edge of the MIM, 1.6 µm wide against the rule's 1.64 µm | each unit's top plate is covered by a TopMetal1 strip 1.64 µm high |
+| Via4 too close to the MIM | a Via4 must stay 0.81 µm from a MIM (Magic's MIM.i), and the plate's own margin is 0.6 µm | Metal5 tabs carry the bottom plates' vias outside the plate |
+| TopVia1 enclosure (TV1.d) at the array islands | the island's via sat 0.5 µm off the strip's centre line | the island is centred on the strip |
+| rppd extracted as no device | Magic writes no EXTBlock, and an rppd drawn without its guard ring is not extracted at all | EXTBlock added to the GDS by kq_extblock.py; the guard ring kept |
+| Metal2 spacing between gate stubs | an nmos stub to a high gate track passed a pmos stub to a lower one at the same x | nmos gate nets below the shared ones, pmos gate nets on top; track pitch 0.52 µm |
+| LVS mismatch on the link capacitors | four unit cells have twice the perimeter of the schematic's single capacitor | the schematic has four unit capacitors per link capacitor |
+| 100 fF and more on each phase net in the first floorplan | 413 µm phase lines between vss shields at 0.5 µm, capacitor arrays at the far left | shields dropped, lines at 1.6 µm pitch between the link rows, arrays over the inverters: a-nets from 216 fF to 128 fF |
+| in-to-out coupling of 15 fF in the arrays | both plates of a unit came down on neighbouring Metal4 drops | top plates on Metal2 drops, bottom plates on Metal4 |
+| 1.2 fF to 4.7 fF of imbalance between the phase nets | `out` spine next to `gn`, and a riser beside a spine | spines of the link inverter and the damping cell at 1.2 µm pitch, `out` farthest from `gn` |
+| operating point lost on the extracted core, a quad run 30 times as long | nodes held only by capacitors: the dummy capacitors' plates, and the body of every rppd piece, which Magic extracts as a node of its own | dummy ring tied to vss; for the bodies, a simulation of the extracted core needs the ngspice option rshunt=1e12 (5 periods at slow_cold: 516 s without it, 16 s with it, the same waveforms) |
+| LVS mismatch on the pmos gate bias resistor (60 µm drawn, 30 µm in the schematic) | the script's size table had one length for every bias resistor | a length per resistor, rbp_l in the table |
+| balance 2.7% once the signal nets took the tracks next to the rows | a damping cell's second output got the farther track in both channels, and its spine stood next to a gate spine | the outputs swap their order between the channels; spines a, vss, b |
+| LVS mismatch, a damping cell's gate nets split | with a gate spine first, the Metal5 tab of a capacitor's bottom plate missed its plate, which covers only the four spines nearest the capacitors | gate spines kept in those four places, the outputs and vss left of them |
+| n shorted to a0 with the lines on Metal5 | the via stack of an M2 drop puts a Metal4 pad on the line, 0.3 µm from another net's Metal4 riser; the placement check compares runs on one metal only | a check that kept Metal4 runs 0.55 µm from an M2 drop's landing cleared it, but Metal5 lines gave more capacitance, so the lines stayed on Metal3, where an M2 drop lands with one via and the check is not needed |
+| M1.b and M2.b errors after moving the pmos devices up | the pins of a generator cell moved with Magic's move were read at the old place, so the stubs' pads missed the strips | each pmos is placed anew at its final height |
+| DRC errors seen after a change that had been undone | `signoff run` checks the GDS in build/ and does not rebuild it | `make layout` before every run |
+| balance 1.74% with link B's 5.8 µm capacitors | b0 had a3 beside it in the upper group and b3 had vss | a vss line between a3 and b0 |
+
+## What is not done
+
+- The phase nets still carry far more wiring than the aim of 30 fF on each of a0 to b3 and 40 fF on p
+  and n: 95 to 96 fF on the a nets, 63 to 64 fF on the b nets and 48 fF on p and n, down from 130, 89
+  and 62 fF. The cells alone put 59 fF on an a net and 42 fF on a b net (table above), so no placement
+  of these cells reaches the aim. It needs new cells: a link inverter whose `out` is one short strip
+  between the base pair and the segments instead of two tracks and a spine 40 µm high through a frame
+  of 65 bus tracks (19 fF today), a damping cell outside that frame (11 fF), and capacitor arrays whose
+  drops do not run past every lower unit and the dummy row (11 to 14 fF). With the cells as they are,
+  the lines between them cannot be made much shorter: the four inverters of a row span 138 µm, and the
+  damping cells and the second dummy add 80 µm to link A's lower lines.
+- The extracted core still does not do its job. A quad run at typical and 5.4 GHz (108 periods, the
+  other blocks as schematic, `signoff sim CONFIG quad --corner typ --at freq_ghz=5.4 --samples 0`,
+  where CONFIG is the whole generator's configuration with the ngspice option rshunt=1e12 and, for the
+  extracted core, a [[cell]] entry for kq_core with its layout and parasitics = "c"), with the core's
+  sizes of 04:10 and the other blocks as they stood at 04:35, gave:
+
+  | core netlist | steps b0 to b3 | worst step error | swing at b0 to b3 | swing at the outputs | run |
+  |---|---|---|---|---|---|
+  | schematic, without estimated wire loads | 90.97°, 89.03°, 90.97°, 89.03° | 0.97° | 0.413 Vpp | 1.164 V | 2 min 5 s |
+  | extracted, this floorplan | 91.30°, 84.82°, 91.63°, 92.27° | 5.2° | 0.039 Vpp | 0.252 V | 4 min 8 s |
+
+  quad's settling check passed the schematic run and refused the extracted one (steps 3 and 4 do not
+  decay over its three windows). On the first floorplan the same kind of run gave
+  0.027 Vpp at b0 to b3 and a worst step error of 7.0°. On the schematic, capacitors to vss of a quarter
+  of that floorplan's wiring already halved the link nodes' swing (5-period runs, not settled: 0.31 to
+  0.36 V at a0 to a3 without them, 0.17 to 0.20 V with them). This floorplan's loads are about three
+  quarters of those, so the core's node capacitances have to be designed with wiring of this order
+  (larger link and coupling capacitors with the currents to match) as well as drawn denser.
+- A run on the extracted core takes about twice as long as on the schematic, because the extraction has
+  a device per finger, the 200 shorted dummy devices and 4,530 capacitors. Without the option
+  rshunt=1e12 it takes far longer, and at slow_cold the operating point fails.
+- The area was not minimised. The band switches take 50 µm of each row for their 32 spines, and the
+  frame of every cell is as tall as the band switches need.
+- The layout follows the sizes of the schematic as of 24 December, 04:10 (segments of 0.24, 0.48, 0.24
+  and 0.77 µm, pmos gate bias of 30 µm, link capacitors of 4.8 and 5.8 µm); any later change of size
+  must be copied into the script's table.
+- Antenna rules and density were not checked; signoff runs neither here.
