@@ -48,8 +48,8 @@ xdpd bpd bpd vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd
 xcpd bpd vdd cap_cmim w=10u l=10u $ 150 fF
 
 * buffer currents, sunk by each buffer's own diode
-xpb0 ib_buf0 pg vdd vdd sg13_lv_pmos w=5.5u l=0.13u ng=2 as=1.87p ad=1.045p ps=12.36u pd=6.26u $ 51.5 uA at typical, 29.7 at slow_cold, 67 at fast_cold
-xpb1 ib_buf1 pg vdd vdd sg13_lv_pmos w=5.5u l=0.13u ng=2 as=1.87p ad=1.045p ps=12.36u pd=6.26u $ 50 uA
-xpb2 ib_buf2 pg vdd vdd sg13_lv_pmos w=5.5u l=0.13u ng=2 as=1.87p ad=1.045p ps=12.36u pd=6.26u $ 50 uA
-xpb3 ib_buf3 pg vdd vdd sg13_lv_pmos w=5.5u l=0.13u ng=2 as=1.87p ad=1.045p ps=12.36u pd=6.26u $ 50 uA
+xpb0 ib_buf0 pg vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u $ 98 uA at typical, 56 at slow_cold, 72 at slow_hot, 127 at fast_cold; twice the former 5.5 um, for a low-ohmic buffer bias node
+xpb1 ib_buf1 pg vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u $ 98 uA
+xpb2 ib_buf2 pg vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u $ 98 uA
+xpb3 ib_buf3 pg vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u $ 98 uA
 .ends kq_bias

@@ -23,17 +23,17 @@ cwire out 0 20f
 .options method=gear reltol=1e-4
 .control
 let failures = 0
-let count = 10
+let count = 17
 let nominal = vector(count)
 let settled = vector(count)
 
 * take the DC point from a transient at full supply
 alterparam rise_time = 1p
 reset
-save v(ibias) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.s2) v(xbuf.gn3) v(xbuf.gp3) v(out) i(vbuf)
+save v(ibias) v(xbuf.ibf) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gna) v(xbuf.gpa) v(xbuf.sa) v(xbuf.gnb) v(xbuf.gpb) v(xbuf.sb) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.s2) v(xbuf.gn3) v(xbuf.gp3) v(out) i(vbuf)
 tran 0.1n $&tquiet 0 0.1n
 let k = 0
-foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.gn3 xbuf.gp3 out
+foreach node ibias xbuf.ibf xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gna xbuf.gpa xbuf.sa xbuf.gnb xbuf.gpb xbuf.sb xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.gn3 xbuf.gp3 out
   let level = -10
   meas tran level find v($node) at=$&tquiet
   if level < -5
@@ -50,10 +50,10 @@ set dcplot = $curplot
 * ramp and wait
 alterparam rise_time = 1u
 reset
-save v(ibias) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.s2) v(xbuf.gn3) v(xbuf.gp3) v(out)
+save v(ibias) v(xbuf.ibf) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gna) v(xbuf.gpa) v(xbuf.sa) v(xbuf.gnb) v(xbuf.gpb) v(xbuf.sb) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.s2) v(xbuf.gn3) v(xbuf.gp3) v(out)
 tran 0.5n $&tmeasure 0 0.5n uic
 let k = 0
-foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.gn3 xbuf.gp3 out
+foreach node ibias xbuf.ibf xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gna xbuf.gpa xbuf.sa xbuf.gnb xbuf.gpb xbuf.sb xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.gn3 xbuf.gp3 out
   let level = -10
   meas tran level find v($node) at=$&tmeasure
   if level < -5
@@ -67,7 +67,7 @@ end
 * compare with the DC point
 let error_mv = abs(settled - {$dcplot}.nominal)*1e3
 let k = 0
-foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.gn3 xbuf.gp3 out
+foreach node ibias xbuf.ibf xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gna xbuf.gpa xbuf.sa xbuf.gnb xbuf.gpb xbuf.sb xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.gn3 xbuf.gp3 out
   let dc_v = {$dcplot}.nominal[k]
   let now_v = settled[k]
   let node_error = error_mv[k]

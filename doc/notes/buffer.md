@@ -1,14 +1,141 @@
 # Output buffer kq_buffer
 
 kq_buffer takes one node of link B and drives one gate of the quadrature passive mixer. It is a chain of
-three split-gate inverters on sg13_lv MOS at L = 0.13 µm. In every stage both gates are AC-coupled from
+five split-gate inverters on sg13_lv MOS at L = 0.13 µm. In every stage both gates are AC-coupled from
 the node before it, each through its own cap_cmim. The nmos gate takes its DC level through an rppd from
 the bias line, which is the buffer's own diode fed by kq_bias, so the stage current follows the mirror
 and not the thresholds. The pmos gate is self-biased from the stage's own output through an rppd, which
 holds the output where the pmos carries the nmos current. kq_top uses four copies, one per phase.
 
-Three stages invert the signal, as the first cut's five did. kq_top therefore keeps taking I+ from the
+Five stages invert the signal, as the first cut's five did. kq_top therefore keeps taking I+ from the
 core's I− net b2, and each output carries the phase of the opposite link node.
+
+## Five stages for the whole circuit
+
+The buffer now has five split-gate stages in place of three, and a bias diode of 1.9 µm (two
+fingers) fed with twice the current. kq_top is unchanged, since five stages invert as three did. The
+sections from "Circuit" to "Crossings" below describe the three-stage version and were not rerun.
+
+**Why.** In the whole circuit link B's nodes carry 0.19 to 0.24 Vpp at the slow corners, not the
+0.5 Vpp the three-stage chain was sized for. Alone, from 0.19 Vpp at slow_cold and 5.9 GHz, the
+three stages gave 0.61 Vpp at 30 µA, 0.73 at 60 µA and 0.68 at 90 µA; a pmos 1.5 or 2 times wider
+gave 0.71 to 0.76 Vpp (a design-experiment deck of the buffer alone with stage probes, 6 to 8 s
+a run). Stage 1 at fanout 2 had a gain of only 1.1 to 1.3, and more current pulled every stage's
+rest point down to 0.24 to 0.29 V, where the nmos leaves saturation. With two more stages (4/8 µm
+at fanout 1 after stage 1, then 6/12 µm), stage 1 gains 1.8 and the chain gives 0.96 Vpp at
+slow_cold (29.7 µA) and 0.92 Vpp at slow_hot (37.8 µA) from 0.19 Vpp.
+
+**Bias diode.** With five stages, the buffer's own delay settled with a time constant of about
+5 ns after the signal started (alone, slow_cold: still 0.03 to 0.04° per 4 periods at 90 to 104
+periods). With an ideal voltage on `ibias`, the drift fell below 0.002° per 4 periods. The slow
+mode is therefore the shared bias node: the diode's 1/gm against all five coupling capacitors. A
+diode twice as wide, fed twice the current (kq_bias's buffer mirrors doubled), brought the drift
+down to 0.001° per 4 periods alone. The stages now run at 51 µA/µm at typ instead of 60, which
+keeps the typical power about the same.
+
+**Whole circuit** (`quad`, schematic, one thread). Version A: five stages, 0.85 µm diode. B: 1.9 µm
+diode at twice the current. C: B with stage 1's bias resistors at 3 and 6 kΩ
+(0.25 and 0.65 ns) against link B's start-up transient (below). D, as it stands: C with a
+filtered bias line (see "Oscillation after start-up").
+
+| version | corner, GHz | swing_min | output / core phase error | power | settled | time |
+|---|---|---|---|---|---|---|
+| three stages (earlier) | slow_cold 5.9 | 0.58 V | | | no, 0.5° wander | 201 s |
+| A | slow_cold 5.9 | 0.972 V | | | no, step 4 still 0.057° off | 150 s |
+| A | slow_hot 5.9 | 0.935 V | | | no, step 4 still 0.042° off | 110 s |
+| A | typ 5.4 | 1.230 V | 1.044 / 0.984° | 13.65 mW | yes | 138 s |
+| B | slow_cold 5.9 | 0.955 V | | | no, step 1 still 0.75° off | 168 s |
+| B | slow_hot 5.9 | 0.918 V | | | no, steps 1 and 3 do not decay | 144 s |
+| B | slow_cold 4.9 | 1.061 V | | | no, step 2 still 0.035° off | 150 s |
+| B | slow_hot 4.9 | 1.031 V | | | no, step 2 still 0.072° off | 154 s |
+| B | typ 5.4 | 1.230 V | 1.049 / 0.982° | 13.73 mW (3.64 vdd, 10.09 vdd_buf) | yes | 134 s |
+| B | typ 5.9 | 1.223 V | 1.033 / 0.987° | | yes | 106 s |
+| B | fast_cold 5.9 | 1.376 V | 0.970 / 0.411° | | yes | 115 s |
+| C | slow_cold 5.9 | 0.946 V | | | no, step 3 still 0.31° off | 171 s |
+| C | slow_hot 5.9 | 0.908 V | | | no, step 3 still 0.52° off | 133 s |
+| C | slow_cold 4.9 | 1.054 V | 0.865 / 1.620° | | yes | 236 s |
+| C | slow_hot 4.9 | 1.024 V | 0.713 / 1.261° | | yes | 147 s |
+| C | slow_cold 5.4 | 1.010 V | | | no, step 2 still 0.071° off | 123 s |
+| C | typ 5.4 | 1.228 V | 1.057 / 1.016° | 13.67 mW | yes | 141 s |
+| C | typ 5.9 | 1.220 V | 1.052 / 1.019° | | yes | 134 s |
+| C | fast_cold 5.9 | 1.374 V | 1.076 / 0.478° | | yes | 147 s |
+| D | typ 5.4 | 1.228 V | 1.072 / 1.020° | 13.68 mW (3.61 vdd, 10.07 vdd_buf) | yes | 142 s |
+| D | slow_cold 4.9 | 1.053 V | 0.711 / 1.533° | | yes | 141 s |
+| D | slow_cold 5.9 | 0.942 V | | | no, steps 2 and 4 do not decay | 113 s |
+| D | slow_hot 5.9 | 0.903 V | | | no, step 3 still 0.022° off | 129 s |
+| D | slow_hot 5.4 | 0.974 V | 0.027 / 0.529° | | yes | 107 s |
+| D | slow_cold 5.4 | 1.008 V | | | no, step 4 still 0.043° off | 127 s |
+| D | typ 5.9 | 1.220 V | 1.075 / 1.022° | | yes | 127 s |
+| D | fast_cold 5.9 | 1.374 V | 1.101 / 0.490° | | yes | 137 s |
+
+Start-up (the project's startup bench, version D): settle_err_mv 0.36 at slow_cold 4.9 GHz
+(27 s), 0.41 at slow_hot, 0.19 at typ and 0.37 at fast_cold (5.9 GHz, 26 to 33 s); version B
+gave 1004 mV (see "Oscillation after start-up").
+
+"Settled" is the quad bench's check. Where it fails, the bench prints no row, and the swing is
+read from its log (last window). Version D was not run at slow_hot 4.9 GHz. In short: the swing
+is met with 0.05 V or more to spare at every slow point run, typical power is 13.68 mW, and the
+outputs settle at slow_cold 4.9 GHz and slow_hot 5.4 GHz, but not at slow_cold 5.4 and 5.9 GHz or
+slow_hot 5.9 GHz. The buffers add 0.05° to the error at typ and 0.6° at fast_cold 5.9 GHz.
+
+**Settling in the whole circuit: cause found, fixed only in part.** A copy of the quad deck that writes
+from 40 periods (version C, slow_cold, 5.9 GHz, 167 s) shows link B's nodes in a differential DC transient
+after the start. b0's mean is 14.6 mV above its final value at 40 to 44 periods and b2's is
+14.3 mV below it. The transient rings with a period of about 16 LO periods and is still 0.3 to
+0.4 mV off at 76 to 84 periods, while the core's phase steps are already settled. Each buffer
+stage has a gain of about ten between its bias corner (about 160 MHz) and its load pole, so the
+five AC-coupled stages amplify this transient. At 44 periods out_i_p's mean moved by +68 mV and
+out_i_n's by −70 mV, and they still moved by 1 to 3 mV at 80 to 88 periods, in opposite
+directions in the I+ and I− buffers. The delays follow, and the steps move by 0.05 to 0.17° from
+window to window. Four buffers on kq_bias, driven from ideal sines with a 30 mV decaying DC ring
+on the node, reproduce the wander; the same bench with a clean node settles. kq_bias's lines move
+by less than 0.3 mV over the same time.
+
+Tried against it, none enough (a four-buffer bench at slow_cold, 14 to 25 s a run, and
+whole-circuit runs at slow_cold 5.9 GHz unless said):
+- All nmos bias resistors halved or quartered, all pmos resistors halved, or those of stages 4
+  and 5 halved: the wander fell by at most 2x, and the swing from 0.19 Vpp fell to 0.75 to
+  0.85 Vpp.
+- Stage 1 alone at 0.25 ns (nmos, 3 kΩ) and 0.65 ns (pmos, 6 kΩ), version C: 3x less wander in
+  the bench. In the whole circuit it settles at slow_cold 4.9 GHz, where B just misses, but not
+  at 5.9 GHz. It also loads link B's node: at slow_cold 4.9 GHz the node swings 0.238 against
+  0.252 V and the core's error is 1.62 against 1.46°; at fast_cold 5.9 GHz the outputs' error is
+  1.08 against 0.97°. Kept, because settling is the row that fails. 1.2 kΩ on the stage-1 nmos
+  gate left step 3 0.31° off (0.934 V, 192 s), and 1.5 and 3 kΩ left it 0.18° off (0.905 V, 176 s),
+  both at slow_cold 5.9 GHz on a copy of the deck.
+- A 1 pF capacitor on `ibias`: no change in the bench.
+
+What would fix it: link B's differential DC mode settling faster (in the core), a buffer with
+little gain below the LO (resistive feedback, which costs gain at 5.9 GHz), or a longer quad run.
+None of these was done here.
+
+**Not rerun with five stages:** AM-to-PM, delay sigma, input capacitance, the coupling ratios
+at fast_cold (stage 1 now has more gain, so its Miller part is larger), the crossings and the
+buffer's own start-up. The start-up decks (`buffer_startup.sp` and the project's startup bench)
+list only the nodes of the three-stage version; gna, gpa, sa, gnb, gpb and sb are not in them.
+
+**Oscillation after start-up.** Version C passed every run with the LO on, but the project's
+startup bench (version B, slow_cold, 158 s) gave settle_err_mv 1004: out_i_n toggled rail to
+rail with the LO at rest. The buffer alone did the same after a 1 µs ramp (the buffer's own
+startup deck, slow_cold, 813 mV), while it was stable from an operating point. It ran at 0.54 GHz
+at slow_cold (0.4 to 0.7 GHz at the other corners), with 84 mV on `ibias`: the gates of stages 4
+and 5, which swing from rail to rail, feed the shared diode through their bias resistors, and
+the diode feeds stage 1, which has four stages of gain behind it. The loop closed through the shared node is stable
+in small signal, but not once the stages swing. A 1 pF capacitor on `ibias` stopped it at the slow
+corners but not at typ or fast_cold. Fix (version D, as it stands): 1 pF on `ibias`, and stages
+1 to 3 take their bias through a 3.7 kΩ / 1 pF low-pass (3.8 ns). After the ramp the output
+then moves by 0.02 to 0.1 mV at all four corners (the buffer alone, 3 to 6 s a run), and the
+swing from 0.18 Vpp at slow_cold is 0.91 Vpp.
+
+**Design failures of this version.**
+12. **Three stages from 0.19 Vpp.** Sized for a 0.5 Vpp node, the chain gave 0.58 V in the whole
+    circuit at slow_cold. More current and a wider pmos did not help: the rest points fell into
+    the nmos triode. Fix: five stages, stage 1 at fanout 1.
+13. **Shared bias node too slow for five stages.** The 0.85 µm diode at 30 µA against about
+    0.6 pF of coupling capacitors left a 5 ns mode in the buffer's delay. Fix: a 1.9 µm diode at
+    twice the current.
+14. **Whole-circuit wander from link B's DC transient.** Open; see above.
+15. **Oscillation after start-up through the shared bias diode.** Cause and fix above.
 
 ## Ports
 
@@ -171,7 +298,7 @@ includes. With the level-shifted bias of item 7 the 30-seed run gave 0.79 ps.
 - **Input capacitance** is 18.2 to 21.4 fF at 5.9 GHz (22.5 fF at fast_cold, 4.9 GHz), above the 10 to
   15 fF aimed at. Link B's node must count it.
 - **Swing margin at slow_hot.** 0.88 Vpp from 0.49 Vpp; 0.85 Vpp needs 0.44 Vpp on the node.
-- **Whole circuit at slow_cold.** In `quad` at slow_cold and 5.9 GHz (201 s), link B's nodes carry only
+- **Whole circuit at slow_cold** (three-stage version; the present state is in "Five stages for the whole circuit"). In `quad` at slow_cold and 5.9 GHz (201 s), link B's nodes carry only
   0.19 to 0.20 Vpp, far below the 0.5 Vpp that the buffer is designed for, and the outputs swing 0.58 V.
   The outputs' steps also move by up to 0.5° from one 8-period window to the next while the core's stay
   within 0.03°, so the bench's settling check stops. A 150 fF capacitor on `ibias`, against coupling

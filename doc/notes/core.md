@@ -83,6 +83,23 @@ diode. kq_bias alone, each net into an nmos diode of 2 um, 290 ns after a 1 us r
 The same figures stand in `/tmp/kq/shared/kq_bias_currents.txt`. The trend is the reference's:
 it falls at the slow corners, where the buffers would want more.
 
+**Doubled for the five-stage buffer.** The four `ib_buf` mirrors are now 11 um (four fingers)
+in place of 5.5 um, and each buffer sinks the current in a 1.9 um diode, so that its shared
+bias node has half the resistance (see the buffer's notes, "Five stages for the whole circuit").
+kq_bias alone, each net into a 1.9 um nmos diode, 290 ns after a 1 us ramp (a small design deck,
+a few seconds a run):
+
+| corner | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| ib_buf, uA | 97.7 | 55.8 | 71.5 | 127.2 |
+| ib_buf pin, V | 0.714 | 0.731 | 0.710 | 0.718 |
+
+The trend is still the reference's (0.57 : 1 : 0.73 : 1.30). The stages' currents follow the
+ratio of their widths to the diode's, so they are about 15% lower than before at every corner; the
+typical power with the four buffers is 13.73 mW (quad, typ, 5.4 GHz, 134 s). pg now carries 44 um
+of buffer-mirror gate instead of 22 um. A buffer current that rises at the slow corners was not
+built.
+
 ### Start-up and time constants
 
 The delta-VGS cell has no zero-current state: the diode xd1 is fed through an rppd from vdd,
