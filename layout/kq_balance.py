@@ -23,7 +23,8 @@ def farads(text):
     return float(match.group(1)) * SCALE[unit]
 
 
-# total capacitance on each net of one subcircuit, from its capacitor lines
+# total capacitance on each net of one subcircuit, and between each pair of
+# nets, from its capacitor lines
 def read(path, cell):
     try:
         with open(path) as handle:
@@ -31,6 +32,7 @@ def read(path, cell):
     except OSError as error:
         fail(f"{path}: {error.strerror}")
     totals = {}
+    pairs = {}
     inside = False
     found = False
     for number, line in enumerate(lines, 1):
@@ -52,18 +54,21 @@ def read(path, cell):
                 fail(f"{path}:{number}: {error}")
             for net in fields[1:3]:
                 totals[net] = totals.get(net, 0.0) + value
+            pair = frozenset(fields[1:3])
+            pairs[pair] = pairs.get(pair, 0.0) + value
     if not found:
         fail(f"{path}: no subcircuit {cell}")
     if inside:
         fail(f"{path}: subcircuit {cell} has no .ends")
-    return totals
+    return totals, pairs
 
 
 def main(arguments):
     if len(arguments) != 1:
         fail("usage: kq_balance.py NETLIST")
-    totals = read(arguments[0], "kq_core")
+    totals, pairs = read(arguments[0], "kq_core")
     worst = 0.0
+    coupling = 0.0
     for name, nets in GROUPS:
         missing = [net for net in nets if net not in totals]
         if missing:
@@ -74,7 +79,19 @@ def main(arguments):
         worst = max(worst, spread)
         print(f"{name}: " + ", ".join(f"{net} {value:.2f} fF" for net, value in zip(nets, values))
               + f", spread {spread:.2f}%")
+        # Equal neighbours: the four phases of a link are a ring, so each net must
+        # couple alike to the phase after it (0-1, 1-2, 2-3, 3-0) and to the one
+        # opposite (0-2, 1-3). A difference turns one step of the four.
+        for kind, links in (("neighbour", [(k, (k + 1) % 4) for k in range(4)]),
+                            ("opposite", [(0, 2), (1, 3)])):
+            found = [pairs.get(frozenset((nets[i], nets[j])), 0.0) * 1e15 for i, j in links]
+            step = 100 * (max(found) - min(found)) / mean
+            coupling = max(coupling, step)
+            print(f"{name}, {kind} coupling: "
+                  + ", ".join(f"{nets[i]}-{nets[j]} {value:.2f} fF" for (i, j), value in zip(links, found))
+                  + f", spread {step:.2f}% of the mean net")
     print(f"phase_cap_spread_pct = {worst:.3f}")
+    print(f"phase_coupling_spread_pct = {coupling:.3f}")
     return 0
 
 

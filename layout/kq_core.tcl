@@ -529,7 +529,7 @@ proc band_bank {name} {
 proc cap_array {name side nets {group 0}} {
     load $name
     box values 0 0 0 0
-    set pattern {{0 1 2 3} {2 3 0 1} {1 0 3 2} {3 2 1 0}}
+    set pattern {{0 1 2 3} {1 2 3 0} {2 3 0 1} {3 0 1 2}}
     set plate [expr {$side + 1.2}]
     set gapx 6.3
     set px [expr {$plate + $gapx}]
@@ -681,9 +681,9 @@ proc core {} {
     # lines of link A below the capacitor arrays, of link B above them; vss
     # lines end each group of four phases, so that the outer two of a group
     # see the same neighbours
-    set lpitch 1.6
-    set lower {vss p n a0 a1 a2 a3 vss}
-    set upper {vss a0 a1 a2 a3 vss b0 b1 b2 b3 vss}
+    set lpitch 1.3
+    set lower {vss p n vss a0 vss a1 vss a2 vss a3 vss}
+    set upper {vss a0 vss a1 vss a2 vss a3 vss b0 vss b1 vss b2 vss b3 vss}
     set ylow [expr {$rowh + 1.5}]
     set yarr [expr {$ylow + [llength $lower] * $lpitch}]
     set archh [expr {max([lindex $boxes(kq_caps_a) 3], [lindex $boxes(kq_caps_b) 3])}]

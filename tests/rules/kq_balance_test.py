@@ -19,10 +19,20 @@ def netlist(values, extra=""):
     return "\n".join(lines) + "\n"
 
 
+# equal coupling around link A's ring of phases
+RING_A = "Ck0 a0 a1 2f\nCk1 a1 a2 2f\nCk2 a2 a3 2f\nCk3 a3 a0 2f"
+
 CASES = [
     # name, text, expected exit code, lines that must be printed
     ("balanced", netlist(["100f"] * 4 + ["80f"] * 4), 0,
-     ["a0 100.50 fF", "b0 80.50 fF", "phase_cap_spread_pct = 0.624"]),
+     ["a0 100.50 fF", "b0 80.50 fF", "phase_cap_spread_pct = 0.624", "phase_coupling_spread_pct = 0.000"]),
+    ("ring coupling equal", netlist(["100f"] * 8, RING_A), 0, ["phase_coupling_spread_pct = 0.000"]),
+    ("a3-a0 coupling short", netlist(["100f"] * 8, RING_A.replace("Ck3 a3 a0 2f", "Ck3 a3 a0 1f")), 0,
+     ["a3-a0 1.00 fF", "phase_coupling_spread_pct = 0.965"]),
+    ("a0-a1 coupling short, written b to a", netlist(["100f"] * 8, RING_A.replace("Ck0 a0 a1 2f", "Ck0 a1 a0 1f")), 0,
+     ["a0-a1 1.00 fF", "phase_coupling_spread_pct = 0.965"]),
+    ("b1-b3 opposite high", netlist(["100f"] * 8, "Co0 b0 b2 1f\nCo1 b1 b3 3f"), 0,
+     ["b1-b3 3.00 fF", "phase_coupling_spread_pct = 1.958"]),
     ("b3 high", netlist(["100f"] * 4 + ["80f", "80f", "80f", "88f"]), 0, ["phase_cap_spread_pct = 9.741"]),
     ("b0 high", netlist(["100f"] * 4 + ["88f", "80f", "80f", "80f"]), 0, ["phase_cap_spread_pct = 10.350"]),
     ("a1 low, other units", netlist(["1e-13", "0.05p", "100f", "100000a"] + ["80f"] * 4), 0,

@@ -58,9 +58,19 @@ units. Every row and every column of the inner array holds one unit of each capa
 | row | column 1 | column 2 | column 3 | column 4 |
 |---|---|---|---|---|
 | 1 | C0 | C1 | C2 | C3 |
-| 2 | C2 | C3 | C0 | C1 |
-| 3 | C1 | C0 | C3 | C2 |
-| 4 | C3 | C2 | C1 | C0 |
+| 2 | C1 | C2 | C3 | C0 |
+| 3 | C2 | C3 | C0 | C1 |
+| 4 | C3 | C0 | C1 | C2 |
+
+The square is circulant, so that the four phases of a link see equal neighbours in the array: each of
+the pairs C0-C1, C1-C2, C2-C3 and C3-C0 lies side by side three times in the rows and three times in the
+columns, and the opposite pairs C0-C2 and C1-C3 never do. The first square (rows C0 C1 C2 C3, C2 C3 C0
+C1, C1 C0 C3 C2, C3 C2 C1 C0) is common-centroid too, but it put C1-C2 and C3-C0 above each other where
+C0-C1 and C2-C3 never were, and the units are 1.2 µm apart vertically against 6.3 µm across a column
+gap; each capacitor's centroid is at the array's centre in both. A search of all 576 Latin squares of
+order 4 (design run, a short Python loop, not committed) found 176 with a centred centroid and equal
+counts in rows and columns; the circulant one is the only kind that never puts opposite phases side by
+side.
 
 Each unit's bottom plate leaves on a Metal5 tab to a Metal4 drop, and its top plate leaves on TopMetal1
 to an island with a via stack down to a Metal2 drop, both in the gap right of its column, one slot per
@@ -74,10 +84,13 @@ design failures).
 
 ## Phase nets
 
-The phase nets run on Metal3 lines at a pitch of 1.6 µm: link A's group (vss, p, n, a0 to a3, vss)
-below the arrays and link B's group (vss, a0 to a3, vss, b0 to b3, vss) above them. The lines of one
-class (p and n, a0 to a3, b0 to b3) in a group have the same length and end at the last riser of their
-class, and vss lines end every group of four, so the four nets of a link see the same neighbours. The
+The phase nets run on Metal3 lines at a pitch of 1.3 µm: link A's group (vss, p, n, vss, a0, vss, a1,
+vss, a2, vss, a3, vss) below the arrays and link B's group (vss, a0, vss, a1, vss, a2, vss, a3, vss, b0,
+vss, b1, vss, b2, vss, b3, vss) above them. A vss line lies between every two lines of a0 to a3 and of
+b0 to b3, so that each of them has vss on both sides: four lines side by side can give a ring of four
+phases only three neighbour pairs (0-1, 1-2, 2-3, never 3-0). p and n are one differential pair and share
+their lines without a shield. The lines of one class (p and n, a0 to a3, b0 to b3) in a group have the
+same length and end at the last riser of their class. The
 inverters' outputs and inputs, the damping cells and the array drops reach the lines on vertical
 Metal4 and Metal2 runs. Link A's outputs cross from the lower group to the upper one right of the
 arrays, 3 µm apart, so that the upper a lines end at link B's last input. A step of the placement
@@ -86,24 +99,29 @@ moves the arrays until no vertical run comes within 0.5 µm of another net's run
 ## Sign-off
 
 `signoff run signoff/kq_core.toml` checks the core alone: zero DRC errors in the kit's KLayout deck, an
-LVS match, the extraction with capacitance only, and one row on the drawn core, phase_net_balance. Its
-bench, `layout/kq_balance.py`, reads the extracted netlist and prints the largest difference in wiring
-capacitance between the four phase nets of one link, relative to their mean. The limit is 2%, and the
-drawn core gives 0.67%. The area goal is 71,000 µm², 3.6% above the drawn 68,500 µm². The bench's
-tests (`tests/rules/kq_balance_test.py`) feed it netlists with a known spread, with the larger value
-first and last and in either link, and a missing file, a missing net, a garbled value and a netlist
-without kq_core or cut short, which must fail.
+LVS match, the extraction with capacitance only, and two rows on the drawn core. Their bench,
+`layout/kq_balance.py`, reads the extracted netlist. phase_net_balance is the largest difference in
+wiring capacitance between the four phase nets of one link, relative to their mean; phase_coupling_balance
+is the largest difference between the couplings of one link's nets to the phase after them (0-1, 1-2,
+2-3, 3-0) or to the opposite phase (0-2, 1-3), relative to the mean net, which is what the plan's "equal
+neighbours" asks. Both limits are 2%; the drawn core gives 1.947% and 1.820%. The area goal of 71,000 µm²
+was set 3.6% above the first floorplan's 68,500 µm²; the shielded lines take 70,730 µm² by signoff's
+count. The bench's tests (`tests/rules/kq_balance_test.py`) feed it netlists with a known spread, with the
+larger value first and last and in either link, an equal ring of couplings, one neighbour coupling
+short (written in either order of its nets), one opposite coupling high, and a missing file, a missing
+net, a garbled value and a netlist without kq_core or cut short, which must fail.
 
-The table gives the run on this layout in a clean copy of the project (`make layout`, 7 s, then
-`signoff run signoff/kq_core.toml`). It ended SIGNOFF PASS in 26 s.
+The table gives the run on this layout (`make layout`, 4 s, then `signoff run signoff/kq_core.toml` in the
+project's working tree, 24 December 06:28). It ended SIGNOFF PASS in 26 s.
 
 | check | result | time |
 |---|---|---|
-| DRC, KLayout deck of the kit | 0 errors | 11 s |
-| LVS, Magic and netgen | circuits match uniquely: 716 MOS fingers (200 of them in the shorted dummies), 104 cap_cmim, 96 rppd pieces | 15 s |
-| extraction, capacitance only | 4,530 capacitors | 5 s |
-| phase_net_balance | 0.673% (limit 2%) | 13 s with the extraction |
-| planted fault | caught by phase_net_balance (51.7%) | 11 s |
+| DRC, KLayout deck of the kit | 0 errors | 16 s |
+| LVS, Magic and netgen | circuits match uniquely: 716 MOS fingers (200 of them in the shorted dummies), 104 cap_cmim, 96 rppd pieces | 16 s |
+| extraction, capacitance only | one netlist, 916 devices | 6 s |
+| phase_net_balance | 1.947% (limit 2%) | 7 s with the extraction, both rows |
+| phase_coupling_balance | 1.820% (limit 2%) | |
+| planted fault | caught by phase_net_balance (49.8%) | 9 s |
 
 The schematic matches the layout with two changes that it now holds: kq_core has no instance of the
 estimated wire loads (kq_core_wires), and each link capacitor is four parallel unit capacitors of half
@@ -112,23 +130,42 @@ within 1%, and four units have twice the perimeter of one capacitor of the same 
 
 ## Extracted capacitance of the phase nets
 
-Total capacitance of each phase net in the extracted netlist, with the parts to the supplies, to the
-other phase nets and to the nodes inside the cells (fF):
+Total capacitance of each phase net in the extracted netlist of this layout, with the parts to the
+supplies, to the other phase nets and to the nodes inside the cells (fF, read from
+`build/extracted/kq_core.spice` of `signoff extract signoff/kq_core.toml kq_core`):
 
 | net | total | to vss and vdd | to other phase nets | to other nodes |
 |---|---|---|---|---|
-| p | 47.9 | 22.2 | 18.8 | 6.8 |
-| n | 48.3 | 19.3 | 22.1 | 6.9 |
-| a0 | 95.4 | 37.8 | 37.3 | 20.3 |
-| a1 | 95.5 | 31.2 | 44.0 | 20.3 |
-| a2 | 95.8 | 30.7 | 44.1 | 21.0 |
-| a3 | 96.1 | 40.8 | 34.5 | 20.8 |
-| b0 | 63.2 | 26.1 | 20.3 | 16.9 |
-| b1 | 63.6 | 20.3 | 26.4 | 16.9 |
-| b2 | 63.4 | 19.3 | 26.5 | 17.6 |
-| b3 | 63.4 | 24.9 | 21.2 | 17.4 |
+| p | 50.6 | 24.7 | 19.1 | 6.8 |
+| n | 51.1 | 25.3 | 18.9 | 6.9 |
+| a0 | 102.5 | 56.8 | 25.5 | 20.3 |
+| a1 | 102.8 | 55.8 | 26.7 | 20.3 |
+| a2 | 103.3 | 55.8 | 26.5 | 21.0 |
+| a3 | 103.2 | 56.7 | 25.7 | 20.8 |
+| b0 | 67.6 | 34.7 | 16.1 | 16.9 |
+| b1 | 68.2 | 34.8 | 16.5 | 16.9 |
+| b2 | 68.9 | 34.1 | 17.2 | 17.6 |
+| b3 | 68.9 | 34.3 | 17.3 | 17.4 |
 
-The four nets of each link agree within 0.7 fF (a0 to a3) and 0.4 fF (b0 to b3).
+Couplings between the phase nets of one link (fF), before and after the two steps that gave them equal
+neighbours:
+
+| layout | a0-a1 | a1-a2 | a2-a3 | a3-a0 | a0-a2 | a1-a3 | b0-b1 | b1-b2 | b2-b3 | b3-b0 | b0-b2 | b1-b3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| unshielded lines, first square (commit 03e1f04) | 11.3 | 14.9 | 11.2 | 4.7 | 10.1 | 10.3 | 5.7 | 8.7 | 6.0 | 3.2 | 7.3 | 7.9 |
+| shielded lines, first square | 2.4 | 5.9 | 2.4 | 4.6 | 10.1 | 10.3 | 0.4 | 3.7 | 0.8 | 3.4 | 7.7 | 8.6 |
+| shielded lines, circulant square (this layout) | 8.7 | 8.2 | 8.4 | 6.8 | 2.1 | 2.2 | 5.1 | 5.4 | 6.0 | 5.1 | 1.6 | 1.9 |
+
+The first layout balanced each net's total (0.67%) but not its neighbours: a1-a2 carried three times the
+coupling of a3-a0, which the balance row could not see. The shields removed the lines' part (0-1, 1-2 and
+2-3 only); what was left came from the array, whose first square put C1-C2 and C3-C0 above each other.
+With both steps the neighbour couplings of link A agree within 1.9 fF and those of link B within 0.9 fF;
+a3-a0 is still the lowest, because the four inverters of a row and link A's four crossovers lie in phase
+order, so that 3 and 0 are never side by side there.
+
+The former figures, for the record: the first layout's totals were 47.9 and 48.3 fF on p and n, 95.4 to
+96.1 fF on a0 to a3 and 63.2 to 63.6 fF on b0 to b3. On this layout the four nets of each link agree within 0.8 fF (a0 to a3) and 1.3 fF (b0 to b3); the
+shields cost about 7 fF on each a net and 5 fF on each b net.
 
 Where an a net's 96 fF sit, from each cell extracted alone and from the core's own wiring extracted
 with the cells as subcells (Magic, capacitance only; the parts overlap a little at the cells' edges):
@@ -168,6 +205,8 @@ totals of `layout/kq_balance.py` and of the same netlist's p and n (fF), and the
 | damping spines a, free, vss, free, b | 95.6 to 96.9 | 63.7 to 64.2 | 50.1, 50.2 | 1.32% |
 | a free place between the inverter's gp and out spines | 95.3 to 96.1 | 63.2 to 63.6 | 50.2, 50.3 | 0.83% |
 | link A's top-plate drops paired by net in every column | 95.4 to 96.1 | 63.2 to 63.6 | 47.9, 48.3 | 0.67% |
+| a vss line between every two a lines and every two b lines, pitch 1.3 µm | 102.7 to 103.3 | 67.8 to 68.5 | 51.9, 52.4 | 1.04% |
+| circulant capacitor square | 102.5 to 103.3 | 67.6 to 68.9 | 50.6, 51.1 | 1.95% |
 
 Tried and not kept, each against the step before it:
 
@@ -230,6 +269,7 @@ extracted core does its job (see below).
 | M1.b and M2.b errors after moving the pmos devices up | the pins of a generator cell moved with Magic's move were read at the old place, so the stubs' pads missed the strips | each pmos is placed anew at its final height |
 | DRC errors seen after a change that had been undone | `signoff run` checks the GDS in build/ and does not rebuild it | `make layout` before every run |
 | balance 1.74% with link B's 5.8 µm capacitors | b0 had a3 beside it in the upper group and b3 had vss | a vss line between a3 and b0 |
+| unequal neighbours: a1-a2 coupled 14.9 fF and a3-a0 4.7 fF, b1-b2 8.7 fF and b3-b0 3.2 fF, with every net's total within 0.7% | four phase lines side by side have no 3-0 pair, and the first capacitor square stacked C1 over C2 and C3 over C0; the balance row summed each net and could not see it | a vss line between every two phase lines, the circulant square, and the phase_coupling_balance row |
 
 ## What is not done
 
