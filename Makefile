@@ -61,8 +61,17 @@ test-logic: deps decoder
 test-measure: deps
 	tclsh tests/measure/run.tcl
 
+# The band decoder through the stock OpenROAD flow, with its slacks at the slow and fast corners
+.PHONY: flow test-flow
+flow: deps decoder
+	flow/kq_flow.sh
+
+# Tests of the slack script on the routed decoder: constraints that leave outputs untimed must fail
+test-flow: flow
+	tests/flow/run.sh
+
 # Every test of the project
-test: test-logic test-measure test-rules rules
+test: test-logic test-measure test-rules rules test-flow
 
 # Main job: the whole circuit at typical and 5.4 GHz
 quad: deps decoder

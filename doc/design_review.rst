@@ -5,7 +5,8 @@ The plan was reviewed before the first circuit by reading the specification, the
 limits, the reference paper and the kit's files; nothing was simulated then. A second reading of the
 plan and the specification added three more cases. The first cut was then reviewed by rerunning its
 quad bench with the core's phase nets read before the buffers (findings C1 to C6), and the second
-version of the plan was reviewed with an ideal eight-node solution of both links (R2-1 to R2-5). The table keeps each failing case, its severity,
+version of the plan was reviewed with an ideal eight-node solution of both links (R2-1 to R2-5). The
+drawn core was then reviewed by its extraction and by design runs on it (D1, D2). The table keeps each failing case, its severity,
 the fix or the reason for none, and the test or run that covers it, with the figure that run gave.
 Figures name their runs; "open" means the case is on the list that CI prints (``signoff/pending``).
 
@@ -40,35 +41,37 @@ Findings of the first review
      - The power budget was about 3 mW short.
      - high
      - Separate ``vdd_buf`` pin; quad prints ``power_vdd_mw`` and ``power_buf_mw`` beside ``power_mw``.
-     - ``signoff run`` quad at typ, 5.4 GHz: 7.03 mW, of which 2.50 mW from vdd and 4.53 mW from vdd_buf.
-       Met against 14 mW.
+     - Sign-off run of the second cut, quad at typ, 5.4 GHz: 13.68 mW, of which 3.61 mW from vdd and
+       10.07 mW from vdd_buf. Met against 14 mW; the buffers take 2.6 mW over their 7.5 mW budget.
    * - 4
      - DC-coupled links were not self-biased; trip-point offsets multiplied from stage to stage.
      - medium
      - Every link inverter's gates are AC-coupled through their own cap_cmim (at least 5x the gate: 45 fF
        on a 6 fF nmos gate, 84 fF on a 14 fF pmos gate) with their own rppd bias, time constant 3.0 ns.
      - The startup bench prints every self-biased gate's and output's distance from its own settled DC
-       point (settle_err_mv): worst 11.0 mV at slow_hot 5.9 GHz, against 60 mV.
+       point (settle_err_mv): worst 1.05 mV at slow_cold 5.9 GHz in the sign-off run of the second cut,
+       against 60 mV.
    * - 5
      - CI time was undercounted.
      - medium
      - Runs start from the operating point; one thread per ngspice run; faults aimed at short benches.
-     - ``.ci/run`` prints its time. The sign-off run took 25 minutes on 8 cores, 22 of them in the spec
-       rows, because a quad run takes about 85 s on one thread.
+     - ``.ci/run`` prints its time and each sign-off run's CPU-minutes: on the second cut 941 s in all on
+       8 cores and 100.9 CPU-minutes for the whole generator's sign-off; the CPU table of the design notes
+       gives it run by run.
    * - 6
      - Mismatch by longer channels breaks power and edges.
      - medium
      - L = 0.13 um throughout; separate instances, no ``m=`` on own subcircuits.
-     - phase_mismatch at typ, 30 fixed seeds: 1.99° sigma against 0.7°, open. The buffers' 30-seed design
-       run gives 1.35 ps of delay sigma per path against the 0.15 ps share.
+     - phase_mismatch at typ, 30 fixed seeds (sign-off run of the second cut): 2.99° sigma against 0.7°,
+       open; read at the core's phase nets in the same seeds 0.38°, so the buffers take 2.78°.
    * - 7
      - The pattern without signal oscillates at rest, and no planned bench saw it.
      - high
      - Common-mode damping inverters on each opposite-phase pair of both links; the idle bench kicks
        link A's node a0 with 100 uA for 100 ps after a differential step.
-     - ``signoff run`` idle at every corner and frequency: worst ripple 2.2 mV at slow_hot 4.9 GHz, against
-       10 mV. The planted fault that leaves the damping out is caught by the same row: 1045 mV at slow_cold
-       5.9 GHz.
+     - Sign-off run of the second cut, idle at every corner and frequency: worst ripple 0.058 mV at
+       slow_cold 5.9 GHz, against 10 mV. The planted fault that leaves the damping out is no longer caught
+       (at most 0.093 mV without it): see R2-1.
    * - 8
      - The start-up row had no band code.
      - medium
@@ -84,8 +87,12 @@ Findings of the first review
    * - 10
      - The decoder's slacks were undefined.
      - medium
-     - SDC with a virtual clock and port delays.
-     - Not built yet; the flow rows are open.
+     - ``flow/constraint.sdc``: a 5 ns virtual clock, 30% of it as input and output delay on every pin;
+       ``flow/kq_slack.tcl`` times each of the 14 outputs at each corner alone and fails on one left out.
+     - ``make flow`` (design run, 24 Dec): 1.307 ns of setup slack (slow corner) and 3.136 ns of hold
+       slack (fast corner) with a 5% derate, 0 route violations, 14 outputs timed at both corners.
+       ``make test-flow``: constraints without delays, without output delays and without en_b[6]'s delay
+       each make the slack script fail.
 
 Cases of the second reading
 ---------------------------
@@ -105,14 +112,19 @@ Cases of the second reading
      - high
      - When the core is drawn, quad loads the extracted core for phase error, amplitude and swing at every
        corner and frequency, and the schematic for mismatch alone, and prints the netlist used.
-     - Not built yet: no layout. Every row is judged on the schematic and marked so.
+     - The core is drawn, but the sign-off runs a row's mismatch samples on the same netlist as its corner
+       runs, so one configuration cannot do both (a ``tool:`` row in ``signoff/pending``). Every row is
+       judged on the schematic and marked so; the twelve corner points on the extracted core are a design
+       run of ``benches/kq_extracted.toml`` (design notes), where only fast_cold meets the rows.
    * - 2
      - A constant-gm reference does not hold gm,eff in large signal, and the hot fast case has no row.
      - high
      - The limit current is a supply fraction across an rppd, not a constant-gm cell. The crossing runs
        (ff, fast passives, 85 C, at 1.08 and 1.32 V) are still to be made.
-     - Still open and listed: the supply fraction moves the wrong way with the supply, and the crossing
-       runs have not been made.
+     - The supply fraction was replaced by kq_bias, a delta-VGS reference, which still follows the supply
+       (0.57 : 1.30 from slow_cold to fast_cold; listed). The crossing runs (``make crossings``, 24 Dec,
+       six corners at 5.9 GHz, schematic) all settle and meet the rows, at most 1.27° at ss, 1.08 V,
+       −40 °C with fast passives.
    * - 3
      - The model agreement row can read zero when the model's phase error has the wrong sign.
      - high
@@ -152,15 +164,18 @@ one thread, recorded in the block's notes with its time; "sign-off run" means CI
      - kq_buffer is three split-gate stages, each nmos gate on a mirror of kq_bias, each pmos gate
        self-biased; both gates AC-coupled.
      - Buffer alone at 5.9 GHz from a 0.46 to 0.49 Vpp node (design runs, ``doc/notes/buffer.md``):
-       1.16, 0.91, 0.88 and 1.33 Vpp at typ, slow_cold, slow_hot and fast_cold. In the whole circuit the
-       core gives only 0.19 to 0.22 Vpp at the slow corners, so the outputs still miss there: open.
+       1.16, 0.91, 0.88 and 1.33 Vpp at typ, slow_cold, slow_hot and fast_cold. The core gives only 0.23
+       Vpp at the slow corners, so the buffer became five stages: in the sign-off run of the second cut
+       the outputs swing at least 0.97 V wherever they settle, but they do not settle within 108 periods at
+       slow_cold 5.4 and 5.9 GHz and slow_hot 5.9 GHz: open.
    * - C3
      - The buffers' AM-to-PM turned the core's −3.07° and 0.42 dB into −5.0° at fast_cold 5.4 GHz.
      - high
      - Fewer stages (three) and a core imbalance held near 0.4 dB; the core's own error is now within
        about 1°.
-     - Buffer alone: 1.7 to 2.8°/dB against 0.5°/dB, open. Whole circuit at typ 5.4 GHz (design run):
-       outputs 1.23° against the core's 1.22°, 0.007 dB.
+     - Buffer alone: 1.7 to 2.8°/dB against 0.5°/dB (three stages), open. Sign-off run of the second cut:
+       at fast_cold the outputs read 0.16, 0.82 and 1.10° against the core's 0.16, 0.33 and 0.49° (4.9,
+       5.4, 5.9 GHz), so the buffers still add up to 0.6° there.
    * - C4
      - The core's fast corner was the outlier: −2.23 to −3.43° at fast_cold; the link inverter's pmos
        half carried no limit.
@@ -168,7 +183,9 @@ one thread, recorded in the block's notes with its time; "sign-off run" means CI
      - One reference for every line (kq_bias, delta-VGS); footer and header limits at about 11 times the
        rest current; link capacitor sides 4.8 and 5.8 µm from 14 settled stagger runs.
      - Core phase error at every corner and frequency (design runs, ``doc/notes/core.md``): at most
-       1.04° (typ 4.9 GHz), −0.11 to −0.88° at fast_cold. Link A's Γ spread 1.47 : 1.
+       1.04° (typ 4.9 GHz), −0.11 to −0.88° at fast_cold. Link A's Γ spread 1.47 : 1. Sign-off run of the
+       second cut, with the five-stage buffers' load: at most 1.53° (slow_cold 4.9 GHz), 0.16 to 0.49° at
+       fast_cold.
    * - C5
      - The Γ table of a bare inverter (drain pinned by 10 pF, 40 periods) did not describe the circuit.
      - medium
@@ -182,7 +199,9 @@ one thread, recorded in the block's notes with its time; "sign-off run" means CI
      - startup steps at most 0.5 ns (20 s a run at slow_cold, was 205 s); idle at most 20 ps (42 s);
        noise takes its carrier after 64 periods and isolation runs 40 periods. CI prints each sign-off
        run's CPU-minutes beside its wall time.
-     - CPU table in the design notes; CI's printed CPU-minutes.
+     - Sign-off run of the second cut: startup 23.7 s, idle 30.5 s, noise 60.4 s and isolation 30.8 s a
+       run on average, 29 CPU-minutes for the 48 runs against the quad runs' 81 (CPU table of the design
+       notes).
 
 Findings of the second review of the plan
 -----------------------------------------
@@ -213,16 +232,53 @@ Findings of the second review of the plan
      - The CPU budget did not hold at its own ceilings.
      - high
      - Short benches shortened (C6); the CPU table run by run in the design notes.
-     - CI prints the CPU-minutes of each sign-off run. A quad run takes 130 to 230 s on the second cut's
-       schematic, against the 90 s target, and about 4 minutes on the extracted core: open.
+     - CI prints the CPU-minutes of each sign-off run: 100.9 for the whole generator. A quad run takes 93
+       to 140 s on the schematic (sign-off run) and 299 to 324 s on the extracted core (design run), against
+       the 90 s target: open.
    * - R2-4
      - The phase-error split did not close at the buffer's own limit.
      - medium
      - quad prints the core's imbalance; the core is held near 0.4 dB.
-     - Core imbalance at most 0.40 dB (slow_cold 4.9 GHz, design run).
+     - Core imbalance at most 0.41 dB (slow_cold 4.9 GHz, sign-off run of the second cut).
    * - R2-5
      - The model's buffer term had no source in CI.
      - medium
      - The model bench is to measure each buffer path in its own whole-circuit runs.
      - Not built yet: the model is open.
 
+
+Findings on the drawn core
+--------------------------
+
+Held on the first drawn core by reading the couplings between its phase nets in the extraction and by
+running the whole generator on it (design runs, recorded in the layout notes and the design notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - D1
+     - Equal totals, unequal neighbours: every phase net's capacitance agreed within 0.7%, but a1-a2
+       coupled 14.9 fF and a3-a0 4.7 fF (b1-b2 8.7 fF, b3-b0 3.2 fF); four lines side by side give a ring
+       of four phases only three neighbour pairs, and the first capacitor square stacked C1 over C2 and
+       C3 over C0.
+     - high
+     - A vss line between every two phase lines; a circulant capacitor square; the row
+       phase_coupling_balance in ``signoff/kq_core.toml``.
+     - Sign-off run of kq_core: neighbour couplings within 1.9 fF in link A and 0.9 fF in link B,
+       phase_coupling_balance 1.82% and phase_net_balance 1.95% (limits 2%). ``make test-rules``: a ring
+       with one coupling short or one opposite coupling high gives the expected figure.
+   * - D2
+     - The core was sized without its wiring: 103 fF on each a net and 68 fF on each b net against link
+       capacitors of 35 and 51.5 fF leave its phase nets a tenth of their schematic swing.
+     - critical
+     - Not fixed: new cells with less wiring, and link capacitors large against what is left, with power
+       moved from the buffers to the core.
+     - Design run of ``benches/kq_extracted.toml``, twelve points: only fast_cold meets the corner rows
+       (at most 1.29°); the typical and slow points do not settle, with 0.024 to 0.041 Vpp at b0 to b3.
+       Open (``extracted_rows``).

@@ -30,6 +30,17 @@ proc read_figures {path} {
     return $figures
 }
 
+# True if quad refused the record as not settled, which is the only reason a point may lack
+# its figures
+proc refused {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [regexp {kq_quad: error: .*the circuit has not settled under signal} $text]
+}
+
+set missing {}
+
 # Write the corner table
 proc corner_table {specDir path} {
     global corners frequencies
@@ -40,6 +51,13 @@ proc corner_table {specDir path} {
         foreach corner $corners {
             set log [file join $specDir quad ${corner}_freq_ghz_$frequency post.log]
             set figures [read_figures $log]
+            # quad prints no figure where the circuit has not settled; the point is left out of
+            # the plot and named under it
+            if {![dict exists $figures phase_err_deg] && [refused $log]} {
+                lappend ::missing "$corner $frequency GHz"
+                lappend row NaN NaN NaN NaN
+                continue
+            }
             foreach name {phase_err_deg core_phase_err_deg amp_imb_db core_amp_imb_db} {
                 if {![dict exists $figures $name]} {
                     close $channel
@@ -85,11 +103,17 @@ proc main {arguments} {
             incr index
         }
         lappend lines "$limit with lines lc 'black' lw 2 title 'limit'"
+        set note ""
+        if {[llength $::missing]} {
+            set note "not settled, so no figure: [join $::missing {, }]"
+        }
         set png [file join $outDir $name.png]
-        draw "set terminal pngcairo size 640,400 font 'sans,10'
+        draw "set terminal pngcairo size 640,420 font 'sans,10' noenhanced
 set output '$png'
-set title '$title, schematic, every corner'
+set title '$title, schematic, every corner (sign-off run)'
 set xlabel 'LO frequency (GHz)'
+set bmargin 5
+set label 1 '$note' at screen 0.02, screen 0.04 left
 set ylabel '$title ($unit)'
 set xrange \[4.8:6.0\]
 set yrange \[0:*\]
@@ -105,7 +129,7 @@ plot [join $lines ", \\\n    "]"
         error "$quadDat: no such file"
     }
     set png [file join $outDir waveforms_typ_5g4.png]
-    draw "set terminal pngcairo size 640,420 font 'sans,10'
+    draw "set terminal pngcairo size 640,420 font 'sans,10' noenhanced
 set output '$png'
 set multiplot layout 2,1 title 'typ, 5.4 GHz, schematic: last 3 LO periods'
 set grid

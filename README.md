@@ -7,11 +7,13 @@ inverter-based InC polyphase filter: the resistors of a two-link RC polyphase fi
 designed by effective transconductance, as in *A polyphase filter based on CMOS inverters* (Tillman and
 Sjöland, Sections 2 and 3).
 
-This is the second cut. One bias block, kq_bias, now feeds every stage; the link inverters are limited
-on both halves; the buffer is three split-gate stages; and the filter core is drawn, DRC clean and LVS
-matched. The core meets about 1° at every corner on the schematic, but the whole generator still misses
-several rows, and the drawn core does not work yet at its extracted wire loads. Every open item stands in
-`signoff/pending`, which CI prints.
+This is the second cut. One bias block, kq_bias, feeds every stage; the link inverters are limited on
+both halves; the buffer is five split-gate stages; the filter core is drawn with equal neighbours on its
+phase nets, DRC clean and LVS matched; and the band decoder goes through the stock OpenROAD flow. On the
+schematic the whole generator meets the corner rows wherever it settles within the bench's window, but
+three slow points do not settle there, the mismatch row is missed by the buffers, and the drawn core does
+not work yet at its extracted wire loads. The real-number model, the logic bench and the reset test are
+not built yet. Every open item stands in `signoff/pending`, which CI prints.
 
 ```
             cap_cmim                       kq_core (drawn)
@@ -19,39 +21,59 @@ several rows, and the drawn core does not work yet at its extracted wire loads. 
  lo_n ──||──►[INV]─ n ─┴──► │  InC link A   │ ───► │  InC link B   │ ───► ├─[BUF]──► out_q_p
            kq_input         │ 4 inv + 4 C   │      │ 4 inv + 4 C   │      ├─[BUF]──► out_i_n
                ▲            │ + band bank   │      │ + band bank   │      └─[BUF]──► out_q_n
-               │            └──▲────────▲───┘      └──▲────────▲───┘     kq_buffer (vdd_buf)
- kq_bias ──────┴───────────────┴─limit  │   ──────────┴─limit  │               ▲
-    └──────────────────────────────────────────────────────────────────────────┘
+               │            │ + damping     │      │ + damping     │     kq_buffer, 5 stages
+               │            └──▲────────▲───┘      └──▲────────▲───┘     (vdd_buf)    ▲
+ kq_bias ──────┴───────────────┴─limits │   ──────────┴─limits │                      │
+    └─────────────────────────────────────────────────────────────────────────────────┘
  band[2:0] ──► kq_band_decoder ─────────┴── en[7:1], en_b[7:1] ┴
 ```
 
 ## Results
 
-Every figure comes from the schematic, because the core is not drawn yet, and there is no model yet.
-The run behind every figure is `signoff run signoff/kudu_quad.toml` (kind models, schematic netlists),
-which `.ci/run` makes; its tables are left in `build/signoff/kudu_quad/spec/table.md`. The figure is the
-worst over the row's corners and frequencies unless the row says where.
+The rows are judged on the schematic: the sign-off cannot load the extracted core for the corner rows
+and the schematic for the mismatch row in one run (`signoff/pending`, quad_netlists), and the extracted
+core does not yet do its job. The run behind every figure of the first table is the sign-off run that
+`.ci/run` makes on a clean clone (`signoff run signoff/kudu_quad.toml`, kind models, 24 December 2026;
+its tables are left in `build/signoff/kudu_quad/spec/`). The figure is the worst over the row's corners
+and frequencies where quad gave one; "core" is the same figure read at link B's nodes b0 to b3 before
+the buffers.
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
 | function_typ (order of the four outputs) | 1 | 1 | typ, 5.4 GHz | schematic | met |
-| function_corners | 1 | 0 | slow_cold, all three frequencies | schematic | missed, pending |
-| phase_error | ≤ 1.5° | 0.47° / 0.77° / 2.27° at typ 4.9 / 5.4 / 5.9 GHz; 5.41° at fast_cold 5.9 GHz; 41.7° at slow_hot 5.9 GHz; no quadrature at slow_cold | | schematic | missed, pending |
-| phase_mismatch (sigma, 30 seeds) | ≤ 0.7° | 1.99° | typ, 5.4 GHz | schematic | missed, pending |
-| amplitude_imbalance | ≤ 0.5 dB | 0.28 dB at typ 5.4 GHz; 1.16 dB at typ 5.9 GHz; 13.0 dB at slow_cold 5.9 GHz | | schematic | missed, pending |
-| output_swing | ≥ 0.85 V | 0.94 V at typ 5.4 GHz; 0.67 V at typ 5.9 GHz; 0.008 V at slow_cold 4.9 GHz | | schematic | missed, pending |
-| supply_power | ≤ 14 mW | 7.03 mW (vdd 2.50, vdd_buf 4.53) | typ, 5.4 GHz | schematic | met |
-| startup_settle | ≤ 60 mV | 11.0 mV | slow_hot, 5.9 GHz | schematic | met |
-| stability_idle | ≤ 10 mV | 2.2 mV | slow_hot, 4.9 GHz | schematic | met |
+| function_corners | 1 | 1 at nine points; no figure at slow_cold 5.4 and 5.9 GHz and slow_hot 5.9 GHz (not settled within 108 periods) | | schematic | pending |
+| phase_error | ≤ 1.5° | 1.12° (core 1.53° at slow_cold 4.9 GHz); no figure at the three unsettled points | typ, 4.9 GHz | schematic | pending |
+| phase_mismatch (sigma, 30 seeds) | ≤ 0.7° | 2.99° (core 0.38°, buffers 2.78°) | typ, 5.4 GHz | schematic | missed, pending |
+| amplitude_imbalance | ≤ 0.5 dB | 0.037 dB (core 0.41 dB); no figure at the three unsettled points | slow_hot, 5.4 GHz | schematic | pending |
+| output_swing | ≥ 0.85 V | 0.974 V; no figure at the three unsettled points | slow_hot, 5.4 GHz | schematic | pending |
+| supply_power | ≤ 14 mW | 13.68 mW (vdd 3.61, vdd_buf 10.07) | typ, 5.4 GHz | schematic | met |
+| startup_settle | ≤ 60 mV | 1.05 mV | slow_cold, 5.9 GHz | schematic | met |
+| stability_idle | ≤ 10 mV | 0.058 mV | slow_cold, 5.9 GHz | schematic | met |
 | model_agreement | ≤ 0.3° | not built | | model | pending |
 | logic_bench, logic_reset | 0 | not built | | | pending |
-| flow_setup_slack, flow_hold_slack, flow_route | ≥ 0 ns, 0 | not built | | | pending |
-| phase_noise_floor (stretch, estimate from .noise) | ≤ -150 dBc/Hz | -151.3 dBc/Hz | slow_hot, 5.9 GHz | schematic | met |
-| reverse_isolation (stretch) | ≥ 30 dB | 110.9 dB | fast_cold, 5.9 GHz | schematic | met |
+| flow_setup_slack | ≥ 0 ns | 1.307 ns | slow corner of the flow (slow 1.08 V 125 °C, fast 1.32 V −40 °C, 5% derate) | routed decoder | met |
+| flow_hold_slack | ≥ 0 ns | 3.136 ns | fast corner of the flow | routed decoder | met |
+| flow_route | 0 | 0 violations | | routed decoder | met |
+| phase_noise_floor (stretch, estimate from .noise) | ≤ -150 dBc/Hz | -153.7 dBc/Hz | slow_hot, 5.9 GHz | schematic | met |
+| reverse_isolation (stretch) | ≥ 30 dB | 91.0 dB | fast_cold, 5.9 GHz | schematic | met |
 
-The planted fault that leaves out the links' damping inverters is caught by stability_idle (1045 mV at
-slow_cold, 5.9 GHz). The Γ table of the link inverter, from `make gamma-table`, is in the design notes, section
-"Γ table of the link inverter".
+The drawn core alone (`signoff run signoff/kq_core.toml`, in the same CI run): DRC 0 errors, LVS matched,
+phase_net_balance 1.95% and phase_coupling_balance 1.82% (limits 2%), 70,730 µm²; its planted fault (a
+dummy inverter tied to b3) is caught by phase_net_balance. The planted fault that leaves out the links'
+damping inverters is not caught: the links are stable without them (idle ripple at most 0.093 mV in the
+fault's run), and it stands in `signoff/pending`.
+
+On the extracted core, a design run of all twelve points (`signoff sim benches/kq_extracted.toml quad
+--samples 0`, 24 December 06:21, not part of CI) settles and meets the rows only at fast_cold (at most
+1.29°, 0.03 dB, 1.305 V); at typical the outputs reach 1.4 to 2.1° and 0.75 to 1.06 V without settling,
+and at the slow corners 2.5 to 4.1° and 0.23 to 0.40 V. The design notes, section "The whole generator on
+the extracted core", give every point and the reason. The crossing runs (`make crossings`, six corners at
+5.9 GHz, schematic) all settle and meet the rows: at most 1.27° (ss, 1.08 V, −40 °C, fast passives).
+
+![phase error](doc/plots/phase_error.png)
+![amplitude imbalance](doc/plots/amplitude_imbalance.png)
+
+The plots are drawn by `make plots` (`scripts/kq_plots.tcl`, gnuplot) from the sign-off run's records. The datasheet, `doc/datasheet.md`, is the user guide: pins, conditions, band table, every row with its run, and the curves.
 
 ## Using it
 
@@ -94,15 +116,16 @@ self-biased inverter hardly conducts there while at ff and 1.32 V it runs class 
   biased from kq_bias;
 - splits the gates of the input stage in the same way, which a plain self-biased inverter could not give
   gain at the slow corner;
-- drives each mixer switch gate (40 um) through a buffer of three AC-coupled split-gate stages biased
+- drives each mixer switch gate (40 um) through a buffer of five AC-coupled split-gate stages biased
   from kq_bias, from its own supply pin `vdd_buf`.
 
 ## Building and testing
 
 The project needs the `signoff` command, the project's sign-off tool, installed on this machine; only its
 last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed stands in
-`signoff/pending`. It also needs ngspice 45, Magic, KLayout's Python module (`$PYTHON_EXE`), Yosys with
-`read_slang`, Icarus Verilog, Tcl 8.6 with tcllib, gnuplot, and the IHP SG13G2 kit under `$PDK_ROOT`.
+`signoff/pending`. It also needs ngspice 45, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), Yosys
+with `read_slang`, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6 with
+tcllib, gnuplot, and the IHP SG13G2 kit under `$PDK_ROOT`.
 Both commands below install the Debian packages they use when they are missing (`make deps`).
 
 Run the main job, the whole circuit at typical and 5.4 GHz, which prints its figures:
@@ -111,12 +134,14 @@ Run the main job, the whole circuit at typical and 5.4 GHz, which prints its fig
 
 Run the tests (band table readers in Tcl, SystemVerilog and ngspice, the decoder's RTL and gate
 netlist, the measurement scripts on synthetic waveforms, the rule checks and the phase-net balance bench
-on generated layouts, and the rule checks on the drawn core):
+on generated layouts, the rule checks on the drawn core, and the decoder's flow with its slack script on
+constraints that leave outputs untimed):
 
     make test
 
 `make layout` draws the core into `build/layout/kq_core.gds`, and `make layout-png` redraws its
-picture. `make gamma-table` reruns the in-situ gm_eff bench at every corner and test frequency.
+picture. `make flow` takes the decoder through the stock OpenROAD flow (`flow/kq_flow.sh`, about 1 to 2
+minutes) and prints its slacks. `make gamma-table` reruns the in-situ gm_eff bench at every corner and test frequency.
 `make crossings` runs quad and startup at the six crossing corners (outside CI). `make plots` draws the
 datasheet's curves from the last sign-off run. `.ci/run` builds everything, runs `make test`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, each sign-off run's wall
@@ -129,6 +154,7 @@ time and CPU-minutes, and its own time.
 | circuits/ | one block a file, hand-written SPICE subcircuits |
 | layout/ | the Magic script that draws kq_core, the EXTBlock fix-up, the layout picture and the phase-net balance bench |
 | rtl/ | the band decoder, its synthesis script and netlist converter, and the band table package |
+| flow/ | the decoder's OpenROAD configuration, constraints, flow script and slack script |
 | benches/ | plain ngspice decks: quad, startup, idle, gm_eff, noise, isolation; the crossing configuration; buffer/ holds the buffer's design decks and their configuration |
 | scripts/ | measurement scripts in Tcl, the project's own rule checks, the plot script |
 | data/ | the band table |

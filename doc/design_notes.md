@@ -1,115 +1,265 @@
 # Design notes
 
-These notes record how the first cut of kudu-quad was sized, the runs behind each choice, and each
-design failure met on the way with its cause and fix. Every figure names the run that made it. A run
-written as `signoff sim … BENCH --corner C --at …` is a deck of `benches/` run by the sign-off tool's
-design mode. Runs named "design run" were made by hand while sizing, with the same decks and the kit
-headers of the same corners; CI does not rerun them. The figures of the README's results table come from
-the sign-off run that CI makes.
+These notes record how the second cut of kudu-quad stands, the runs behind each choice, the attempts on
+every row that is still missed, and the design failures met on the way with their cause and fix. The
+blocks have notes of their own: `doc/notes/core.md` (kq_bias, the input stage, the links and the
+damping), `doc/notes/buffer.md` (kq_buffer) and `doc/notes/layout.md` (the drawn core). The
+measurement definitions are in `doc/measurement.md`.
 
-## Method: effective transconductance
+Every figure names the run that made it. "Sign-off run" is CI's `signoff run signoff/kudu_quad.toml`
+on a clean clone; its figures are the README's. "Design run" is `signoff sim CONFIG BENCH --corner C
+--at freq_ghz=F --samples 0`, made by hand with the project's own decks and the kit's headers of the same
+corner, one thread a run, while other runs shared the machine; CI does not rerun design runs. "Design
+experiment" is a design run on a copy of the circuits with the change it names; no experiment is part of
+the product. Times are wall times of one ngspice thread.
 
-The link inverters are judged by gm,eff and ξ, the fundamental of their drain current against the
-fundamental of their gate voltage in a transient at the real amplitude (`benches/gm_eff.sp`). The bench
-holds the drain at RF ground through 10 pF, so the inverter finds its own DC point, and drives a link
-capacitor from the same gate signal, so that Γ = gm,eff / (ωC) uses the capacitor of that corner.
-`scripts/kq_gm_eff.tcl` and `scripts/kq_gamma.tcl` take the fundamentals over the last 8 LO periods.
+## The second cut
 
-## Why the link inverter is split-gate and current-limited
+| block | what it is | notes |
+|---|---|---|
+| kq_bias | a delta-VGS reference (no zero-current state, so no start-up device) mirrored to the input stage, to the footer, header and gate lines of both links, to the damping lines and to the four buffers | core notes, "kq_bias" |
+| kq_input | two split-gate inverters: nmos gate on kq_bias's line bin, pmos gate self-biased, both AC-coupled | core notes |
+| kq_link, kq_link_inverter, kq_segment, kq_band_switch | two InC links; each link inverter has split gates, an nmos footer and a pmos header from kq_bias, and seven switched segments set by the band code | core notes, "Links" |
+| kq_damping | Nauta's four inverters on each opposite pair, split-gate, biased at 0.13 to 0.16 of the link's gm at rest | core notes, "Damping" |
+| kq_buffer | five AC-coupled split-gate stages, nmos gates from the buffer's own diode through a 3.8 ns filter, pmos gates self-biased | buffer notes |
+| kq_core (drawn) | links A and B, drawn by `layout/kq_core.tcl` from the kit's generators, DRC clean and LVS matched | layout notes |
 
-The first trials were made on one inverter before the link block existed (design runs at amplitude
-0.4 V, 5.4 GHz, all four locked corners):
+Link A's capacitors are 4.8 µm squares (35 fF at typ), link B's 5.8 µm (51.5 fF), each drawn as four
+unit cells; the stagger came from fourteen settled runs of the whole circuit (core notes, "Stagger").
 
-| inverter | gm,eff slow_cold | gm,eff fast_cold | spread |
-|---|---|---|---|
-| plain self-biased, Wn/Wp 4/8 um | 0.95 mS | 3.36 mS | 3.5 : 1 |
-| self-biased, nmos footer at an ideal 90 uA | 0.35 mS | 0.49 mS | 1.39 : 1 |
-| split gates, nmos footer at an ideal 100 uA | 0.354 mS | 0.426 mS | 1.20 : 1 |
-| split gates, footer current from vdd through an rppd (no ideal source) | 0.214 mS | 0.359 mS | 1.68 : 1 |
+## Method: effective transconductance in the whole circuit
 
-A plain self-biased inverter sits at its trip point, which at ss, 1.08 V and -40 C is close to both
-thresholds, so it barely conducts there while it runs class A at ff and 1.32 V. Limiting the average
-current by a footer makes every corner conduct in the same class, and so gm,eff follows the limit
-current. Splitting the gates lets the nmos gate sit on a bias line that follows the nmos threshold
-(a narrow diode), so the footer, not the inverter's own drive, sets the current at the slow corner.
-The pmos gate stays self-biased from the inverter's own output through an rppd, which holds the output
-where the pmos carries the footer's current. Every gate is AC-coupled through its own cap_cmim, as the
-design review asked. This is a change from the plan's single self-biased gate; the plan's start-up and
-stability benches cover it unchanged, and its review is recorded in the design review table.
+The link inverters are judged by gm,eff and ξ, the fundamental of an inverter pair's channel current
+against the fundamental of its input net, read in the whole circuit at its real load and amplitude
+(`benches/gm_eff.sp`, 108 LO periods, the last 8 taken). Γ = gm,eff/(ωC) uses a cap_cmim of the link's
+own size at the same corner. The first cut's bench, a lone inverter with its drain pinned through 10 pF
+and measured after 40 periods, gave a table that spread 2.85 : 1 and did not describe the circuit; it is
+gone. The in-situ table, from design runs of the gm_eff bench on the committed sizes and on the sizes
+before the last fix of link B's self-bias, is in the core notes, section "Gamma in situ": at typ
+5.4 GHz Γ is 1.358 and 1.207 for link A's two pairs and 0.908 and 0.919 for link B's (119 s). The output
+admittance per pair, which the model needs, is not measured yet.
 
-The current limit of each link is a fraction of the supply across an rppd into a diode-connected nmos,
-mirrored into the footers. That is the only real reference tried that fits 1.08 V at -40 C: a constant-gm
-reference (design run, ss at 1.08 V) starved and gave a 1.83 : 1 spread, and the VGS/R references need
-two stacked gate voltages, about 1.2 V at slow_cold. The supply-fraction current is the main cause of
-the spread that remains: it falls at the slow corner (low supply, high threshold, high R) and rises at
-the fast one, the wrong way for Γ.
+## Settled before measured
 
-## Γ table of the link inverter
+quad writes the last 25 of 108 LO periods and takes three 8-period windows (`doc/measurement.md`,
+section "Settling"). It prints the change of every signed step, of the imbalance and of the swing from
+window to window, for the outputs and for the core's phase nets b0 to b3, and refuses a record whose
+figures do not decay or whose remaining phase error exceeds 0.02°.
 
-`make gamma-table` (that is, `signoff sim signoff/kudu_quad.toml gm_eff --corner typ,slow_cold,slow_hot,fast_cold --at freq_ghz=4.9,5.4,5.9 --at amp=0.3,0.16`),
-one link inverter with its own bias block, drain at RF ground, link capacitor of link A (4 um square).
-The band code comes from the table: 4.9, 5.4 and 5.9 GHz are codes 0, 4 and 7. A gate drive of 0.3 V
-gives the 0.27 V that link A's inverters see in the whole circuit.
+On the schematic the core settles at every corner within the window (at most 0.008° remaining). The
+outputs do not at slow_cold 5.4 and 5.9 GHz and at slow_hot 5.9 GHz, so quad gives no figure there. Two
+design runs of the quad deck lengthened to 200 periods (its last 24 taken) show why, at 5.9 GHz:
 
-| corner | code 0, 4.9 GHz | code 4, 5.4 GHz | code 7, 5.9 GHz | ξ at code 4 |
+| corner | outputs: steps, last window | remaining | core: steps | run |
 |---|---|---|---|---|
-| typ | gm,eff 0.649 mS, Γ 0.854 | 0.709 mS, Γ 0.847 | 0.759 mS, Γ 0.830 | -20.8° |
-| slow_cold | 0.336 mS, Γ 0.403 | 0.372 mS, Γ 0.405 | 0.416 mS, Γ 0.414 | -41.5° |
-| slow_hot | 0.441 mS, Γ 0.529 | 0.499 mS, Γ 0.543 | 0.556 mS, Γ 0.554 | -30.0° |
-| fast_cold | 0.830 mS, Γ 1.211 | 0.894 mS, Γ 1.183 | 0.946 mS, Γ 1.146 | -15.8° |
+| slow_cold | 89.835, 90.159, 89.838, 90.167° | at most 0.0054° | 89.226, 90.775, 89.225, 90.775° | 200 periods, 24 Dec 06:42 |
+| slow_hot | 90.050, 89.945, 90.052, 89.953° | at most 0.0035° | 89.655, 90.346, 89.655, 90.345° | 200 periods, 24 Dec 06:42 |
 
-At link B's drive (gate 0.14 V) the figures are 3 to 20% lower, the most at slow_cold (Γ 0.329 at code 0).
-The band bank does its job: Γ moves by at most 5% across the three codes at each corner, so one table
-serves every corner. The corners do not: Γ moves 3.0 : 1 from slow_cold at code 0 (0.403) to fast_cold at
-code 7 (1.146, or 1.211 at code 0), against the 1.7 : 1 that two links can hold within their 1.0° share.
-The lever that is missing is a limit current that does not fall at the slow corner.
+Read period by period at slow_cold, the outputs' DC levels ring by ±20 mV with a cycle of about 30 LO
+periods until about period 100, and then the first step still drifts by 0.1° over the next 90 periods
+(89.94° at period 109, 89.83° at 197), while link B's DC levels move by 0.2 mV. The ring is link B's
+differential DC mode after start-up, amplified by the buffers' five AC-coupled stages; the drift is a
+slower one of b1 and b3 against b0 and b2. At 200 periods both corners meet every output row (0.17° and
+0.06°, 0.94 and 0.90 V, 0.07 dB), but a 200-period quad would nearly double the sign-off's CPU time, so
+quad keeps 108 periods and the three points stay without a figure (see the attempts below).
 
-## Loaded estimate and the choice of the link capacitors
+## The whole generator on the extracted core
 
-The loaded two-link estimate is the whole circuit itself on transistors: design runs of `benches/quad.sp`
-with the core's phase nets written out, at slow_cold code 0 4.9 GHz, fast_cold code 7 5.9 GHz and typ
-code 4 5.4 GHz. The link capacitors were chosen from these:
+`benches/kq_extracted.toml` is the sign-off configuration with kq_core taken from its layout, extracted
+with capacitance only. A design run of all twelve points of the corner rows on this layout
+(`signoff sim benches/kq_extracted.toml quad --samples 0 -j 7`, 24 December 06:21 to 06:32, 10.7 min
+wall, 299 to 324 s of transient analysis a run with seven sharing the machine):
 
-| link A / link B capacitor | typ 5.4 GHz | slow_cold 4.9 GHz | fast_cold 5.9 GHz |
+| corner | GHz | outputs: phase error | imbalance | swing | core: phase error | imbalance | swing at b0 to b3 | settled |
+|---|---|---|---|---|---|---|---|---|
+| typ | 4.9 | 1.48° | 0.11 dB | 1.058 V | 1.13° | 0.27 dB | 0.041 Vpp | no (outputs) |
+| typ | 5.4 | 1.43° | 0.10 dB | 0.927 V | 1.39° | 0.17 dB | 0.041 Vpp | no (outputs) |
+| typ | 5.9 | 2.09° | 0.21 dB | 0.746 V | 1.43° | 0.14 dB | 0.038 Vpp | no (outputs) |
+| slow_cold | 4.9 | 4.06° | 0.80 dB | 0.399 V | 4.05° | 0.80 dB | 0.026 Vpp | no |
+| slow_cold | 5.4 | 3.68° | 0.86 dB | 0.305 V | 2.94° | 0.65 dB | 0.025 Vpp | no |
+| slow_cold | 5.9 | 3.44° | 1.08 dB | 0.261 V | 2.61° | 0.60 dB | 0.024 Vpp | no |
+| slow_hot | 4.9 | 3.84° | 0.76 dB | 0.362 V | 3.78° | 0.77 dB | 0.025 Vpp | no |
+| slow_hot | 5.4 | 2.87° | 0.72 dB | 0.269 V | 2.62° | 0.61 dB | 0.025 Vpp | no |
+| slow_hot | 5.9 | 2.45° | 0.95 dB | 0.227 V | 2.28° | 0.57 dB | 0.024 Vpp | no |
+| fast_cold | 4.9 | 0.89° | 0.01 dB | 1.323 V | 1.03° | 0.13 dB | 0.061 Vpp | yes |
+| fast_cold | 5.4 | 0.92° | 0.01 dB | 1.319 V | 0.56° | 0.18 dB | 0.062 Vpp | yes |
+| fast_cold | 5.9 | 1.29° | 0.03 dB | 1.305 V | 0.88° | 0.19 dB | 0.059 Vpp | yes |
+
+The figures of an unsettled point are those of its last window and are no figure of a row. On the
+extracted core only fast_cold meets the corner rows; the core's phase nets carry a tenth of their
+schematic swing, and the buffers cannot make 0.85 V from 25 mV at the slow corners.
+
+**Where the amplitude goes.** Peak-to-peak swing along the chain at typ 5.4 GHz, 40-period design runs
+of a deck that probes each node (not settled, so for the ratios only):
+
+| core netlist | p | a0 | b0 | a0 / p | b0 / a0 | vdd mW |
+|---|---|---|---|---|---|---|
+| schematic | 0.547 V | 0.393 V | 0.373 V | 0.72 | 0.95 | 3.61 |
+| schematic with the extracted totals as capacitors to vss (design experiment) | 0.366 V | 0.119 V | 0.076 V | 0.32 | 0.64 | |
+| extracted | 0.302 V | 0.080 V | 0.046 V | 0.26 | 0.58 | 3.39 |
+| schematic, link inverters, damping and link capacitors three times, input stage twice, wiring 1.6 times (design experiment) | 0.303 V | 0.141 V | 0.120 V | 0.46 | 0.85 | 7.58 |
+
+At its centre frequency a link node passes about 2C/C_tot of its input, C being its link capacitor and
+C_tot everything on the node: link A's 35 fF against about 97 fF on the schematic's a node gives 0.72,
+and the extraction's 103 fF of wiring takes it to about a third. Scaling the core's devices and
+capacitors by three recovers only part of it, because the wiring is fixed and the input stage then
+carries three times the load, and it doubles the vdd power (the experiment's whole circuit took 17.0 mW
+against the 14 mW limit). The core needs both a denser drawing (the cells alone put about 60 fF on an a
+net, layout notes) and link capacitors that are large against what is left, with the buffer's power
+brought down to pay for the core's.
+
+## Crossing runs
+
+`make crossings` (`signoff run benches/kq_crossings.toml -j 7`, 24 December 06:32, SIGNOFF PASS in
+125 s), quad and startup at 5.9 GHz on the schematic, at the six corners inside the specification's
+ranges that the locked corners leave out:
+
+| corner | phase error | imbalance | swing | startup |
+|---|---|---|---|---|
+| sf, 1.2 V, 27 °C | 0.96° | 0.0004 dB | 1.232 V | 0.35 mV |
+| fs, 1.2 V, 27 °C | 1.15° | 0.0002 dB | 1.204 V | 0.13 mV |
+| ff, 1.08 V, 85 °C, bcs passives | 0.74° | 0.0014 dB | 1.074 V | 0.05 mV |
+| ss, 1.32 V, −40 °C, wcs passives | 1.16° | 0.0005 dB | 1.373 V | 1.95 mV |
+| ss, 1.08 V, −40 °C, bcs passives | 1.27° | 0.0118 dB | 0.947 V | 0.09 mV |
+| ff, 1.32 V, −40 °C, wcs passives | 0.92° | 0.0004 dB | 1.389 V | 4.61 mV |
+
+Every crossing settles and meets the specification's rows there; none needed a mend.
+
+## Attempts on the rows still missed
+
+The first attempt is the first cut, the second is the second cut as committed at 4b0d7dc, and the third
+is this layout and the buffer experiments below.
+
+**function_corners, phase_error, amplitude_imbalance, output_swing** (slow_cold 5.4 and 5.9 GHz and
+slow_hot 5.9 GHz unsettled on the schematic; every slow and typical point on the extracted core).
+
+1. First cut: no quadrature at slow_cold, 41.7° at slow_hot 5.9 GHz, 5.41° at fast_cold 5.9 GHz
+   (sign-off run of the first cut).
+2. Second cut: the schematic settles and meets every row at nine of the twelve points (sign-off run,
+   README); the three others do not settle within 108 periods.
+3. Third: the drawn core's neighbours made equal (layout notes). On this layout fast_cold meets the rows
+   on the extracted core (1.29° at 5.9 GHz, table above; the former layout was not run at fast_cold),
+   and the slow and typical points stay unsettled and short of swing. Buffer experiments against the slow ring at slow_cold and slow_hot 5.9 GHz, each
+   a design experiment of 108 periods:
+
+   | change to kq_buffer | slow_cold 5.9 GHz | slow_hot 5.9 GHz |
+   |---|---|---|
+   | nmos gate bias resistors of stages 2 to 5 a quarter | step 1 89.88, 89.95, 89.85° over the windows, swing 0.82 V | step 1 still 0.027° to go; 5.4 GHz: met, 0.11°, 0.87 V |
+   | the same and the pmos self-bias resistors halved | step 2 90.533, 90.528, 90.558° | |
+   | pmos self-bias resistors halved only | settled, 0.45°, but 0.789 V | |
+   | nmos gate bias resistors of stages 2 to 5 an eighth | step 4 still 0.40° to go | step 4 does not decay |
+   | a quarter, and the bias filter's resistor halved | step 1 89.89, 89.95, 89.86° | step 1 still 0.029° to go |
+
+   Every change that speeds the buffer's settling costs swing at slow_cold, where it has no margin
+   (0.94 V settled), because the buffers make 0.9 V from link B's 0.2 Vpp. None was kept.
+
+Analysis: the three points need either the buffer's low-frequency gain cut, which needs link B's
+amplitude raised towards the plan's 0.5 Vpp, or quad's window moved to about 200 periods, which costs
+about 90 CPU-minutes more than the budget holds. On the extracted core both the amplitude and the
+settling are ten times worse, for the reason in "Where the amplitude goes".
+
+**phase_mismatch.** Limit 0.7° (sigma, 30 seeds, typ 5.4 GHz).
+
+1. First cut: 1.99° (sign-off run of the first cut).
+2. Second cut, three-stage buffer: each buffer path's delay sigma 1.55 ps against its 0.15 ps share
+   (buffer notes).
+3. Five-stage buffer: see the README's results for the sign-off run's figure and the core's own figure
+   from the same 30 seeds (section "Mismatch by block" below).
+
+## Mismatch by block
+
+The sign-off run's 30 fixed seeds (typ, 5.4 GHz) print the signed I/Q error both at the outputs and at
+link B's nodes b0 to b3, so each seed gives the core's share and the buffers' share of one draw. Read from
+the 30 post logs of that run (`build/signoff/kudu_quad/spec/quad/typ_freq_ghz_5.4_sample_*`):
+
+| read at | mean | sigma (30 seeds) | share in the plan |
 |---|---|---|---|
-| 4.4 / 4.4 um | 0.59° | 2.96° | 3.91° |
-| 4.0 / 4.8 um (chosen) | 0.72° | 3.47° | 3.13° |
-| 4.8 / 4.0 um | 1.59° | 1.11° | 3.85° |
+| outputs (the row's figure) | 0.94° | 2.99° | 0.7° in all |
+| core's phase nets b0 to b3 (link A, link B, damping, capacitors, input stage) | 0.93° | 0.38° | 0.43° (RSS of 0.35, 0.2, 0.1, 0.1, 0.05) |
+| buffers, outputs minus core for each seed | 0.005° | 2.78° | 0.3° |
 
-These are phase errors at the core's outputs, before the buffers. The chosen stagger gives the smallest
-worst case of the three. No choice of capacitors meets 1.0° at both corners, as the Γ table predicts, so
-the phase error row stays open with this as its first recorded attempt; see the README's results for the
-figures of the whole circuit with its buffers.
+The two shares correlate by 0.47, so the buffer's figure is that of the difference, not a sum of squares.
+The core meets its share; the buffers take nine times theirs. The buffer alone (three-stage version,
+30 seeds, buffer notes "Mismatch") gave a delay sigma of 1.55 ps per path against 0.15 ps, which is about
+3.0° of I/Q error at 5.4 GHz, the same order as the 2.78° read here on five stages. Every buffer stage
+draws its threshold and length alone, and each stage's delay follows its own current at 17 ps per unit of
+ln(I); a lower delay spread needs fewer stages, which needs link B's amplitude.
 
-## The planted fault that leaves out the damping inverters
+## CPU
 
-The common-mode damping inverters were designed in as the plan asks. With them left out (the copy that
-`tests/faults/no_damping.patch` makes), the sign-off run's idle bench finds the pattern without signal
-oscillating at slow_cold: 1045 mV peak-to-peak at 5.9 GHz, 2 of the 12 corner and frequency points over
-the 10 mV limit. With the damping in place, the worst ripple is 2.2 mV (slow_hot, 4.9 GHz). Earlier
-design runs, with the smaller first-cut inverters (2.4/4.8 um) and about 60 uA of limit current, had found no oscillation
-without the damping at typ, slow_cold and fast_cold at 5.9 GHz; the larger inverters of the present cut
-raise the loop gain of that pattern above one at slow_cold.
+The plan holds the whole CI run to about 150 CPU-minutes, so that it ends well inside 120 minutes on a
+machine of 2 cores. Run by run, from the sign-off run of `.ci/run` on a clean clone (8 cores; each time is
+the wall time of one ngspice run on one thread, from its run folder's files, with eight sharing the
+machine; CI printed 100.9 CPU-minutes for the whole of `signoff run signoff/kudu_quad.toml` and
+0.5 CPU-minutes for `signoff/kq_core.toml`, and the whole of `.ci/run` took 941 s of wall time):
 
-## Design failures
+| runs | count | each | sum | plan |
+|---|---|---|---|---|
+| quad, 4 corners × 3 frequencies and 30 mismatch samples, schematic | 42 | 116 s mean, 93 to 140 s | 81.2 min | 63 min at 90 s each, with the corners on the extracted core |
+| startup | 12 | 23.7 s mean | 4.7 min | 16 min for the four short benches |
+| idle | 12 | 30.5 s mean | 6.1 min | |
+| noise | 12 | 60.4 s mean | 12.1 min | |
+| isolation | 12 | 30.8 s mean | 6.2 min | |
+| fault no_damping (idle) | 12 | 24.2 s mean | 4.8 min | 20 min for every fault |
+| kq_core: DRC, LVS, extraction, both rows, its fault | | | 0.5 min (CI's figure) | 8 min with the flow |
+| decoder flow (command bench) and its test (`make test-flow`) | 2 | about 1 to 2 min each | 4 to 8 min (24 Dec design runs; not yet in a CI run) | |
+| model | | | not built | 36 min |
+
+About 120 CPU-minutes with the flow, before the model. One settled quad run on the extracted core at
+slow_cold was asked for by the plan (R2-3): none settled there; the unsettled runs took 299 to 307 s at
+slow_cold and 299 to 324 s over all twelve points (design run with seven sharing the machine, 24 Dec
+06:21), about 2.7 times a schematic run under the same load and 3.4 times the 90 s target. The corner rows
+on the extracted core would add about 40 CPU-minutes on top of the schematic's quad runs, and the model's
+24 runs at the schematic's 116 s about 46 more, so the budget does not hold both as the benches stand (quad_cpu_time in `signoff/pending`).
+
+## The planted faults
+
+- **no_damping** (`tests/faults/no_damping.patch`, row stability_idle): not caught. In the fault's run of
+  the sign-off the idle ripple without the damping inverters is 0.0040 to 0.093 mV at the twelve points,
+  against 0.0013 to 0.058 mV with them: the links are stable without their damping. The cause is in the
+  core notes, failures 7 and 8: the link inverter's pmos self-bias resistor, halved to 15.6 kOhm to stop
+  link B ringing at the slow corners, loads each link node enough to hold the common-mode loop below unity
+  gain. The fault stays, listed in `signoff/pending` as a miss.
+- **dummy_on_b3** (`tests/faults/dummy_on_b3.patch`, kq_core's phase_net_balance): caught, 49.8% against
+  the 2% limit (layout notes).
+
+## Design failures of the second cut
+
+The blocks' own failures are in their notes (core notes "Design failures", buffer notes "Design
+failures", layout notes "Design failures"). Those of the whole generator:
+
+- **Outputs measured before they settled.** Cause: the first cut's quad measured after 100 periods with
+  one window; at typ 5.4 GHz the outputs read 0.77° there and 0.08° after 300 periods. Fix: three
+  windows with a remainder check (C1 of the design review).
+- **A core that works only on the schematic.** Cause: the core was sized without its wiring, and the
+  drawn core puts 103 fF on each a net and 68 fF on each b net against link capacitors of 35 and 51.5 fF,
+  so its nodes pass a tenth of their schematic swing (above). Not fixed: it needs new cells and larger
+  link capacitors, with the power moved from the buffers to the core.
+- **Equal totals, unequal neighbours.** Cause: the balance row summed each phase net's capacitance, and
+  the layout gave a1-a2 three times the coupling of a3-a0. Fix: shields between the phase lines, a
+  circulant capacitor square and a row on the couplings (layout notes).
+- **A settling fix that costs swing.** Cause: faster gate bias in the buffer lowers its gain at slow_cold,
+  where it has no margin. Not fixed (attempt 3 above).
+
+## First cut
+
+The first cut's sizing record (isolated gm_eff bench, supply-fraction limits, three-stage loaded
+estimate) was replaced by the runs above and by the block notes. Its design failures, kept for the
+record:
 
 - **Input stage without gain at slow_cold.** Cause: a plain self-biased inverter at ss, 1.08 V and -40 C
   sits at a trip point near both thresholds; the input stage gave 0.09 V into link A from 0.2 V (design run
   at slow_cold 4.9 GHz). Fix: split gates with a mirrored nmos current, as in the links; the same run then
   gave 0.27 V.
-- **Link nodes too small at typical.** Cause: the first limit current (about 30 uA, from 70 squares of rppd) and 2.4/4.8 um inverters
-  left link B's outputs at 0.075 V. Fix: limit current about 95 uA, inverters 3.6/7.2 um and a larger input
-  stage; link B's outputs now carry 0.19 V at typical.
+- **Link nodes too small at typical.** Cause: the first limit current (about 30 uA, from 70 squares of
+  rppd) and 2.4/4.8 um inverters left link B's outputs at 0.075 V. Fix: limit current about 95 uA,
+  inverters 3.6/7.2 um and a larger input stage; link B's outputs then carried 0.19 V at typical.
 - **Power figure multiplied by a waveform.** Cause: the deck named the supply `vdd`, which in ngspice's
   control language is also the node vector v(vdd), so the power came out as a vector. Fix: the supply
   voltage goes to the control block as `vsupply`.
-- **Outputs toggling slowly in the first quad runs.** Cause: the buffers' five AC-coupled stages shift
-  their DC points while the signal builds up, which took about 20 ns, and the first deck measured after
-  30 LO periods (5.6 ns at 5.4 GHz), when the outputs still jumped from rail to rail every 1 to 2 ns.
-  Fix: quad measures after 100 periods; the same run at typical then gave 0.77 deg.
 - **Two buffer fixes that did not work.** A buffer whose stages after the first are DC-coupled latched
   at a rail (the first stage's trip point is not the next one's), and a split-gate buffer with a mirrored
-  current per stage (design run, 35 uA per um of nmos) gave 8.7 deg at typical and still no swing at
-  slow_hot. Both were left out; the buffer's own notes hold the sizing that stands.
+  current per stage gave 8.7 deg at typical and still no swing at slow_hot. The second cut's buffer is
+  split-gate with one diode per buffer and AC-coupled gates (buffer notes).
 - **Noise figure of an unknown vector.** Cause: vectors made before an analysis belong to that analysis'
   plot and vanish after the next one. Fix: carry numbers between analyses in control variables.

@@ -274,34 +274,25 @@ extracted core does its job (see below).
 ## What is not done
 
 - The phase nets still carry far more wiring than the aim of 30 fF on each of a0 to b3 and 40 fF on p
-  and n: 95 to 96 fF on the a nets, 63 to 64 fF on the b nets and 48 fF on p and n, down from 130, 89
-  and 62 fF. The cells alone put 59 fF on an a net and 42 fF on a b net (table above), so no placement
-  of these cells reaches the aim. It needs new cells: a link inverter whose `out` is one short strip
-  between the base pair and the segments instead of two tracks and a spine 40 µm high through a frame
-  of 65 bus tracks (19 fF today), a damping cell outside that frame (11 fF), and capacitor arrays whose
-  drops do not run past every lower unit and the dummy row (11 to 14 fF). With the cells as they are,
-  the lines between them cannot be made much shorter: the four inverters of a row span 138 µm, and the
-  damping cells and the second dummy add 80 µm to link A's lower lines.
-- The extracted core still does not do its job. A quad run at typical and 5.4 GHz (108 periods, the
-  other blocks as schematic, `signoff sim CONFIG quad --corner typ --at freq_ghz=5.4 --samples 0`,
-  where CONFIG is the whole generator's configuration with the ngspice option rshunt=1e12 and, for the
-  extracted core, a [[cell]] entry for kq_core with its layout and parasitics = "c"), with the core's
-  sizes of 04:10 and the other blocks as they stood at 04:35, gave:
-
-  | core netlist | steps b0 to b3 | worst step error | swing at b0 to b3 | swing at the outputs | run |
-  |---|---|---|---|---|---|
-  | schematic, without estimated wire loads | 90.97°, 89.03°, 90.97°, 89.03° | 0.97° | 0.413 Vpp | 1.164 V | 2 min 5 s |
-  | extracted, this floorplan | 91.30°, 84.82°, 91.63°, 92.27° | 5.2° | 0.039 Vpp | 0.252 V | 4 min 8 s |
-
-  quad's settling check passed the schematic run and refused the extracted one (steps 3 and 4 do not
-  decay over its three windows). On the first floorplan the same kind of run gave
-  0.027 Vpp at b0 to b3 and a worst step error of 7.0°. On the schematic, capacitors to vss of a quarter
-  of that floorplan's wiring already halved the link nodes' swing (5-period runs, not settled: 0.31 to
-  0.36 V at a0 to a3 without them, 0.17 to 0.20 V with them). This floorplan's loads are about three
-  quarters of those, so the core's node capacitances have to be designed with wiring of this order
-  (larger link and coupling capacitors with the currents to match) as well as drawn denser.
-- A run on the extracted core takes about twice as long as on the schematic, because the extraction has
-  a device per finger, the 200 shorted dummy devices and 4,530 capacitors. Without the option
+  and n: 102.5 to 103.3 fF on the a nets, 67.6 to 68.9 fF on the b nets and 51 fF on p and n (the shields
+  added about 7 and 5 fF to the first layout's 96 and 63 fF). The cells alone put about 59 fF on an a net
+  and 42 fF on a b net (first layout's table above), so no placement of these cells reaches the aim. It
+  needs new cells: a link inverter whose `out` is one short strip between the base pair and the segments
+  instead of two tracks and a spine 40 µm high through a frame of 65 bus tracks (19 fF today), a damping
+  cell outside that frame (11 fF), and capacitor arrays whose drops do not run past every lower unit and
+  the dummy row (11 to 14 fF). With the cells as they are, the lines between them cannot be made much
+  shorter: the four inverters of a row span 138 µm, and the damping cells and the second dummy add 80 µm
+  to link A's lower lines.
+- The extracted core still does not do its job. On this layout a design run of all twelve corner points
+  (`signoff sim benches/kq_extracted.toml quad --samples 0`, 24 December 06:21) settles and meets the
+  corner rows only at fast_cold; at typical and at the slow corners the core's phase nets carry 0.024 to
+  0.041 Vpp and the outputs do not settle. The design notes, section "The whole generator on the extracted
+  core", give every point and where the amplitude goes: a link node passes about 2C/C_tot of its input,
+  and this wiring takes link A from 0.72 to about a third. On the first layout a run at typ 5.4 GHz had
+  given 0.039 Vpp and a worst step error of 5.2° (core sizes of 04:10).
+- A run on the extracted core takes about 2.7 times as long as on the schematic (299 to 324 s against
+  about 116 s, both with the machine shared), because the extraction has a device per finger, the 200
+  shorted dummy devices and about 4,500 capacitors. Without the option
   rshunt=1e12 it takes far longer, and at slow_cold the operating point fails.
 - The area was not minimised. The band switches take 50 µm of each row for their 32 spines, and the
   frame of every cell is as tall as the band switches need.
