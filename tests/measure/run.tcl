@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 set cases [file join $root tests cases measure]
 set quad [file join $root scripts kq_quad.tcl]
 set gm [file join $root scripts kq_gm_eff.tcl]
+set coreNetlist [file join $root scripts kq_core_netlist.tcl]
 set passed 0
 set failed 0
 set misses {}
@@ -481,6 +482,19 @@ expect_failure quad_bad_frequency $quad [list [case quad_exact_5g4] abc --window
 expect_failure quad_no_frequency $quad [list [case quad_exact_5g4]] "FREQ_GHZ are required"
 expect_failure quad_unknown_option $quad [list [case quad_exact_5g4] 5.4 --window 8 --windows 1] "unknown option"
 expect_failure gm_bad_sign $gm [list [case gm_lag5] 5.4 --sign 2] "neither 1 nor -1"
+
+# Which netlist of the core a run simulated
+proc deck_case {name} {
+    global cases
+    return [file join $cases $name run.sp]
+}
+expect_figures core_netlist_schematic $coreNetlist [list [deck_case core_schematic]] {core_extracted} \
+    {{core_extracted = 0 0}}
+expect_figures core_netlist_extracted $coreNetlist [list [deck_case core_extracted]] {core_extracted} \
+    {{core_extracted = 1 0}}
+expect_failure core_netlist_missing $coreNetlist [list [deck_case core_none]] "no subcircuit kq_core"
+expect_failure core_netlist_twice $coreNetlist [list [deck_case core_twice]] "defined 2 times"
+expect_failure core_netlist_no_file $coreNetlist [list [deck_case no_such_deck]] "cannot be read"
 
 if {[llength $misses] > 0} {
     puts "misses: [join $misses {, }]"

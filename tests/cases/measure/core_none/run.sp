@@ -1,0 +1,3 @@
+* test case: a deck without the core
+.include cells.spice
+.end

@@ -125,6 +125,15 @@ does not shrink (|r| of 1 or more) or when a step's remainder exceeds 0.02 degre
 the phase error budget. It names each figure that failed and logs the three values of every figure, so
 you can see which block has not settled.
 
+## Which core netlist a run used
+
+Before quad's figures, its post command runs `scripts/kq_core_netlist.tcl` on the deck that the sign-off
+ran (`run.sp` in the run's folder, with the `cells.spice` that it includes). The script finds the one
+`.subckt kq_core` of that deck, says on its log line where it came from, and prints
+`core_extracted = 1` when the sign-off wrote it as Magic's extraction (its heading comment says
+"extracted") and `core_extracted = 0` for the schematic. A deck with no kq_core, or with two, or a file
+that cannot be read, stops the post with an error, so no figure of the run stands.
+
 ## Transconductance figures
 
 Run the script on the gm_eff bench's file, which holds the gate voltage `v(g)`, the current `i(vd)` of the
@@ -180,4 +189,6 @@ harmonics, and inverting transconductors of 2.0 and 4.0 mS with a 5 degree lag, 
 flag, beside a non-inverting one. The broken inputs are a missing file, an empty file, the vector names
 alone, rows without names, a row cut short, a garbled number, a nan, a row with an extra field, two rows
 out of time order, a missing and a doubled column, a file without wr_singlescale, 1.5 periods of data,
-and bad command-line arguments. Each must fail with its own message and print no figure.
+and bad command-line arguments. Each must fail with its own message and print no figure. The core
+netlist script is tested on five small decks in `tests/cases/measure/core_*`: the schematic inlined, the
+extraction in the cells, no core, the core twice, and a deck that is not there.

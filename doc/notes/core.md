@@ -24,8 +24,9 @@ of the product.
 | input stage | its own bias diode | nmos gate line bin from kq_bias |
 | core ports | p, n, b0..b3, band lines | plus the bias lines bna fba pba (link A), bnb fbb pbb (link B), bnd bpd (damping) |
 
-The core's topology was frozen at 02:44 UTC and handed to the layout in
-`/tmp/kq/shared/core_topology_frozen`; later changes are sizes only and are listed there.
+The core's topology was frozen at 02:44 UTC and handed to the layout in a working note of the design
+session, which is not kept; later changes were sizes only, and the layout script's size table follows
+the schematic (layout notes).
 
 ## kq_bias
 
@@ -80,7 +81,7 @@ diode. kq_bias alone, each net into an nmos diode of 2 um, 290 ns after a 1 us r
 |---|---|---|---|---|
 | ib_buf, uA | 51.5 | 29.7 | 37.8 | 67.0 |
 
-The same figures stand in `/tmp/kq/shared/kq_bias_currents.txt`. The trend is the reference's:
+The trend is the reference's:
 it falls at the slow corners, where the buffers would want more.
 
 **Doubled for the five-stage buffer.** The four `ib_buf` mirrors are now 11 um (four fingers)
