@@ -55,8 +55,8 @@ Findings of the first review
      - CI time was undercounted.
      - medium
      - Runs start from the operating point; one thread per ngspice run; faults aimed at short benches.
-     - ``.ci/run`` prints its time and each sign-off run's CPU-minutes: on the second cut 941 s in all on
-       8 cores and 100.9 CPU-minutes for the whole generator's sign-off; the CPU table of the design notes
+     - ``.ci/run`` prints its time and each sign-off run's CPU-minutes: on the second cut 833 s in all on
+       8 cores and 96.4 CPU-minutes for the whole generator's sign-off; the CPU table of the design notes
        gives it run by run.
    * - 6
      - Mismatch by longer channels breaks power and edges.
@@ -199,8 +199,8 @@ one thread, recorded in the block's notes with its time; "sign-off run" means CI
      - startup steps at most 0.5 ns (20 s a run at slow_cold, was 205 s); idle at most 20 ps (42 s);
        noise takes its carrier after 64 periods and isolation runs 40 periods. CI prints each sign-off
        run's CPU-minutes beside its wall time.
-     - Sign-off run of the second cut: startup 23.7 s, idle 30.5 s, noise 60.4 s and isolation 30.8 s a
-       run on average, 29 CPU-minutes for the 48 runs against the quad runs' 81 (CPU table of the design
+     - Sign-off run of the second cut: startup 19.8 s, idle 26.8 s, noise 47.5 s and isolation 27.4 s a
+       run on average, 24 CPU-minutes for the 48 runs against the quad runs' 67 (CPU table of the design
        notes).
 
 Findings of the second review of the plan
@@ -232,8 +232,8 @@ Findings of the second review of the plan
      - The CPU budget did not hold at its own ceilings.
      - high
      - Short benches shortened (C6); the CPU table run by run in the design notes.
-     - CI prints the CPU-minutes of each sign-off run: 100.9 for the whole generator. A quad run takes 93
-       to 140 s on the schematic (sign-off run) and 299 to 324 s on the extracted core (design run), against
+     - CI prints the CPU-minutes of each sign-off run: 96.4 for the whole generator. A quad run takes 82
+       to 112 s on the schematic (sign-off run) and 299 to 324 s on the extracted core (design run), against
        the 90 s target: open.
    * - R2-4
      - The phase-error split did not close at the buffer's own limit.

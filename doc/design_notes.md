@@ -190,27 +190,42 @@ ln(I); a lower delay spread needs fewer stages, which needs link B's amplitude.
 The plan holds the whole CI run to about 150 CPU-minutes, so that it ends well inside 120 minutes on a
 machine of 2 cores. Run by run, from the sign-off run of `.ci/run` on a clean clone (8 cores; each time is
 the wall time of one ngspice run on one thread, from its run folder's files, with eight sharing the
-machine; CI printed 100.9 CPU-minutes for the whole of `signoff run signoff/kudu_quad.toml` and
-0.5 CPU-minutes for `signoff/kq_core.toml`, and the whole of `.ci/run` took 941 s of wall time):
+machine; CI printed 96.4 CPU-minutes for the whole of `signoff run signoff/kudu_quad.toml` and
+0.6 CPU-minutes for `signoff/kq_core.toml`, and the whole of `.ci/run` took 833 s of wall time):
 
 | runs | count | each | sum | plan |
 |---|---|---|---|---|
-| quad, 4 corners × 3 frequencies and 30 mismatch samples, schematic | 42 | 116 s mean, 93 to 140 s | 81.2 min | 63 min at 90 s each, with the corners on the extracted core |
-| startup | 12 | 23.7 s mean | 4.7 min | 16 min for the four short benches |
-| idle | 12 | 30.5 s mean | 6.1 min | |
-| noise | 12 | 60.4 s mean | 12.1 min | |
-| isolation | 12 | 30.8 s mean | 6.2 min | |
+| quad, 4 corners × 3 frequencies and 30 mismatch samples, schematic | 42 | 95.7 s mean, 82 to 112 s | 67.0 min | 63 min at 90 s each, with the corners on the extracted core |
+| startup | 12 | 19.8 s mean | 4.0 min | 16 min for the four short benches |
+| idle | 12 | 26.8 s mean | 5.3 min | |
+| noise | 12 | 47.5 s mean | 9.5 min | |
+| isolation | 12 | 27.4 s mean | 5.5 min | |
 | fault no_damping (idle) | 12 | 24.2 s mean | 4.8 min | 20 min for every fault |
-| kq_core: DRC, LVS, extraction, both rows, its fault | | | 0.5 min (CI's figure) | 8 min with the flow |
-| decoder flow (command bench) and its test (`make test-flow`) | 2 | about 1 to 2 min each | 4 to 8 min (24 Dec design runs; not yet in a CI run) | |
+| kq_core: DRC, LVS, extraction, both rows, its fault | | | 0.6 min (CI's figure) | 8 min with the flow |
+| decoder flow (command bench; OpenROAD uses several threads) | 1 | 37 s wall | about 1 to 2 min | |
+| the flow again in `make test`, before the sign-off | 1 | | about 1 to 2 min (outside the sign-off's CPU-minutes) | |
 | model | | | not built | 36 min |
 
-About 120 CPU-minutes with the flow, before the model. One settled quad run on the extracted core at
+About 100 CPU-minutes with the flow, before the model. One settled quad run on the extracted core at
 slow_cold was asked for by the plan (R2-3): none settled there; the unsettled runs took 299 to 307 s at
 slow_cold and 299 to 324 s over all twelve points (design run with seven sharing the machine, 24 Dec
-06:21), about 2.7 times a schematic run under the same load and 3.4 times the 90 s target. The corner rows
+06:21), about 2.7 times a schematic run under the same load (116 s mean in the first sign-off run of this cut, which shared the machine alike) and 3.4 times the 90 s target. The corner rows
 on the extracted core would add about 40 CPU-minutes on top of the schematic's quad runs, and the model's
-24 runs at the schematic's 116 s about 46 more, so the budget does not hold both as the benches stand (quad_cpu_time in `signoff/pending`).
+24 runs at the schematic's 96 s about 38 more, so the budget does not hold both as the benches stand (quad_cpu_time in `signoff/pending`).
+
+quad runs at its maximum step of a period/104 nearly all the time (11,240 points for 108 periods). A
+coarser step was tried in design runs at 5.4 GHz (four corners at once, each with four runs sharing the
+machine, 24 Dec 07:25), against the sign-off run's figures at period/104:
+
+| step | typ | slow_hot | fast_cold | slow_cold | phase error moved by |
+|---|---|---|---|---|---|
+| period/104 (sign-off run) | 101 s, 1.0717° | 100 s, 0.0266° | 102 s, 0.8235° | 102 s, not settled | |
+| period/64 | 60 s, 1.0761° | 62 s, 0.0447° | 116 s, 0.8123° | 61 s, not settled | up to 0.018° |
+| period/48 | 86 s, 1.0772° | 48 s, 0.0677° | 118 s, 0.8071° | 52 s, not settled | up to 0.041° |
+
+At fast_cold the simulator's own error control sets the step, so the coarser bound saves nothing there;
+elsewhere period/64 saves about 40 s a run and moves the figures by up to 0.018°, the size of the
+settling floor. It was not adopted in this cut, because the budget's settling share is 0.02° in all.
 
 ## The planted faults
 

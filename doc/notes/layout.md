@@ -291,7 +291,7 @@ extracted core does its job (see below).
   and this wiring takes link A from 0.72 to about a third. On the first layout a run at typ 5.4 GHz had
   given 0.039 Vpp and a worst step error of 5.2° (core sizes of 04:10).
 - A run on the extracted core takes about 2.7 times as long as on the schematic (299 to 324 s against
-  about 116 s, both with the machine shared), because the extraction has a device per finger, the 200
+  about 116 s, both with seven or eight runs sharing the machine), because the extraction has a device per finger, the 200
   shorted dummy devices and about 4,500 capacitors. Without the option
   rshunt=1e12 it takes far longer, and at slow_cold the operating point fails.
 - The area was not minimised. The band switches take 50 µm of each row for their 32 spines, and the
