@@ -163,8 +163,9 @@ settling are ten times worse, for the reason in "Where the amplitude goes".
 1. First cut: 1.99° (sign-off run of the first cut).
 2. Second cut, three-stage buffer: each buffer path's delay sigma 1.55 ps against its 0.15 ps share
    (buffer notes).
-3. Five-stage buffer: see the README's results for the sign-off run's figure and the core's own figure
-   from the same 30 seeds (section "Mismatch by block" below).
+3. Five-stage buffer (sign-off run): 2.99°, of which the core's phase nets carry 0.38° and the buffers
+   2.78° (section "Mismatch by block" below). Not a third attempt on the buffers' matching: the five
+   stages were added for swing, and no change aimed at the delay spread was tried on them.
 
 ## Mismatch by block
 
@@ -258,8 +259,8 @@ failures", layout notes "Design failures"). Those of the whole generator:
 
 ## First cut
 
-The first cut's sizing record (isolated gm_eff bench, supply-fraction limits, three-stage loaded
-estimate) was replaced by the runs above and by the block notes. Its design failures, kept for the
+The first cut's sizing record (isolated gm_eff bench, supply-fraction limits, and the loaded estimate
+that chose its link capacitors) was replaced by the runs above and by the block notes. Its design failures, kept for the
 record:
 
 - **Input stage without gain at slow_cold.** Cause: a plain self-biased inverter at ss, 1.08 V and -40 C
