@@ -222,7 +222,9 @@ Findings of the second review of the plan
      - idle at code 7 prints each damping inverter's conductance at rest: 0.133 of the link's gm at rest
        at slow_cold 5.9 GHz (109.4 µS against 1641 µS) and 0.159 at fast_cold 5.9 GHz (216.9 µS against
        2722 µS), inside 0.13 to 0.17. The planted fault that leaves the damping out is no longer caught by
-       idle, because the links are now stable without it: listed in ``signoff/pending``.
+       idle, because the links are now stable without it (sign-off run: at most 0.093 mV without the
+       damping): listed in ``signoff/pending``. quad without the damping (design runs) moves the phase
+       error by at most 0.64° and misses no row that the damped circuit meets (design notes).
    * - R2-2
      - A two-window settling check passes a slow drift.
      - high

@@ -236,6 +236,24 @@ settling floor. It was not adopted in this cut, because the budget's settling sh
   core notes, failures 7 and 8: the link inverter's pmos self-bias resistor, halved to 15.6 kOhm to stop
   link B ringing at the slow corners, loads each link node enough to hold the common-mode loop below unity
   gain. The fault stays, listed in `signoff/pending` as a miss.
+
+  The damping does not move the corner rows either. quad on a copy with the fault's patch (design runs,
+  schematic, 24 Dec 07:40, eight sharing the machine):
+
+  | corner | GHz | phase error without damping | with (sign-off run) |
+  |---|---|---|---|
+  | typ | 4.9 | 1.07° | 1.12° |
+  | typ | 5.9 | 1.09° | 1.07° |
+  | slow_cold | 4.9 | 0.87° | 0.71° |
+  | slow_hot | 4.9 | 0.74° | 0.58° |
+  | fast_cold | 4.9 | 0.33° | 0.16° |
+  | fast_cold | 5.9 | 0.46° | 1.10° |
+
+  slow_cold and slow_hot at 5.9 GHz do not settle either way. So the damping inverters cost about 0.4 mW
+  and, on the drawn core, 11 fF of wiring on each phase net (layout notes) for no row that they hold in
+  this cut. Whether to keep them is a choice for the next sizing of the core: without them the links
+  rely on the self-bias resistors' loading for their common-mode stability, which is what made the fault
+  invisible.
 - **dummy_on_b3** (`tests/faults/dummy_on_b3.patch`, kq_core's phase_net_balance): caught, 49.8% against
   the 2% limit (layout notes).
 
