@@ -224,7 +224,7 @@ Findings of the second review of the plan
        2722 µS), inside 0.13 to 0.17. The planted fault that leaves the damping out is no longer caught by
        idle, because the links are now stable without it (sign-off run: at most 0.093 mV without the
        damping): listed in ``signoff/pending``. quad without the damping (design runs) moves the phase
-       error by at most 0.64° and misses no row that the damped circuit meets (design notes).
+       error by at most 0.64° and misses no row at the eight points run (4.9 and 5.9 GHz, design notes).
    * - R2-2
      - A two-window settling check passes a slow drift.
      - high
