@@ -249,7 +249,7 @@ settling floor. It was not adopted in this cut, because the budget's settling sh
   | fast_cold | 4.9 | 0.33° | 0.16° |
   | fast_cold | 5.9 | 0.46° | 1.10° |
 
-  slow_cold and slow_hot at 5.9 GHz do not settle either way; 5.4 GHz was not run. So, at the points run, the damping inverters cost about 0.4 mW
+  slow_cold and slow_hot at 5.9 GHz do not settle either way; 5.4 GHz was not run. So, at the points run, the damping inverters cost about 0.2 mW (vdd 3.43 against 3.23 mW at typ 4.9 GHz, 3.73 against 3.54 mW at 5.9 GHz)
   and, on the drawn core, 11 fF of wiring on each phase net (layout notes) for no row that they hold in
   this cut. Whether to keep them is a choice for the next sizing of the core: without them the links
   rely on the self-bias resistors' loading for their common-mode stability, which is what made the fault
