@@ -70,8 +70,29 @@ flow: deps decoder
 test-flow: flow
 	tests/flow/run.sh
 
+# Tests of the model, its parameter extraction and the signed comparison
+.PHONY: test-model logic-bench model-sweep
+test-model: deps
+	tclsh tests/model/run.tcl
+
+# The logic bench and the reset test of the model, with the decoder's RTL and gate netlist
+logic-bench: deps decoder
+	benches/logic/kq_logic.sh
+
+# Held figure: the model over the whole band at typical, 10 MHz apart, from model bench runs
+# at one frequency inside each band code (16 whole-circuit runs); outside CI, results in the
+# design notes
+SWEEP_DIR := build/model_sweep
+model-sweep: deps decoder
+	rm -rf $(SWEEP_DIR)
+	signoff sim signoff/kudu_quad.toml model --corner typ \
+	    --at freq_ghz=4.935,5.042,5.185,5.328,5.471,5.614,5.757,5.864 -j 8 --out $(SWEEP_DIR)/runs \
+	    | grep '^model'
+	tclsh scripts/kq_model_sweep.tcl $(SWEEP_DIR)/runs/spec/model $(SWEEP_DIR) | tee $(SWEEP_DIR)/worst.txt
+	gnuplot -e "datafile='$(SWEEP_DIR)/sweep.txt'; outfile='doc/plots/model_sweep_typ.png'" scripts/kq_model_sweep.gp
+
 # Every test of the project
-test: test-logic test-measure test-rules rules test-flow
+test: test-logic test-measure test-model test-rules rules test-flow
 
 # Main job: the whole circuit at typical and 5.4 GHz
 quad: deps decoder
