@@ -35,8 +35,13 @@ Findings of the first review
    * - 2
      - The model as first planned cannot agree with the transistors to 0.3°.
      - high
-     - Model with gm,eff, ξ and output admittance per inverter pair, both links solved together.
-     - Not built yet; model_agreement is open.
+     - ``model/kq_top.sv`` solves both links' eight nodes together with each inverter's gm,eff, ξ and
+       output admittance (taken from a second run with a known 20 fF step on the phase nets), each link
+       capacitor, each node's load and each buffer path's phase against amplitude.
+     - Design run of the model bench at twelve points (24 Dec 10:38): phase_diff_deg at most 0.216° where
+       the schematic settles, no figure at the three unsettled points (open). The half-size link
+       capacitor moved the transistors to 6.60° and the model to 6.63° (design run on a copy), and the
+       fault is caught by phase_error_typ.
    * - 3
      - The power budget was about 3 mW short.
      - high
@@ -83,7 +88,9 @@ Findings of the first review
      - One table in whole MHz, ``data/kq_band_table.spice``; one integer rule in ngspice, Tcl and
        SystemVerilog; every deck prints ``band_code``.
      - ``make test-logic``: 4900, 5399, 5400, 5401 and 5900 MHz give codes 0, 3, 4, 4 and 7 in all three
-       readers; 4899 and 5901 MHz stop with an error.
+       readers; 4899 and 5901 MHz stop with an error. The model bench stops when its two runs or the model
+       took different codes; the logic bench checks the model's code at the same edges (46 checks, 0
+       failed on RTL and gate netlist, ``benches/logic/kq_logic.sh``).
    * - 10
      - The decoder's slacks were undefined.
      - medium
@@ -128,9 +135,10 @@ Cases of the second reading
    * - 3
      - The model agreement row can read zero when the model's phase error has the wrong sign.
      - high
-     - phase_diff_deg is to be the largest difference of corresponding signed steps; quad already prints
-       the four signed steps ``step_1_deg`` to ``step_4_deg``.
-     - Not built yet: no model.
+     - phase_diff_deg is the largest difference of corresponding signed steps (``step_1_deg`` to
+       ``step_4_deg``), ``scripts/kq_model_compare.tcl``.
+     - ``make test-model``: steps erring by +1° against −1° give 2.0°, beyond the 0.3° row, with equal
+       unsigned errors; a missing, garbled or repeated step stops the script.
 
 Findings of the review of the first cut
 ---------------------------------------
@@ -245,8 +253,10 @@ Findings of the second review of the plan
    * - R2-5
      - The model's buffer term had no source in CI.
      - medium
-     - The model bench is to measure each buffer path in its own whole-circuit runs.
-     - Not built yet: the model is open.
+     - The model bench measures each buffer path's phase and amplitude against its link B node in its own
+       two whole-circuit runs, at the same corner, frequency and code.
+     - Design run of the model bench: 1.1 to 3.0° per dB over the twelve points, used by the model at
+       each; model_agreement as for finding 2.
 
 
 Findings on the drawn core

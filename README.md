@@ -12,8 +12,10 @@ both halves; the buffer is five split-gate stages; the filter core is drawn with
 phase nets, DRC clean and LVS matched; and the band decoder goes through the stock OpenROAD flow. On the
 schematic the whole generator meets the corner rows wherever it settles within the bench's window, but
 three slow points do not settle there, the mismatch row is missed by the buffers, and the drawn core does
-not work yet at its extracted wire loads. The real-number model, the logic bench and the reset test are
-not built yet. Every open item stands in `signoff/pending`, which CI prints.
+not work yet at its extracted wire loads. A timed real-number model of kq_top (`model/kq_top.sv`) takes
+its parameters from the model bench's own whole-circuit runs and agrees with the transistors wherever
+they settle; a logic bench and a reset test run around it in Icarus. Every open item stands in
+`signoff/pending`, which CI prints.
 
 ```
             cap_cmim                       kq_core (drawn)
@@ -49,8 +51,10 @@ the buffers.
 | supply_power | ≤ 14 mW | 13.68 mW (vdd 3.61, vdd_buf 10.07) | typ, 5.4 GHz | schematic | met |
 | startup_settle | ≤ 60 mV | 1.05 mV | slow_cold, 5.9 GHz | schematic | met |
 | stability_idle | ≤ 10 mV | 0.058 mV | slow_cold, 5.9 GHz | schematic | met |
-| model_agreement | ≤ 0.3° | not built | | model | pending |
-| logic_bench, logic_reset | 0 | not built | | | pending |
+| phase_error_typ (the phase_error limit at one point, a row of the project's configuration) | ≤ 1.5° | 1.07° | typ, 5.4 GHz | schematic | met |
+| model_agreement | ≤ 0.3° | 0.216° at nine points; no figure at the three unsettled points | slow_cold, 4.9 GHz | model against schematic (design run, see below) | pending |
+| logic_bench | 0 | 0 failed of 46 checks, RTL and gate netlist of the decoder | typ | model in Icarus | met |
+| logic_reset | 0 | 0 unknown outputs | typ | model in Icarus | met |
 | flow_setup_slack | ≥ 0 ns | 1.307 ns | slow corner of the flow (slow 1.08 V 125 °C, fast 1.32 V −40 °C, 5% derate) | routed decoder | met |
 | flow_hold_slack | ≥ 0 ns | 3.136 ns | fast corner of the flow | routed decoder | met |
 | flow_route | 0 | 0 violations | | routed decoder | met |
@@ -61,7 +65,13 @@ The drawn core alone (`signoff run signoff/kq_core.toml`, in the same CI run): D
 phase_net_balance 1.95% and phase_coupling_balance 1.82% (limits 2%), 70,730 µm²; its planted fault (a
 dummy inverter tied to b3) is caught by phase_net_balance. The planted fault that leaves out the links'
 damping inverters is not caught: the links are stable without them (idle ripple at most 0.093 mV in the
-fault's run), and it stands in `signoff/pending`.
+fault's run), and it stands in `signoff/pending`. The planted fault that writes one link capacitor at half
+its size is caught by phase_error_typ, and the one that writes the decoder's `>` as `>=` by the logic bench.
+
+The model's figures above come from a design run of the model bench at the twelve points (`signoff sim
+signoff/kudu_quad.toml model`, 24 Dec 10:38); the design notes, section "The real-number model", give every
+point. Over the whole band at typical, every 10 MHz, the model gives at most 1.18° (5113 MHz) and 0.089 dB
+of core imbalance (`make model-sweep`, 24 Dec 10:52), a figure of the model, not of the transistors.
 
 On the extracted core, a design run of all twelve points (`signoff sim benches/kq_extracted.toml quad
 --samples 0`, 24 December 06:21, not part of CI) settles and meets the rows only at fast_cold (at most
@@ -133,7 +143,8 @@ Run the main job, the whole circuit at typical and 5.4 GHz, which prints its fig
     make quad
 
 Run the tests (band table readers in Tcl, SystemVerilog and ngspice, the decoder's RTL and gate
-netlist, the measurement scripts on synthetic waveforms, the rule checks and the phase-net balance bench
+netlist, the measurement scripts on synthetic waveforms, the model in Icarus, its parameter extraction
+on synthetic runs of a known network and its signed comparison, the rule checks and the phase-net balance bench
 on generated layouts, the rule checks on the drawn core, and the decoder's flow with its slack script on
 constraints that leave outputs untimed):
 
@@ -142,7 +153,10 @@ constraints that leave outputs untimed):
 `make layout` draws the core into `build/layout/kq_core.gds`, and `make layout-png` redraws its
 picture. `make flow` takes the decoder through the stock OpenROAD flow (`flow/kq_flow.sh`, about 1 to 2
 minutes) and prints its slacks. `make gamma-table` reruns the in-situ gm_eff bench at every corner and test frequency.
-`make crossings` runs quad and startup at the six crossing corners (outside CI). `make plots` draws the
+`make crossings` runs quad and startup at the six crossing corners (outside CI). `make logic-bench` runs
+the logic bench and the reset test of the model. `make model-sweep` runs the model bench at one frequency
+in each band code at typical and the model every 10 MHz over the band (outside CI, about 5 minutes on 8
+cores), and draws `doc/plots/model_sweep_typ.png`. `make plots` draws the
 datasheet's curves from the last sign-off run. `.ci/run` builds everything, runs `make test`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, each sign-off run's wall
 time and CPU-minutes, and its own time.
@@ -154,8 +168,9 @@ time and CPU-minutes, and its own time.
 | circuits/ | one block a file, hand-written SPICE subcircuits |
 | layout/ | the Magic script that draws kq_core, the EXTBlock fix-up, the layout picture and the phase-net balance bench |
 | rtl/ | the band decoder, its synthesis script and netlist converter, and the band table package |
+| model/ | the real-number model of kq_top, its run in the form of the quad deck, the logic bench and the reset test |
 | flow/ | the decoder's OpenROAD configuration, constraints, flow script and slack script |
-| benches/ | plain ngspice decks: quad, startup, idle, gm_eff, noise, isolation; the crossing configuration; buffer/ holds the buffer's design decks and their configuration |
+| benches/ | plain ngspice decks: quad, startup, idle, gm_eff, noise, isolation; model/ the model bench (its deck and script); logic/ the logic bench's script; the crossing configuration; buffer/ holds the buffer's design decks and their configuration |
 | scripts/ | measurement scripts in Tcl, the project's own rule checks, the plot script |
 | data/ | the band table |
 | signoff/ | the sign-off configurations (the whole generator, and the drawn core alone), the locked limits, the shared benches and cells in parts/, and the pending list |

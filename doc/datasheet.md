@@ -82,8 +82,9 @@ one. Every row is judged on the schematic of the core; the extracted core's figu
 | start-up, 20 ns after a 1 µs ramp | ≤ 60 mV | 1.05 mV | slow_cold, 5.9 GHz | schematic | sign-off run | met |
 | idle ripple (stability) | ≤ 10 mVpp | 0.058 mV | slow_cold, 5.9 GHz | schematic | sign-off run | met |
 | supply power | ≤ 14 mW | 13.68 mW (vdd 3.61, vdd_buf 10.07) | typ, 5.4 GHz | schematic | sign-off run | met |
-| model against transistors | ≤ 0.3° | no model yet | | model | | open |
-| logic bench, reset test | 0 | not built | | | | open |
+| model against transistors (largest difference of the four signed steps) | ≤ 0.3° | 0.216° at the nine points where the schematic settles; no figure at slow_cold 5.4 and 5.9 GHz and slow_hot 5.9 GHz | slow_cold, 4.9 GHz | model against schematic | design run of the model bench, 24 Dec 10:38 | open |
+| logic bench | 0 failures | 0 of 46 checks, with the decoder's RTL and its gate netlist | typ | model in Icarus | design run of `make logic-bench` | met |
+| reset test | 0 unknown outputs | 0 | typ | model in Icarus | as above | met |
 | decoder flow: setup slack | ≥ 0 ns | 1.307 ns | slow Liberty, 5% derate | routed decoder | `make flow`, design run of 24 Dec; sign-off run | met |
 | decoder flow: hold slack | ≥ 0 ns | 3.136 ns | fast Liberty, 5% derate | routed decoder | as above | met |
 | decoder flow: route violations | 0 | 0 | | routed decoder | as above | met |
@@ -116,8 +117,13 @@ arrays and the phase lines between them (`make layout-png`, `layout/kq_render.py
 
 ![kq_core layout](kq_core_layout.png)
 
-No curve comes from the model yet, and the fine sweep over the band and the phase against LO amplitude,
-which the model is to give, are not made.
+The real-number model over the whole band at typical, every 10 MHz, with each band code's parameters
+from a model bench run inside that code (`make model-sweep`, 24 Dec 10:52): at most 1.18° of phase error
+(5113 MHz) and 0.089 dB of core imbalance. This curve is the model's, not the transistors'; at its eight
+runs the model bench agreed with the transistors within 0.003 to 0.037°. The phase against LO amplitude
+is not made (the model takes gm,eff at one amplitude).
+
+![model sweep](plots/model_sweep_typ.png)
 
 ## Using it
 
@@ -130,6 +136,22 @@ which the model is to give, are not made.
 - Allow 100 to 200 LO periods after the LO starts before the phases are used: on the schematic the outputs
   settle to within 0.02° by about 100 periods at typical and fast_cold, and need up to about 200 periods
   at slow_cold and slow_hot at 5.4 and 5.9 GHz (design runs, design notes "Settled before measured").
+
+## The real-number model
+
+`model/kq_top.sv` is a timed real-number SystemVerilog model of kq_top for the chip's simulations, with
+the same pins (lo_p, lo_n, band0 to band2, the four outputs, and vdd, vdd_buf and vss as `real`) and the
+band decoder's own RTL inside. Compile it with `rtl/kq_band_table.sv` and `rtl/kq_band_decoder.sv`
+(`iverilog -g2012`, timescale 1 fs) and give it a parameter file with `+kq_params=FILE`; the band table
+is read from `data/kq_band_table.spice` (`+kq_band_table=FILE`). A parameter file holds one corner and
+one band code; the model bench writes one at every point it runs (`kq_model.params` in its run folder).
+The model locks on the LO after two rising zero crossings, measures its frequency in whole MHz, solves
+both InC links at that frequency, and drives each output as a sine at the fundamental with its buffer
+path's phase and amplitude, around the output's mean. It flags `band_ok` when the code on the band pins
+is the table's code for the LO it measures, and drives its outputs only when the parameters are those of
+the code on the pins, the supplies are above half their calibrated value and the LO runs; otherwise the
+outputs sit at vss. It carries no noise, no harmonics and no start-up transient, and holds gm,eff at the
+LO amplitude of its calibration.
 
 ## What changed from the 130 nm, 10 GHz design, and why
 
@@ -159,4 +181,5 @@ self-biased inverter hardly conducts there, while at ff and 1.32 V it runs class
   schematic swing at the other corners (design notes, "The whole generator on the extracted core").
 - Mismatch is 2.99° sigma, set by the buffers.
 - Three slow points do not settle within the sign-off bench's 108 periods.
-- There is no real-number model and no logic bench around it yet.
+- The real-number model takes its parameters at one LO amplitude and at one frequency in each band code;
+  it agrees with the transistors within 0.22° where they settle and has no figure where they do not.

@@ -205,9 +205,13 @@ machine; CI printed 96.4 CPU-minutes for the whole of `signoff run signoff/kudu_
 | kq_core: DRC, LVS, extraction, both rows, its fault | | | 0.6 min (CI's figure) | 8 min with the flow |
 | decoder flow (command bench; OpenROAD uses several threads) | 1 | 37 s wall | about 1 to 2 min | |
 | the flow again in `make test`, before the sign-off | 1 | | about 1 to 2 min (outside the sign-off's CPU-minutes) | |
-| model | | | not built | 36 min |
+| model, 12 points, two whole-circuit runs each (design run, 24 Dec 10:38, eight sharing the machine) | 12 | 250 to 290 s a point | about 54 min | 36 min |
+| faults link_cap_half (quad at typ 5.4 GHz) and decoder_extra_segment (logic bench) | 2 | about 100 s and 2 s | about 2 min | |
 
-About 100 CPU-minutes with the flow, before the model. One settled quad run on the extracted core at
+About 100 CPU-minutes with the flow before the model, and about 155 with it: over the plan's 150
+(`signoff/pending`, quad_cpu_time). The model's runs cost more than quad's because each saves the
+channel currents of 128 transistors and the currents of 32 capacitors; its second run exists only to
+give the output admittances and the buffers' slopes. One settled quad run on the extracted core at
 slow_cold was asked for by the plan (R2-3): none settled there; the unsettled runs took 299 to 307 s at
 slow_cold and 299 to 324 s over all twelve points (design run with seven sharing the machine, 24 Dec
 06:21), about 2.7 times a schematic run under the same load (116 s mean in the first sign-off run of this cut, which shared the machine alike) and 3.4 times the 90 s target. The corner rows
@@ -257,6 +261,119 @@ settling floor. It was not adopted in this cut, because the budget's settling sh
 - **dummy_on_b3** (`tests/faults/dummy_on_b3.patch`, kq_core's phase_net_balance): caught, 49.8% against
   the 2% limit (layout notes).
 
+## The real-number model
+
+`model/kq_top.sv` is a timed real-number model of kq_top with the transistor circuit's pins, the
+supplies as real values and the band decoder's own RTL inside. Once per LO period it takes the LO's
+period and amplitude from its zero crossings and extremes, solves the eight node equations of both InC
+links together, and drives each output as a sine at the fundamental with the phase and amplitude of its
+buffer path. Node k of a link, fed by its capacitor from input k and by inverter k whose gate is input
+k+1:
+
+    Yc_k (x_k - v_k) - G_k x_(k+1) - Yo_k v_k - Yl_k v_k - [link A] YcB_k (a_k - b_k) = 0
+
+with G_k = gm_k e^(-j w tau_k) the inverter's effective transconductance and lag, Yo_k its output
+admittance, Yc_k the link capacitor and Yl_k everything else on the node (the next link's gates, the
+damping, the buffer's input, junctions, wire and bias resistors). Each buffer path adds its phase and
+amplitude against its link B node's amplitude in dB, as straight lines.
+
+**Where its parameters come from.** The model bench (`benches/model/kq_model.tcl`, the command bench
+`model`) makes two whole-circuit runs at the row's corner, frequency and band code, through the
+corner's header and the cells that quad uses: nominal, and with one more kit capacitor of 20 fF from
+each of the eight phase nets to vss (`benches/model/model_run.sp`). The known step moves every
+inverter's drain against its gate and link B's amplitude by about 3.8 dB. From the fundamentals over
+the last 8 periods (`scripts/kq_model_params.tcl`):
+
+- each inverter's G and Yo from its channel current i = -G g - Yo d in the two runs (the channel
+  currents of its base and seven segments, as in the gm_eff bench), a 2 × 2 complex solve per inverter;
+- each link capacitor's admittance from the current of its four unit cells over its voltage;
+- each node's load Yl as one admittance fitted by least squares to both runs from the node's current
+  balance; the fit leaves 6 to 10% of the node's current between the two runs (printed as
+  model_load_fit_pct), because the gates and junctions on the node are not linear;
+- the input stage p, n against the LO at the pins, and each buffer path's phase and amplitude and
+  their slopes against its node's amplitude.
+
+Then the model runs in Icarus (`model/tb_kq_model.sv`) at the same frequency, code, supply and LO
+amplitude, and the quad measurement script reads both the nominal run and the model's outputs. The
+row's figure, phase_diff_deg (`scripts/kq_model_compare.tcl`), is the largest difference of the four
+signed steps, never of the unsigned errors; the core's steps are compared beside it. The bench stops
+when the two runs or the model took different band codes.
+
+What this comparison shows, and what it does not: every parameter comes from the same two runs as the
+transistor figures it is held against, so the agreement checks the node equations, the two-pair split
+of link A, the fitted node loads, the buffer term and the model's own timing, not a prediction at a
+condition the parameters never saw. At the run's own point only the load fit's residual separates the
+model from the transistors. The sweep below is the model's own figure between those points.
+
+**Runs.** Design run of the model bench at the twelve points of the row (`signoff sim
+signoff/kudu_quad.toml model --corner typ,slow_cold,slow_hot,fast_cold --at freq_ghz=4.9,5.4,5.9 -j 8`,
+24 Dec 10:38, eight sharing the machine), signed steps of the outputs and of the core:
+
+| corner | GHz | transistors | model | phase_diff_deg | core | load fit | buffer AM-to-PM | bench time |
+|---|---|---|---|---|---|---|---|---|
+| typ | 4.9 | 1.121° | 1.155° | 0.034 | 0.050 | 8.0% | 2.33°/dB | 279 s |
+| typ | 5.4 | 1.072° | 1.078° | 0.006 | 0.035 | 8.0% | 2.36°/dB | 281 s |
+| typ | 5.9 | 1.075° | 1.075° | 0.000 | 0.032 | 8.2% | 2.32°/dB | 290 s |
+| slow_cold | 4.9 | 0.711° | 0.496° | 0.216 | 0.145 | 10.0% | 1.76°/dB | 286 s |
+| slow_cold | 5.4, 5.9 | not settled | | no figure | | 10.2, 10.4% | 1.63, 1.53°/dB | |
+| slow_hot | 4.9 | 0.584° | 0.395° | 0.190 | 0.137 | 9.8% | 1.42°/dB | 265 s |
+| slow_hot | 5.4 | 0.027° | 0.146° | 0.160 | 0.122 | 9.9% | 1.26°/dB | 286 s |
+| slow_hot | 5.9 | not settled | | no figure | | 10.2% | 1.11°/dB | |
+| fast_cold | 4.9 | 0.163° | 0.238° | 0.077 | 0.011 | 6.4% | 2.76°/dB | 258 s |
+| fast_cold | 5.4 | 0.824° | 0.926° | 0.103 | 0.027 | 6.4% | 2.90°/dB | 259 s |
+| fast_cold | 5.9 | 1.101° | 1.220° | 0.119 | 0.036 | 6.5% | 2.98°/dB | 250 s |
+
+The slow corners carry the largest load-fit residual and the largest difference at the core, 0.12 to
+0.15°; the buffers' AM-to-PM adds to it at the outputs. At the three points where quad finds the
+transistors unsettled, the model bench stops with them (`signoff/pending`, model_agreement). The same
+bench at typical and 5.4 GHz alone, run first, gave 0.0058° (24 Dec 09:28).
+
+**The model-moving fault.** A planted circuit fault must move the model's figure and the transistors'
+alike and be caught by a row where the circuit passes without it. Design runs of the model bench at typ
+5.4 GHz on patched copies (24 Dec, 09:50 to 10:20), signed steps 1 to 4 and the phase error:
+
+| copy | transistors | model | phase_diff_deg | caught at typ 5.4 GHz |
+|---|---|---|---|---|
+| none (above) | 91.07, 88.93, 91.07, 88.93; 1.07° | 1.08° | 0.006 | |
+| capacitor 1 of both links 9% small (length cw/2.2) | 91.01, 89.85, 90.23, 88.90; 1.10° | 1.11° | 0.017 | no: the steps move by up to 0.92° but the largest error stays |
+| link B drawn at link A's capacitor size | 0.64° | 0.70° | 0.066 | no: the error falls |
+| link A drawn at link B's capacitor size | 0.20° | 0.28° | 0.084 | no: the error falls |
+| capacitor 1 of both links half size (length cw/4) | 6.60° | 6.63° | 0.060 | yes |
+
+The last is the planted fault (`tests/faults/link_cap_half.patch`). The phase_error row still holds
+points that do not settle without any fault, so a fault judged there would fail without it too; the
+fault is judged on phase_error_typ, the specification's 1.5° limit at typical and 5.4 GHz alone, a row
+of the project's configuration that the clean circuit meets (1.07°) and that shares quad's run there.
+The two falling errors show that the stagger of the two links is not centred at typical 5.4 GHz; they
+were not pursued in this cut.
+
+**Held figure: the band at typical.** `make model-sweep` runs the model bench at one frequency inside
+each of the eight band codes at typical (4.935, 5.042, 5.185, 5.328, 5.471, 5.614, 5.757 and 5.864 GHz;
+16 whole-circuit runs, 24 Dec 10:52), then the model every 10 MHz over each code's band with that code's
+parameters, 113 points from 4900 to 5900 MHz (`scripts/kq_model_sweep.tcl`). At its eight runs the bench
+agreed within 0.003 to 0.037°. The model gives at most 1.18° of phase error, at 5113 MHz, the top of code
+1, and at most 0.089 dB of core imbalance, at 4970 MHz; each code's error rises by about 0.1° from its
+lowest frequency to its highest. Between its runs the model holds gm, the lag as a delay, and each
+admittance as a conductance and a capacitance, so the sweep is the model's figure, not the
+transistors'.
+
+![model sweep](plots/model_sweep_typ.png)
+
+The phase against LO amplitude is not made: the model takes gm,eff at the one amplitude of its runs
+(`signoff/pending`, model_lo_amplitude).
+
+**Logic bench and reset test** (`benches/logic/kq_logic.sh`, the command bench `logic`). The logic bench
+(`model/tb_kq_logic.sv`, 46 checks) drives every band code and checks the decoder's thermometer outputs
+and their complements against values written in the bench, runs the LO at 4899, 4900, 5399, 5400, 5401,
+5900 and 5901 MHz and checks the model's measured frequency, the table's code (none outside the table)
+and its band status, and checks that a wrong code at 5400 MHz is flagged. The reset test
+(`model/tb_kq_reset.sv`) ramps the supplies from 0 with the band pins driven and counts every output
+left unknown (X, Z, or a real output that is NaN or never leaves vss) after power-up. Both run twice,
+with the decoder's RTL and with its gate netlist over the kit's cell models. The planted logic fault
+(`tests/faults/decoder_extra_segment.patch`, `>` written `>=`) failed 27 of the 46 checks on a copy.
+In Icarus 13.0, `$isunknown` on a concatenation returned 1 with every bit known, so the benches test
+for X and Z bit by bit.
+
 ## Design failures of the second cut
 
 The blocks' own failures are in their notes (core notes "Design failures", buffer notes "Design
@@ -274,6 +391,14 @@ failures", layout notes "Design failures"). Those of the whole generator:
   circulant capacitor square and a row on the couplings (layout notes).
 - **A settling fix that costs swing.** Cause: faster gate bias in the buffer lowers its gain at slow_cold,
   where it has no margin. Not fixed (attempt 3 above).
+- **A model that ran on after its LO stopped.** Cause: the model set its lock at a zero crossing and never
+  cleared it, and drove its outputs with the parameters of another band code. Fix: an LO that stops for
+  two periods unlocks it, and the outputs stay at vss unless the parameters are those of the code on the
+  pins.
+- **A model test that expected the wrong physics.** Cause: the test made one link B capacitor 10% large
+  in two ideal links and expected a phase error; fed with exact quadrature, an InC node's response to its
+  own capacitor is a real ratio, so only its amplitude moves. Fix: the test now expects the amplitude
+  (0.18 dB) and no phase from link B, and a phase error (0.68°) from the same error on link A.
 
 ## First cut
 
