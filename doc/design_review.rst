@@ -242,7 +242,8 @@ Findings of the second review of the plan
      - The CPU budget did not hold at its own ceilings.
      - high
      - Short benches shortened (C6); the CPU table run by run in the design notes.
-     - CI prints the CPU-minutes of each sign-off run: 96.4 for the whole generator. A quad run takes 82
+     - CI prints the CPU-minutes of each sign-off run: 146.2 for the whole generator with the model (24 Dec
+       14:18; 96.4 before the model). A quad run takes 82
        to 112 s on the schematic (sign-off run) and 299 to 324 s on the extracted core (design run), against
        the 90 s target: open.
    * - R2-4

@@ -52,7 +52,7 @@ the buffers.
 | startup_settle | ≤ 60 mV | 1.05 mV | slow_cold, 5.9 GHz | schematic | met |
 | stability_idle | ≤ 10 mV | 0.058 mV | slow_cold, 5.9 GHz | schematic | met |
 | phase_error_typ (the phase_error limit at one point, a row of the project's configuration) | ≤ 1.5° | 1.07° | typ, 5.4 GHz | schematic | met |
-| model_agreement | ≤ 0.3° | 0.216° at nine points; no figure at the three unsettled points | slow_cold, 4.9 GHz | model against schematic (design run, see below) | pending |
+| model_agreement | ≤ 0.3° | 0.216° at nine points; no figure at the three unsettled points | slow_cold, 4.9 GHz | model against schematic | pending |
 | logic_bench | 0 | 0 failed of 46 checks, RTL and gate netlist of the decoder | typ | model in Icarus | met |
 | logic_reset | 0 | 0 unknown outputs | typ | model in Icarus | met |
 | flow_setup_slack | ≥ 0 ns | 1.307 ns | slow corner of the flow (slow 1.08 V 125 °C, fast 1.32 V −40 °C, 5% derate) | routed decoder | met |
@@ -68,9 +68,9 @@ damping inverters is not caught: the links are stable without them (idle ripple 
 fault's run), and it stands in `signoff/pending`. The planted fault that writes one link capacitor at half
 its size is caught by phase_error_typ, and the one that writes the decoder's `>` as `>=` by the logic bench.
 
-The model's figures above come from a design run of the model bench at the twelve points (`signoff sim
-signoff/kudu_quad.toml model`, 24 Dec 10:38); the design notes, section "The real-number model", give every
-point. Over the whole band at typical, every 10 MHz, the model gives at most 1.18° (5113 MHz) and 0.089 dB
+The sign-off run of the final commit (`.ci/run` on a clean clone, 24 Dec 14:18, 1324 s, 146.2 CPU-minutes
+for the whole generator) gave the model's figures above, the same at every point as the design run of the
+model bench (24 Dec 10:38) that the design notes, section "The real-number model", list point by point. Over the whole band at typical, every 10 MHz, the model gives at most 1.18° (5113 MHz) and 0.089 dB
 of core imbalance (`make model-sweep`, 24 Dec 10:52), a figure of the model, not of the transistors.
 
 On the extracted core, a design run of all twelve points (`signoff sim benches/kq_extracted.toml quad

@@ -208,8 +208,12 @@ machine; CI printed 96.4 CPU-minutes for the whole of `signoff run signoff/kudu_
 | model, 12 points, two whole-circuit runs each (design run, 24 Dec 10:38, eight sharing the machine) | 12 | 250 to 290 s a point | about 54 min | 36 min |
 | faults link_cap_half (quad at typ 5.4 GHz) and decoder_extra_segment (logic bench) | 2 | about 100 s and 2 s | about 2 min | |
 
-About 100 CPU-minutes with the flow before the model, and about 155 with it: over the plan's 150
-(`signoff/pending`, quad_cpu_time). The model's runs cost more than quad's because each saves the
+About 100 CPU-minutes with the flow before the model, and about 155 with it by that count. The sign-off
+run of the final commit (`.ci/run` on a clean clone, 24 Dec 14:18, on another machine of 8 cores) printed
+146.2 CPU-minutes for the whole generator with the model (its model bench points took 204 to 228 s each)
+and 0.7 for the drawn core; the whole of `.ci/run` took 1324 s of wall time. That is inside the plan's
+150 with little margin, while a quad run is still above its 90 s target (`signoff/pending`,
+quad_cpu_time). The model's runs cost more than quad's because each saves the
 channel currents of 128 transistors and the currents of 32 capacitors; its second run exists only to
 give the output admittances and the buffers' slopes. One settled quad run on the extracted core at
 slow_cold was asked for by the plan (R2-3): none settled there; the unsettled runs took 299 to 307 s at
