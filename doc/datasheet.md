@@ -82,8 +82,8 @@ one. Every row is judged on the schematic of the core; the extracted core's figu
 | start-up, 20 ns after a 1 µs ramp | ≤ 60 mV | 1.05 mV | slow_cold, 5.9 GHz | schematic | sign-off run | met |
 | idle ripple (stability) | ≤ 10 mVpp | 0.058 mV | slow_cold, 5.9 GHz | schematic | sign-off run | met |
 | supply power | ≤ 14 mW | 13.68 mW (vdd 3.61, vdd_buf 10.07) | typ, 5.4 GHz | schematic | sign-off run | met |
-| model against transistors (largest difference of the four signed steps) | ≤ 0.3° | 0.216° at the nine points where the schematic settles; no figure at slow_cold 5.4 and 5.9 GHz and slow_hot 5.9 GHz | slow_cold, 4.9 GHz | model against schematic | design run of the model bench, 24 Dec 10:38 | open |
-| logic bench | 0 failures | 0 of 46 checks, with the decoder's RTL and its gate netlist | typ | model in Icarus | design run of `make logic-bench` | met |
+| model against transistors (largest difference of the four signed steps) | ≤ 0.3° | 0.216° at the nine points where the schematic settles; no figure at slow_cold 5.4 and 5.9 GHz and slow_hot 5.9 GHz | slow_cold, 4.9 GHz | model against schematic | sign-off run (24 Dec 14:18), the same as the design run of 10:38 | open |
+| logic bench | 0 failures | 0 of 46 checks, with the decoder's RTL and its gate netlist | typ | model in Icarus | sign-off run (24 Dec 14:18) | met |
 | reset test | 0 unknown outputs | 0 | typ | model in Icarus | as above | met |
 | decoder flow: setup slack | ≥ 0 ns | 1.307 ns | slow Liberty, 5% derate | routed decoder | `make flow`, design run of 24 Dec; sign-off run | met |
 | decoder flow: hold slack | ≥ 0 ns | 3.136 ns | fast Liberty, 5% derate | routed decoder | as above | met |
