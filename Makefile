@@ -71,7 +71,7 @@ test-flow: flow
 	tests/flow/run.sh
 
 # Tests of the model, its parameter extraction and the signed comparison
-.PHONY: test-model logic-bench model-sweep
+.PHONY: test-model logic-bench model-sweep model-lo-amplitude
 test-model: deps
 	tclsh tests/model/run.tcl
 
@@ -90,6 +90,27 @@ model-sweep: deps decoder
 	    | grep '^model'
 	tclsh scripts/kq_model_sweep.tcl $(SWEEP_DIR)/runs/spec/model $(SWEEP_DIR) | tee $(SWEEP_DIR)/worst.txt
 	gnuplot -e "datafile='$(SWEEP_DIR)/sweep.txt'; outfile='doc/plots/model_sweep_typ.png'" scripts/kq_model_sweep.gp
+
+# Held figure: phase against LO amplitude from the model, at one settled point of each corner.
+# The model bench runs at 0.28, 0.34, 0.4, 0.48 and 0.56 V peak-to-peak per side (20 points,
+# 40 whole-circuit runs); the model is made of the 0.28, 0.4 and 0.56 V sets and checked at
+# 0.34 and 0.48 V, whose parameters it does not read. Outside CI; results in the design notes.
+LO_DIR := build/model_lo
+LO_VPP := 0.28,0.34,0.4,0.48,0.56
+LO_FIT := 0.28,0.4,0.56
+LO_POINTS := typ:5.4 slow_cold:4.9 slow_hot:5.4 fast_cold:5.9
+LO_JOBS ?= 4
+model-lo-amplitude: deps decoder
+	rm -rf $(LO_DIR)
+	mkdir -p $(LO_DIR)/logs
+	for point in $(LO_POINTS); do \
+	    corner=$${point%%:*}; freq=$${point##*:}; \
+	    signoff sim signoff/kudu_quad.toml model --corner $$corner --at freq_ghz=$$freq \
+	        --at lo_vpp=$(LO_VPP) -j $(LO_JOBS) --out $(LO_DIR)/runs/$$corner > $(LO_DIR)/logs/$$corner.log 2>&1; \
+	    echo "$$corner $$freq GHz: signoff sim exit $$? (a run that did not settle has no figures)"; \
+	done
+	tclsh scripts/kq_model_lo_amplitude.tcl $(LO_DIR)/runs $(LO_DIR) $(LO_FIT) | tee $(LO_DIR)/result.txt
+	gnuplot -e "dir='$(LO_DIR)'; outfile='doc/plots/model_lo_amplitude.png'" scripts/kq_model_lo_amplitude.gp
 
 # Every test of the project
 test: test-logic test-measure test-model test-rules rules test-flow

@@ -15,7 +15,10 @@
 //      Yo_k = go_k + j w co_k its output admittance, Yc_k = gc_k + j w cc_k the link capacitor
 //      and Yl_k = gl_k + j w cl_k everything else on the node (gates, damping, junctions, wire).
 //   4. Each buffer path from its link B node: out = A(|b|) e^(j(arg b + phi(|b|))), with the
-//      phase and amplitude against the node amplitude in dB taken as straight lines.
+//      phase and amplitude against the node amplitude in dB taken as straight lines through
+//      the values measured in the run, placed at the node amplitude of the model's own solution
+//      of that run (not the transistors' node amplitude, which the model misses by its load
+//      fit's residual: read there, the path's AM-to-PM would turn that miss into phase).
 //   5. The outputs: out(t) = dc + |out| cos(w t + arg out), a sine at the fundamental.
 //
 // Every parameter comes from the model bench's two whole-circuit runs at one corner,
@@ -23,9 +26,23 @@
 // as a conductance and a capacitance, and xi as a delay, so the model also runs at other
 // frequencies of the same band code; the band table says which code a frequency needs.
 //
+// LO amplitude. A file may hold several sets, each from the model bench at one LO amplitude
+// (lines "set 0", "set 1", ... in rising LO amplitude; a file without them is one set). Each
+// set, solved alone at its own LO amplitude, gives the amplitude at which each of its
+// parameters was taken: the LO for the input stage, the gate for an inverter's gm, xi and
+// output admittance, the node itself for its capacitor and load. At another LO amplitude each
+// parameter is read from the sets at its own amplitude, as a straight line in ln(amplitude)
+// between the two sets around it and held at the end sets outside them (a describing function
+// of each element), and the node equations are solved again until the amplitudes stop moving.
+// Each buffer path takes the straight lines in dB between its sets' points, and its end sets'
+// own lines outside them. With one set every parameter stays at its value, as in one run; at a
+// set's own LO amplitude the model is that set's alone.
+//
 // Status for benches: lo_mhz (whole MHz, 0 until measured), table_code (the table's code for
 // lo_mhz, -1 outside it), pin_code (the decoder's thermometer count, -1 when not a thermometer
-// code), band_ok (pin_code is the table's code), params_ok (parameters read, for pin_code).
+// code), band_ok (pin_code is the table's code), params_ok (parameters read, for pin_code),
+// lo_in_range (the LO amplitude lies between the lowest and highest set's, within 1% of the
+// set's own with one set), iterations (solves of the last period).
 // The outputs stay at vss until the LO is locked (two rising crossings), the supplies are up
 // and the parameters are those of the code on the pins; an LO that stops for two periods
 // unlocks the model.
@@ -55,6 +72,10 @@ module kq_top #(
 
     localparam real Pi = 3.14159265358979323846;
     localparam int Nodes = 8;
+    localparam int MaxSets = 8;
+    localparam int MaxIterations = 200;
+    localparam real Relax = 0.7;        // share of each new amplitude taken per iteration
+    localparam real Tolerance = 1e-10;  // largest relative move of an amplitude when solved
 
     // Band decoder, the product's RTL
     logic [6:0] en;
@@ -69,12 +90,42 @@ module kq_top #(
     logic params_ok = 1'b0;
     logic powered = 1'b0;
     logic params_loaded = 1'b0;
+    logic lo_in_range = 1'b0;
+    int   iterations = 0;
 
-    // Parameters of one corner, frequency and code
+    // Parameters of one corner, frequency and code, per set (one LO amplitude each)
     string params_path;
     string params_corner = "";
     int    params_code = -1;
     real   params_freq_ghz = 0.0;
+    int    sets = 0;
+    real   set_lo_amp [MaxSets];
+    real   set_h_re [MaxSets][2];
+    real   set_h_im [MaxSets][2];
+    real   set_gm [MaxSets][Nodes];
+    real   set_tau [MaxSets][Nodes];
+    real   set_go [MaxSets][Nodes];
+    real   set_co [MaxSets][Nodes];
+    real   set_gc [MaxSets][Nodes];
+    real   set_cc [MaxSets][Nodes];
+    real   set_gl [MaxSets][Nodes];
+    real   set_cl [MaxSets][Nodes];
+    int    set_buf_node [MaxSets][4];
+    real   set_buf_phase [MaxSets][4];
+    real   set_buf_phase_slope [MaxSets][4];
+    real   set_buf_amp [MaxSets][4];
+    real   set_buf_amp_slope [MaxSets][4];
+    real   set_buf_node_amp [MaxSets][4];    // the transistors' node amplitude, V
+    real   set_buf_dc [MaxSets][4];
+    // The amplitude at which each parameter of a set was taken, from the set's own solution
+    real   set_gate_amp [MaxSets][Nodes];  // inverter k's gate
+    real   set_node_amp [MaxSets][Nodes];  // node k
+    // Each buffer path's phase and amplitude were measured at its node's amplitude in the run;
+    // the model's own solution of that set puts the node at set_node_amp, a little off (the load
+    // fit's residual), and the path takes its measured values there, so that the model's node
+    // error does not turn into phase through the path's AM-to-PM
+
+    // Parameters at the present amplitudes, the ones the node equations use
     real   h_re [2];              // input stage, p and n against LOd
     real   h_im [2];
     real   gm [Nodes];            // inverter k of link A (0..3) and link B (4..7)
@@ -86,18 +137,19 @@ module kq_top #(
     real   gl [Nodes];            // the rest of node k
     real   cl [Nodes];
     real   vdd_cal = 0.0;
-    real   lo_amp_cal = 0.0;          // amplitude of (lo_p - lo_n)/2 in the calibration run, V
+    real   lo_amp_cal = 0.0;          // amplitude of (lo_p - lo_n)/2 in the first set's run, V
     int    buf_node [4];          // link B node of each output, I+ Q+ I- Q-
-    real   buf_phase [4];         // output against its node, deg, at the calibration amplitude
-    real   buf_phase_slope [4];   // deg per dB of the node amplitude
-    real   buf_amp [4];           // output fundamental, V
-    real   buf_amp_slope [4];     // V per dB of the node amplitude
-    real   buf_node_amp [4];      // node amplitude at calibration, V
     real   buf_dc [4];            // output mean, V, at vdd_cal
 
     // Solution of one period, read by benches
+    real   x_re [4];              // link A's inputs p, p, n, n
+    real   x_im [4];
     real   v_re [Nodes];
     real   v_im [Nodes];
+    real   now_gate_amp [Nodes];  // amplitudes of that solution at each inverter's gate
+    real   now_node_amp [Nodes];  // and at each node
+    real   ctl_gate_amp [Nodes];  // the amplitudes at which the working parameters are taken
+    real   ctl_node_amp [Nodes];
     real   out_amp [4];
     real   out_phase [4];         // rad, against LOd
 
@@ -113,7 +165,8 @@ module kq_top #(
         return a_re * b_im + a_im * b_re;
     endfunction
 
-    // Read the parameter file: one "name value" per line, '#' starts a comment
+    // Read the parameter file: one "name value" per line, '#' starts a comment; "set N" opens
+    // set N (0, 1, ... in order), and a file without such lines is set 0 alone
     task automatic read_params(input string path);
         int channel;
         int number;
@@ -122,66 +175,234 @@ module kq_top #(
         string text;
         real value;
         int index;
-        int seen;
+        int seen [MaxSets];
+        int s;
+        string corner_seen;
+        int code_seen;
+        real freq_seen;
+        real vdd_seen;
         channel = $fopen(path, "r");
         if (channel == 0) begin
             $fatal(1, "kq_top model: cannot open parameter file %s", path);
         end
         number = 0;
-        seen = 0;
+        s = 0;
+        sets = 1;
+        for (int k = 0; k < MaxSets; k++) seen[k] = 0;
         while ($fgets(line, channel) > 0) begin
             number++;
             if (line.len() < 2 || line[0] == "#" || line[0] == "\n") continue;
             if ($sscanf(line, "%s %s", name, text) != 2) begin
                 $fatal(1, "kq_top model: %s line %0d is garbled: %s", path, number, line);
             end
+            if (name == "set") begin
+                if ($sscanf(text, "%d", index) != 1 || index != (seen[0] == 0 ? 0 : sets)
+                    || index >= MaxSets) begin
+                    $fatal(1, "kq_top model: %s line %0d opens set %s, not the next of at most %0d",
+                           path, number, text, MaxSets);
+                end
+                s = index;
+                sets = index + 1;
+                continue;
+            end
+            seen[s]++;
             if (name == "corner") begin
-                params_corner = text;
-                seen++;
+                if (s == 0) params_corner = text;
+                else if (text != params_corner) begin
+                    $fatal(1, "kq_top model: %s set %0d is of corner %s, set 0 of %s", path, s, text,
+                           params_corner);
+                end
                 continue;
             end
             if ($sscanf(text, "%g", value) != 1) begin
                 $fatal(1, "kq_top model: %s line %0d has no number: %s", path, number, line);
             end
-            seen++;
-            if (name == "band_code") params_code = $rtoi(value);
-            else if (name == "freq_ghz") params_freq_ghz = value;
-            else if (name == "vdd") vdd_cal = value;
-            else if (name == "lo_amp") lo_amp_cal = value;
-            else if ($sscanf(name, "h_re_%d", index) == 1) h_re[index] = value;
-            else if ($sscanf(name, "h_im_%d", index) == 1) h_im[index] = value;
-            else if ($sscanf(name, "gm_%d", index) == 1) gm[index] = value;
-            else if ($sscanf(name, "tau_%d", index) == 1) tau[index] = value;
-            else if ($sscanf(name, "go_%d", index) == 1) go[index] = value;
-            else if ($sscanf(name, "co_%d", index) == 1) co[index] = value;
-            else if ($sscanf(name, "gc_%d", index) == 1) gc[index] = value;
-            else if ($sscanf(name, "cc_%d", index) == 1) cc[index] = value;
-            else if ($sscanf(name, "gl_%d", index) == 1) gl[index] = value;
-            else if ($sscanf(name, "cl_%d", index) == 1) cl[index] = value;
-            else if ($sscanf(name, "buf_node_%d", index) == 1) buf_node[index] = $rtoi(value);
-            else if ($sscanf(name, "buf_phase_slope_%d", index) == 1) buf_phase_slope[index] = value;
-            else if ($sscanf(name, "buf_phase_%d", index) == 1) buf_phase[index] = value;
-            else if ($sscanf(name, "buf_amp_slope_%d", index) == 1) buf_amp_slope[index] = value;
-            else if ($sscanf(name, "buf_node_amp_%d", index) == 1) buf_node_amp[index] = value;
-            else if ($sscanf(name, "buf_amp_%d", index) == 1) buf_amp[index] = value;
-            else if ($sscanf(name, "buf_dc_%d", index) == 1) buf_dc[index] = value;
+            if (name == "band_code") begin
+                if (s == 0) params_code = $rtoi(value);
+                else if ($rtoi(value) != params_code) begin
+                    $fatal(1, "kq_top model: %s set %0d is of band code %0d, set 0 of %0d", path, s,
+                           $rtoi(value), params_code);
+                end
+            end
+            else if (name == "freq_ghz") begin
+                if (s == 0) params_freq_ghz = value;
+                else if (value != params_freq_ghz) begin
+                    $fatal(1, "kq_top model: %s set %0d is at %g GHz, set 0 at %g GHz", path, s,
+                           value, params_freq_ghz);
+                end
+            end
+            else if (name == "vdd") begin
+                if (s == 0) vdd_cal = value;
+                else if (value != vdd_cal) begin
+                    $fatal(1, "kq_top model: %s set %0d is at vdd %g V, set 0 at %g V", path, s,
+                           value, vdd_cal);
+                end
+            end
+            else if (name == "lo_amp") set_lo_amp[s] = value;
+            else if ($sscanf(name, "h_re_%d", index) == 1) set_h_re[s][index] = value;
+            else if ($sscanf(name, "h_im_%d", index) == 1) set_h_im[s][index] = value;
+            else if ($sscanf(name, "gm_%d", index) == 1) set_gm[s][index] = value;
+            else if ($sscanf(name, "tau_%d", index) == 1) set_tau[s][index] = value;
+            else if ($sscanf(name, "go_%d", index) == 1) set_go[s][index] = value;
+            else if ($sscanf(name, "co_%d", index) == 1) set_co[s][index] = value;
+            else if ($sscanf(name, "gc_%d", index) == 1) set_gc[s][index] = value;
+            else if ($sscanf(name, "cc_%d", index) == 1) set_cc[s][index] = value;
+            else if ($sscanf(name, "gl_%d", index) == 1) set_gl[s][index] = value;
+            else if ($sscanf(name, "cl_%d", index) == 1) set_cl[s][index] = value;
+            else if ($sscanf(name, "buf_node_%d", index) == 1) set_buf_node[s][index] = $rtoi(value);
+            else if ($sscanf(name, "buf_phase_slope_%d", index) == 1) set_buf_phase_slope[s][index] = value;
+            else if ($sscanf(name, "buf_phase_%d", index) == 1) set_buf_phase[s][index] = value;
+            else if ($sscanf(name, "buf_amp_slope_%d", index) == 1) set_buf_amp_slope[s][index] = value;
+            else if ($sscanf(name, "buf_node_amp_%d", index) == 1) set_buf_node_amp[s][index] = value;
+            else if ($sscanf(name, "buf_amp_%d", index) == 1) set_buf_amp[s][index] = value;
+            else if ($sscanf(name, "buf_dc_%d", index) == 1) set_buf_dc[s][index] = value;
             else begin
                 $fatal(1, "kq_top model: %s line %0d names an unknown parameter %s", path, number, name);
             end
         end
         $fclose(channel);
-        // 4 scalars, the corner, 4 input-stage terms, 8 x 8 node terms, 4 x 7 buffer terms
-        if (seen != 5 + 4 + 64 + 28) begin
-            $fatal(1, "kq_top model: %s holds %0d parameters, not %0d", path, seen, 5 + 4 + 64 + 28);
+        // Each set: 4 scalars, the corner, the LO amplitude, 4 input-stage terms, 8 x 8 node
+        // terms, 4 x 7 buffer terms
+        for (int k = 0; k < sets; k++) begin
+            if (seen[k] != 5 + 4 + 64 + 28) begin
+                $fatal(1, "kq_top model: %s set %0d holds %0d parameters, not %0d", path, k, seen[k],
+                       5 + 4 + 64 + 28);
+            end
+            for (int o = 0; o < 4; o++) begin
+                if (set_buf_node[k][o] != set_buf_node[0][o]) begin
+                    $fatal(1, "kq_top model: %s set %0d takes output %0d from node %0d, set 0 from %0d",
+                           path, k, o, set_buf_node[k][o], set_buf_node[0][o]);
+                end
+            end
+            if (!(set_lo_amp[k] > 0.0) || (k > 0 && !(set_lo_amp[k] > set_lo_amp[k - 1]))) begin
+                $fatal(1, "kq_top model: %s set %0d has LO amplitude %g V, not above 0 and the set before",
+                       path, k, set_lo_amp[k]);
+            end
         end
-        $display("kq_top model: %s: corner %s, %.4f GHz, band code %0d", path, params_corner,
-                 params_freq_ghz, params_code);
+        lo_amp_cal = set_lo_amp[0];
+        for (int o = 0; o < 4; o++) buf_node[o] = set_buf_node[0][o];
+        $display("kq_top model: %s: corner %s, %.4f GHz, band code %0d, %0d set(s)", path,
+                 params_corner, params_freq_ghz, params_code, sets);
+        calibrate_sets();
     endtask
 
-    // Solve the eight node equations at omega for the input LOd = lod_re + j lod_im
-    task automatic solve_links(input real omega, input real lod_re, input real lod_im);
-        real x_re [4];
-        real x_im [4];
+    // Working parameters from set s alone
+    task automatic take_set(input int s);
+        for (int i = 0; i < 2; i++) begin
+            h_re[i] = set_h_re[s][i];
+            h_im[i] = set_h_im[s][i];
+        end
+        for (int k = 0; k < Nodes; k++) begin
+            gm[k] = set_gm[s][k];
+            tau[k] = set_tau[s][k];
+            go[k] = set_go[s][k];
+            co[k] = set_co[s][k];
+            gc[k] = set_gc[s][k];
+            cc[k] = set_cc[s][k];
+            gl[k] = set_gl[s][k];
+            cl[k] = set_cl[s][k];
+        end
+    endtask
+
+    // The amplitudes of the present solution at each inverter's gate and each node
+    task automatic read_amplitudes();
+        for (int k = 0; k < Nodes; k++) begin
+            now_node_amp[k] = $sqrt(v_re[k] ** 2 + v_im[k] ** 2);
+            if (k < 4) now_gate_amp[k] = $sqrt(x_re[(k + 1) % 4] ** 2 + x_im[(k + 1) % 4] ** 2);
+            else now_gate_amp[k] = now_node_amp[(k + 1) % 4];
+        end
+    endtask
+
+    // Each set solved alone at its own LO amplitude gives its parameters' amplitudes; they must
+    // rise from set to set, so that each parameter is one line between two neighbouring sets
+    task automatic calibrate_sets();
+        real omega;
+        omega = 2.0 * Pi * params_freq_ghz * 1e9;
+        for (int s = 0; s < sets; s++) begin
+            take_set(s);
+            solve_linear(omega, 0.0, -set_lo_amp[s]);
+            read_amplitudes();
+            for (int o = 0; o < 4; o++) begin
+                $display("kq_top model: set %0d, output %0d: the model puts its node %.3f dB from the transistors'",
+                         s, o, 20.0 * $log10(now_node_amp[buf_node[o]] / set_buf_node_amp[s][o]));
+            end
+            for (int k = 0; k < Nodes; k++) begin
+                set_gate_amp[s][k] = now_gate_amp[k];
+                set_node_amp[s][k] = now_node_amp[k];
+                if (s > 0 && !(set_gate_amp[s][k] > set_gate_amp[s - 1][k]
+                               && set_node_amp[s][k] > set_node_amp[s - 1][k])) begin
+                    $fatal(1, "kq_top model: set %0d does not raise the amplitudes of inverter and node %0d",
+                           s, k);
+                end
+            end
+        end
+    endtask
+
+    // Where amplitude a lies among the sets' amplitudes (kind 0: the LO, 1: inverter k's gate,
+    // 2: node k): the set below and the share of the set above, on a line in ln(amplitude),
+    // held at the end sets outside them
+    task automatic weights_of(input int kind, input int k, input real a, output int below,
+                              output real share);
+        real x [MaxSets];
+        below = 0;
+        share = 0.0;
+        if (sets == 1) return;
+        for (int s = 0; s < sets; s++) begin
+            case (kind)
+                0: x[s] = set_lo_amp[s];
+                1: x[s] = set_gate_amp[s][k];
+                default: x[s] = set_node_amp[s][k];
+            endcase
+        end
+        if (a <= x[0]) return;
+        if (a >= x[sets - 1]) begin
+            below = sets - 2;
+            share = 1.0;
+            return;
+        end
+        for (int s = 0; s + 1 < sets; s++) begin
+            if (a <= x[s + 1]) begin
+                below = s;
+                share = $ln(a / x[s]) / $ln(x[s + 1] / x[s]);
+                return;
+            end
+        end
+    endtask
+
+    function automatic real blend(input real y0, input real y1, input real share);
+        return y0 + share * (y1 - y0);
+    endfunction
+
+    // Working parameters at the LO amplitude and at amplitudes of the gates and nodes
+    task automatic take_amplitudes(input real lo);
+        int i;
+        real f;
+        int j;
+        weights_of(0, 0, lo, i, f);
+        j = (sets == 1) ? i : i + 1;
+        for (int m = 0; m < 2; m++) begin
+            h_re[m] = blend(set_h_re[i][m], set_h_re[j][m], f);
+            h_im[m] = blend(set_h_im[i][m], set_h_im[j][m], f);
+        end
+        for (int k = 0; k < Nodes; k++) begin
+            weights_of(1, k, ctl_gate_amp[k], i, f);
+            j = (sets == 1) ? i : i + 1;
+            gm[k] = blend(set_gm[i][k], set_gm[j][k], f);
+            tau[k] = blend(set_tau[i][k], set_tau[j][k], f);
+            go[k] = blend(set_go[i][k], set_go[j][k], f);
+            co[k] = blend(set_co[i][k], set_co[j][k], f);
+            weights_of(2, k, ctl_node_amp[k], i, f);
+            j = (sets == 1) ? i : i + 1;
+            gc[k] = blend(set_gc[i][k], set_gc[j][k], f);
+            cc[k] = blend(set_cc[i][k], set_cc[j][k], f);
+            gl[k] = blend(set_gl[i][k], set_gl[j][k], f);
+            cl[k] = blend(set_cl[i][k], set_cl[j][k], f);
+        end
+    endtask
+
+    // Solve the eight node equations at omega for the input LOd = lod_re + j lod_im, with the
+    // working parameters as they stand
+    task automatic solve_linear(input real omega, input real lod_re, input real lod_im);
         real p_re, p_im, n_re, n_im;
         real g_re, g_im;
         real y_re, y_im;
@@ -272,15 +493,79 @@ module kq_top #(
             v_im[k] = (m_im[k][Nodes] * m_re[k][k] - m_re[k][Nodes] * m_im[k][k]) / mag;
         end
 
-        // Buffer paths
+    endtask
+
+    // Solve at the LO phasor LOd: the parameters at the amplitudes of the last solution, taken
+    // a share Relax of the way each time, until no amplitude moves by more than Tolerance of
+    // itself; then the buffer paths
+    task automatic solve_links(input real omega, input real lod_re, input real lod_im);
+        real lo;
+        real move;
+        int nearest;
+        lo = $sqrt(lod_re ** 2 + lod_im ** 2);
+        nearest = 0;
+        for (int s = 1; s < sets; s++) begin
+            if ($abs($ln(set_lo_amp[s] / lo)) < $abs($ln(set_lo_amp[nearest] / lo))) nearest = s;
+        end
+        // within the sets' range, allowing 0.1% for the model's own LO measurement
+        lo_in_range = (sets == 1) ? ($abs(lo / set_lo_amp[0] - 1.0) <= 0.01)
+                                  : (lo >= 0.999 * set_lo_amp[0] && lo <= 1.001 * set_lo_amp[sets - 1]);
+        take_set(nearest);
+        iterations = 0;
+        move = 1.0;
+        while (move > Tolerance) begin
+            if (iterations == MaxIterations) begin
+                $fatal(1, "kq_top model: the node amplitudes still move by %g after %0d solves", move,
+                       MaxIterations);
+            end
+            solve_linear(omega, lod_re, lod_im);
+            iterations++;
+            read_amplitudes();
+            move = 0.0;
+            for (int k = 0; k < Nodes; k++) begin
+                if (iterations > 1) begin
+                    move = ($abs(now_gate_amp[k] / ctl_gate_amp[k] - 1.0) > move)
+                           ? $abs(now_gate_amp[k] / ctl_gate_amp[k] - 1.0) : move;
+                    move = ($abs(now_node_amp[k] / ctl_node_amp[k] - 1.0) > move)
+                           ? $abs(now_node_amp[k] / ctl_node_amp[k] - 1.0) : move;
+                    ctl_gate_amp[k] += Relax * (now_gate_amp[k] - ctl_gate_amp[k]);
+                    ctl_node_amp[k] += Relax * (now_node_amp[k] - ctl_node_amp[k]);
+                end else begin
+                    move = 1.0;
+                    ctl_gate_amp[k] = now_gate_amp[k];
+                    ctl_node_amp[k] = now_node_amp[k];
+                end
+            end
+            if (move > Tolerance) take_amplitudes(lo);
+        end
+
+        // Buffer paths: the lines between the two sets around the node's amplitude, or the end
+        // set's own line outside them
         for (int o = 0; o < 4; o++) begin
-            real node_amp;
+            real amp;
             real db;
-            node_amp = $sqrt(v_re[buf_node[o]] ** 2 + v_im[buf_node[o]] ** 2);
-            db = 20.0 * $log10(node_amp / buf_node_amp[o]);
-            out_amp[o] = buf_amp[o] + buf_amp_slope[o] * db;
-            out_phase[o] = $atan2(v_im[buf_node[o]], v_re[buf_node[o]])
-                           + (buf_phase[o] + buf_phase_slope[o] * db) * Pi / 180.0;
+            int s;
+            real f;
+            real phase_deg;
+            amp = $sqrt(v_re[buf_node[o]] ** 2 + v_im[buf_node[o]] ** 2);
+            s = -1;
+            for (int m = 0; m + 1 < sets; m++) begin
+                if (amp >= set_node_amp[m][buf_node[o]] && amp <= set_node_amp[m + 1][buf_node[o]]) s = m;
+            end
+            if (s >= 0) begin
+                f = $ln(amp / set_node_amp[s][buf_node[o]])
+                    / $ln(set_node_amp[s + 1][buf_node[o]] / set_node_amp[s][buf_node[o]]);
+                phase_deg = blend(set_buf_phase[s][o], set_buf_phase[s + 1][o], f);
+                out_amp[o] = blend(set_buf_amp[s][o], set_buf_amp[s + 1][o], f);
+                buf_dc[o] = blend(set_buf_dc[s][o], set_buf_dc[s + 1][o], f);
+            end else begin
+                s = (amp < set_node_amp[0][buf_node[o]]) ? 0 : sets - 1;
+                db = 20.0 * $log10(amp / set_node_amp[s][buf_node[o]]);
+                phase_deg = set_buf_phase[s][o] + set_buf_phase_slope[s][o] * db;
+                out_amp[o] = set_buf_amp[s][o] + set_buf_amp_slope[s][o] * db;
+                buf_dc[o] = set_buf_dc[s][o];
+            end
+            out_phase[o] = $atan2(v_im[buf_node[o]], v_re[buf_node[o]]) + phase_deg * Pi / 180.0;
         end
     endtask
 

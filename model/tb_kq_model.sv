@@ -3,7 +3,7 @@
 // the quad measurement script reads (time first, one named column each).
 //
 // Plusargs: +freq_mhz=N (LO frequency, whole MHz), +lo_amp=V (amplitude of (lo_p - lo_n)/2 at
-// the pins, default the calibration run's lo_amp from the parameter file), +vdd=V,
+// the pins, default the first parameter set's lo_amp), +vdd=V,
 // +periods=N (run length, default 40), +write=N (last N periods written, default 25),
 // +out=FILE, +kq_params=FILE, +band=N (force the band pins, default the table's code for the
 // frequency).
@@ -96,6 +96,15 @@ module tb_kq_model;
         $display("model_table_code = %0d", dut.table_code);
         $display("model_band_ok = %0d", dut.band_ok);
         $display("model_params_ok = %0d", dut.params_ok);
+        $display("model_lo_in_range = %0d", dut.lo_in_range);
+        $display("model_iterations = %0d", dut.iterations);
+        $display("model_lo_amp = %.9e", dut.lo_amp);
+        for (int k = 0; k < 2; k++) begin
+            $display("model_input_amp_%0d = %.9e", k, $sqrt(dut.x_re[2 * k] ** 2 + dut.x_im[2 * k] ** 2));
+        end
+        for (int k = 0; k < 8; k++) begin
+            $display("model_node_amp_%0d = %.9e", k, dut.now_node_amp[k]);
+        end
         $fclose(channel);
         channel = 0;
         $finish;

@@ -11,7 +11,8 @@
 # 4. The quad measurement script reads the nominal run and the model's outputs alike, and
 #    scripts/kq_model_compare.tcl prints phase_diff_deg, the largest difference of the four
 #    signed steps.
-# Runs one ngspice at a time. Exits non-zero when any step fails.
+# With the bench parameter lo_vpp the LO source runs at that peak-to-peak voltage per side in
+# place of the specification's 0.4 V. Runs one ngspice at a time. Exits non-zero when any step fails.
 
 package require Tcl 8.6
 
@@ -38,6 +39,15 @@ set netlist [need SIGNOFF_NETLIST]
 set freq [need SIGNOFF_FREQ_GHZ]
 set vdd [need SIGNOFF_VDD]
 set corner [need SIGNOFF_CORNER]
+# The LO's peak-to-peak voltage per side at its source: the specification's 0.4 V, or the value
+# of a bench parameter lo_vpp (make model-lo-amplitude runs the bench at several)
+set loVpp 0.4
+if {[info exists env(SIGNOFF_LO_VPP)]} {
+    set loVpp $env(SIGNOFF_LO_VPP)
+    if {![string is double -strict $loVpp] || $loVpp <= 0.0 || $loVpp > 1.2} {
+        fail "lo_vpp = '$loVpp' is not a voltage above 0 and at most 1.2 V"
+    }
+}
 foreach tool {ngspice iverilog vvp} {
     if {[auto_execok $tool] eq ""} {
         fail "$tool is not on PATH"
@@ -110,7 +120,7 @@ proc control_lines {step} {
 
 # Write one deck
 proc write_deck {path step} {
-    global root header netlist freq
+    global root header netlist freq loVpp
     set channel [open [file join $root benches model model_run.sp] r]
     set template [read $channel]
     close $channel
@@ -127,6 +137,7 @@ proc write_deck {path step} {
         switch -- [string trim $line] {
             ".param freq_ghz=5.4" { set line ".param freq_ghz=$freq" }
             ".param load_step=0" { set line ".param load_step=$step" }
+            ".param lo_vpp=0.4" { set line ".param lo_vpp=$loVpp" }
             "* @saves" { set line $saves }
             "* @sums" { set line $sums }
             "* @write" { set line $write }

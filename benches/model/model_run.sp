@@ -1,6 +1,6 @@
 model: one whole-circuit run of the model bench
-* The whole generator as in quad: the LO as a sine through 50 ohm per side, 0.4 Vpp per side,
-* the band from the table, the mixer loads on the outputs, 108 LO periods from the operating
+* The whole generator as in quad: the LO as a sine through 50 ohm per side, lo_vpp per side
+* (the specification's 0.4 Vpp unless the bench is given another), the band from the table, the mixer loads on the outputs, 108 LO periods from the operating
 * point with the last 25 written. With load_step = 1 the same run carries one more kit
 * capacitor, 20 fF, from each of the core's eight phase nets to vss: the known step that
 * moves every inverter's drain against its gate and link B's amplitude, from which the model
@@ -10,6 +10,7 @@ model: one whole-circuit run of the model bench
 * capacitor's current, at the marked lines.
 .param freq_ghz=5.4
 .param load_step=0
+.param lo_vpp=0.4
 .include $ROOT/data/kq_band_table.spice
 .include $ROOT/benches/kq_band_pins.spice
 .include $ROOT/circuits/kq_top.spice
@@ -21,8 +22,8 @@ vvdd_buf vdd_buf 0 {vdd}
 vvss vss 0 0
 
 * LO through 50 ohm per side
-vlop lo_src_p 0 dc 0 sin(0 0.2 {f})
-vlon lo_src_n 0 dc 0 sin(0 -0.2 {f})
+vlop lo_src_p 0 dc 0 sin(0 {lo_vpp/2} {f})
+vlon lo_src_n 0 dc 0 sin(0 {-lo_vpp/2} {f})
 rlop lo_src_p lo_p 50
 rlon lo_src_n lo_n 50
 

@@ -6,6 +6,10 @@
 # 2. model/kq_top.sv in Icarus with a test parameter set of two ideal links: exactly 90 deg
 #    steps at 5.4 GHz, the band code on the pins and from the table, and one link B capacitor
 #    made 10% larger must move the steps.
+#    Parameter sets at several LO amplitudes (scripts/kq_model_merge.tcl): at each set's amplitude
+#    the model is that set's alone; between sets it converges to a solution in range; with the
+#    input stage and link A compressing it matches by-hand values read on a line in ln(amplitude);
+#    sets that disagree stop it.
 # 3. scripts/kq_model_params.tcl on two synthetic whole-circuit tables, made here from a known
 #    linear network by solving its node equations: every inverter's gm, lag and output
 #    admittance, every capacitor and node load, and every buffer slope must come back.
@@ -140,6 +144,195 @@ lassign [run vvp -n $image +kq_params=$broken +kq_band_table=$table +freq_mhz=54
     +out=[file join $runDir broken.dat]] status text
 record [expr {$status != 0 || [string match "*unknown parameter*" $text]}] \
     "model: an unknown parameter stops it"
+
+# 2b. Parameter sets at several LO amplitudes
+# Sets made from the ideal links with link A's capacitor 1 at 110%, so that the steps are not
+# 90 deg; each set scales the input stage and the inverters' gm as a compressing circuit would.
+set merge [file join $root scripts kq_model_merge.tcl]
+proc set_file {name amp scales} {
+    # scales: parameter glob pattern -> factor, applied after cc_1 at 110%
+    global ideal runDir
+    set channel [open $ideal r]
+    set lines [split [string trimright [read $channel]] "\n"]
+    close $channel
+    set moved {}
+    foreach line $lines {
+        if {[regexp {^(\S+) (\S+)$} $line -> key value] && $key ne "corner"} {
+            if {$key eq "cc_1"} {
+                set value [expr {1.1 * $value}]
+            }
+            if {$key eq "lo_amp"} {
+                set value $amp
+            }
+            dict for {pattern factor} $scales {
+                if {[string match $pattern $key]} {
+                    set value [expr {$factor * $value}]
+                }
+            }
+            set line "$key $value"
+        }
+        lappend moved $line
+    }
+    set path [file join $runDir $name.params]
+    set channel [open $path w]
+    puts $channel [join $moved "\n"]
+    close $channel
+    return $path
+}
+proc steps_of {measured} {
+    set steps {}
+    foreach k {1 2 3 4} {
+        lappend steps [figure $measured step_${k}_deg]
+    }
+    return $steps
+}
+proc steps_apart {a b} {
+    set worst 0.0
+    foreach x $a y $b {
+        if {$x eq "" || $y eq ""} {
+            return 999
+        }
+        set worst [expr {max($worst, abs($x - $y))}]
+    }
+    return $worst
+}
+set lowAmp 0.1
+set midAmp 0.2
+set highAmp 0.4
+set between [expr {sqrt($lowAmp * $midAmp)}]
+
+# Every element compresses: the input stage, link A and link B
+set s0 [set_file lo_s0 $lowAmp {h_* 1.5 gm_[0-3] 1.1 gm_[4-7] 1.08}]
+set s1 [set_file lo_s1 $midAmp {}]
+set s2 [set_file lo_s2 $highAmp {h_* 0.6 gm_[0-3] 0.9 gm_[4-7] 0.92}]
+set sets [file join $runDir lo_sets.params]
+lassign [run tclsh $merge $sets $s2 $s0 $s1] status text
+record [expr {$status == 0 && [figure $text sets] == 3}] "sets: three files merge, in rising LO amplitude ($text)"
+lassign [model_run lo_sets_mid $sets 5400 +lo_amp=$midAmp] status text measured
+lassign [model_run lo_s1 $s1 5400 +lo_amp=$midAmp] status1 text1 measured1
+set apart [steps_apart [steps_of $measured] [steps_of $measured1]]
+record [expr {$status == 0 && $status1 == 0 && $apart < 1e-6}] \
+    "sets: at set 1's LO amplitude the model is set 1's alone (steps $apart deg apart)"
+lassign [model_run lo_sets_high $sets 5400 +lo_amp=$highAmp] status text measured
+lassign [model_run lo_s2 $s2 5400 +lo_amp=$highAmp] status2 text2 measured2
+set apart [steps_apart [steps_of $measured] [steps_of $measured2]]
+record [expr {$status == 0 && $status2 == 0 && $apart < 1e-6}] \
+    "sets: at set 2's LO amplitude the model is set 2's alone (steps $apart deg apart)"
+set error1 [figure $measured1 phase_err_deg]
+set error2 [figure $measured2 phase_err_deg]
+record [expr {$error1 ne "" && $error2 ne "" && abs($error1 - $error2) > 0.05}] \
+    "sets: the test sets differ in phase error ($error1 and $error2 deg)"
+# Between sets 0 and 1 the solution must be a fixed point: each parameter, read by the rule
+# from the sets' own amplitudes (each set solved alone) at the amplitudes of the solution,
+# written into one set by hand, must give the same solution
+lassign [model_run lo_sets_between $sets 5400 +lo_amp=$between] status text measured
+set iterations [figure $text model_iterations]
+set solved {}
+foreach name {input_amp_0 input_amp_1 node_amp_0 node_amp_1 node_amp_2 node_amp_3 node_amp_4 node_amp_5 node_amp_6 node_amp_7} {
+    dict set solved $name [figure $text model_$name]
+}
+set own {}
+foreach file [list $s0 $s1] amp [list $lowAmp $midAmp] {
+    lassign [model_run own $file 5400 +lo_amp=$amp] ownStatus ownText
+    # each set is linear: its amplitudes scaled from the LO the model measured to the set's own
+    set scale [expr {$amp / [figure $ownText model_lo_amp]}]
+    set amps {}
+    foreach name [dict keys $solved] {
+        dict set amps $name [expr {$scale * [figure $ownText model_$name]}]
+    }
+    lappend own $amps
+}
+set measuredLo [figure $text model_lo_amp]
+# gate of inverter k: link A, input (k+1) mod 4 of (p, p, n, n); link B, node (k+1) mod 4
+proc gate_name {k} {
+    if {$k < 4} {
+        return [lindex {input_amp_0 input_amp_1 input_amp_1 input_amp_0} $k]
+    }
+    return node_amp_[expr {($k + 1) % 4}]
+}
+proc share_of {a x0 x1} {
+    return [expr {$a <= $x0 ? 0.0 : ($a >= $x1 ? 1.0 : log($a / $x0) / log($x1 / $x0))}]
+}
+set byHandScales [list h_* [expr {1.5 + [share_of $measuredLo $lowAmp $midAmp] * (1.0 - 1.5)}]]
+set node_params {gc cc gl cl}
+for {set k 0} {$k < 8} {incr k} {
+    set g [gate_name $k]
+    set f [share_of [dict get $solved $g] [dict get [lindex $own 0] $g] [dict get [lindex $own 1] $g]]
+    set top [expr {$k < 4 ? 1.1 : 1.08}]
+    lappend byHandScales gm_$k [expr {$top + $f * (1.0 - $top)}]
+}
+set byHand [set_file lo_hand $between $byHandScales]
+lassign [model_run lo_hand $byHand 5400 +lo_amp=$between] statusHand textHand measuredHand
+set apart [steps_apart [steps_of $measured] [steps_of $measuredHand]]
+set ampApart 0.0
+foreach name [dict keys $solved] {
+    set ampApart [expr {max($ampApart, abs([figure $textHand model_$name] / [dict get $solved $name] - 1.0))}]
+}
+record [expr {$status == 0 && $statusHand == 0 && $iterations > 2 && $iterations < 200 \
+    && [figure $text model_lo_in_range] == 1 && $apart < 1e-6 && $ampApart < 1e-7}] \
+    "sets: between sets 0 and 1 the model converges in $iterations solves to a fixed point: one set written by hand from its amplitudes gives steps $apart deg and amplitudes $ampApart (relative) apart"
+lassign [model_run lo_sets_out $sets 5400 +lo_amp=0.5] status text measured
+record [expr {$status == 0 && [figure $text model_lo_in_range] == 0}] \
+    "sets: above the highest set the model says it is out of range"
+lassign [model_run lo_single_out $s1 5400 +lo_amp=$highAmp] status text measured
+record [expr {$status == 0 && [figure $text model_lo_in_range] == 0}] \
+    "sets: one set at twice its LO amplitude says it is out of range"
+
+# Known answers: with only the input stage compressing, the core's amplitude at the midpoint in
+# ln(LO) is H(0.1414 V) = 1.25 of set 1's H, times the LO; the steps stay set 1's
+set h0 [set_file h_s0 $lowAmp {h_* 1.5}]
+set h1 [set_file h_s1 $midAmp {}]
+set h2 [set_file h_s2 $highAmp {h_* 0.6}]
+set hsets [file join $runDir h_sets.params]
+run tclsh $merge $hsets $h0 $h1 $h2
+lassign [model_run h_between $hsets 5400 +lo_amp=$between] status text measured
+set ratio [expr {[figure $measured core_amp_i_p_v] / [figure $measured1 core_amp_i_p_v]}]
+set expected [expr {1.25 * $between / $midAmp}]
+set apart [steps_apart [steps_of $measured] [steps_of $measured1]]
+record [expr {$status == 0 && abs($ratio / $expected - 1.0) < 1e-4 && $apart < 1e-6}] \
+    "sets: the input stage's gain is read on a line in ln(LO): core amplitude ratio $ratio against $expected, steps $apart deg apart"
+
+# With link A's gm compressing as well, its gates (the input stage's outputs, |H| x LO) set its
+# gm: the model between sets must equal one set written with those values by hand
+set a0 [set_file a_s0 $lowAmp {h_* 1.5 gm_[0-3] 1.3}]
+set a1 [set_file a_s1 $midAmp {}]
+set a2 [set_file a_s2 $highAmp {h_* 0.6 gm_[0-3] 0.7}]
+set asets [file join $runDir a_sets.params]
+run tclsh $merge $asets $a0 $a1 $a2
+set gate [expr {1.25 * $between}]
+set share [expr {log($gate / (1.5 * $lowAmp)) / log($midAmp / (1.5 * $lowAmp))}]
+set factor [expr {1.3 + $share * (1.0 - 1.3)}]
+set byHand [set_file a_hand $between [list h_* 1.25 gm_\[0-3\] $factor]]
+lassign [model_run a_between $asets 5400 +lo_amp=$between] status text measured
+lassign [model_run a_hand $byHand 5400 +lo_amp=$between] statusHand textHand measuredHand
+set apart [steps_apart [steps_of $measured] [steps_of $measuredHand]]
+record [expr {$status == 0 && $statusHand == 0 && $apart < 1e-6}] \
+    "sets: link A's gm is read at its gate amplitude (gm x [format %.4f $factor]): steps $apart deg from the set written by hand"
+
+# Sets that disagree stop the model
+proc broken_sets {name edit} {
+    global runDir sets image table
+    set channel [open $sets r]
+    set text [read $channel]
+    close $channel
+    set path [file join $runDir $name.params]
+    set channel [open $path w]
+    puts $channel [apply $edit $text]
+    close $channel
+    return [run vvp -n $image +kq_params=$path +kq_band_table=$table +freq_mhz=5400 \
+        +out=[file join $runDir $name.dat]]
+}
+lassign [broken_sets code_differs {{text} {
+    set at [string first "set 1" $text]
+    return [string replace $text $at end [string map {"band_code 4" "band_code 5"} [string range $text $at end]]]
+}}] status text
+record [expr {$status != 0 || [string match "*band code*" $text]}] "sets: a set of another band code stops it"
+lassign [broken_sets skipped {{text} { return [string map {"set 1" "set 2"} $text] }}] status text
+record [expr {$status != 0 || [string match "*opens set*" $text]}] "sets: a skipped set number stops it"
+lassign [broken_sets falling {{text} { return [string map {"lo_amp 0.4" "lo_amp 0.15"} $text] }}] status text
+record [expr {$status != 0 || [string match "*LO amplitude*" $text]}] "sets: LO amplitudes that do not rise stop it"
+lassign [run tclsh $merge [file join $runDir twice.params] $s1 $s1] status text
+record [expr {$status != 0}] "sets: the merge refuses two files of one LO amplitude"
 
 # 3. Extraction from synthetic tables of a known network
 namespace eval synth {}

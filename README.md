@@ -72,6 +72,11 @@ The sign-off run of the final commit (`.ci/run` on a clean clone, 24 Dec 14:18, 
 for the whole generator) gave the model's figures above, the same at every point as the design run of the
 model bench (24 Dec 10:38) that the design notes, section "The real-number model", list point by point. Over the whole band at typical, every 10 MHz, the model gives at most 1.18° (5113 MHz) and 0.089 dB
 of core imbalance (`make model-sweep`, 24 Dec 10:52), a figure of the model, not of the transistors.
+Against the LO amplitude, −3 to +2.9 dB around 0.4 Vpp per side at one settled point of each corner
+(`make model-lo-amplitude`, design runs of 24 Dec 15:22 to 16:05), the model made of sets at three LO
+levels agrees with the transistors within 0.126° at the two levels it did not read; the phase error at
+fast_cold 5.9 GHz rises to 1.72° at −3 dB (above 1.5° below about −1.75 dB), while at typical it stays
+within 1.056 to 1.075°.
 
 On the extracted core, a design run of all twelve points (`signoff sim benches/kq_extracted.toml quad
 --samples 0`, 24 December 06:21, not part of CI) settles and meets the rows only at fast_cold (at most
@@ -156,7 +161,9 @@ minutes) and prints its slacks. `make gamma-table` reruns the in-situ gm_eff ben
 `make crossings` runs quad and startup at the six crossing corners (outside CI). `make logic-bench` runs
 the logic bench and the reset test of the model. `make model-sweep` runs the model bench at one frequency
 in each band code at typical and the model every 10 MHz over the band (outside CI, about 5 minutes on 8
-cores), and draws `doc/plots/model_sweep_typ.png`. `make plots` draws the
+cores), and draws `doc/plots/model_sweep_typ.png`. `make model-lo-amplitude` runs the model bench at
+five LO levels at one point of each corner and the model between them (outside CI, 40 whole-circuit
+runs, about 40 minutes with 4 at a time), and draws `doc/plots/model_lo_amplitude.png`. `make plots` draws the
 datasheet's curves from the last sign-off run. `.ci/run` builds everything, runs `make test`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, each sign-off run's wall
 time and CPU-minutes, and its own time.

@@ -120,10 +120,19 @@ arrays and the phase lines between them (`make layout-png`, `layout/kq_render.py
 The real-number model over the whole band at typical, every 10 MHz, with each band code's parameters
 from a model bench run inside that code (`make model-sweep`, 24 Dec 10:52): at most 1.18° of phase error
 (5113 MHz) and 0.089 dB of core imbalance. This curve is the model's, not the transistors'; at its eight
-runs the model bench agreed with the transistors within 0.003 to 0.037°. The phase against LO amplitude
-is not made (the model takes gm,eff at one amplitude).
+runs the model bench agreed with the transistors within 0.003 to 0.037°.
 
 ![model sweep](plots/model_sweep_typ.png)
+
+Phase error against the LO amplitude at the pins, −3 to +2.9 dB around the 0.4 Vpp-per-side LO, at one
+settled point of each corner (`make model-lo-amplitude`, design runs of 24 Dec 15:22 to 16:05; design
+notes "The real-number model"). Lines: the model made of the model bench's sets at 0.28, 0.4 and 0.56 V
+per side; dots: the transistors at all five LO levels, two of which the model did not read (it agreed
+there within 0.126°). At fast_cold and 5.9 GHz the phase error rises to 1.72° at −3 dB and passes 1.5°
+below about −1.75 dB; at typical it stays within 1.056 to 1.075°. At slow_cold −3 dB and slow_hot −3 and
+−1.4 dB the transistors do not settle within 108 periods, so those points have no figure.
+
+![phase against LO amplitude](plots/model_lo_amplitude.png)
 
 ## Using it
 
@@ -133,6 +142,8 @@ is not made (the model takes gm,eff at one amplitude).
   on vdd.
 - Give vdd_buf the same voltage as vdd. It carries about three quarters of the power (10.1 of 13.7 mW at
   typical, 5.4 GHz).
+- Hold the LO near 0.4 Vpp per side: at the fast corner and 5.9 GHz the phase error passes 1.5° about
+  1.75 dB below it (curve above).
 - Allow 100 to 200 LO periods after the LO starts before the phases are used: on the schematic the outputs
   settle to within 0.02° by about 100 periods at typical and fast_cold, and need up to about 200 periods
   at slow_cold and slow_hot at 5.4 and 5.9 GHz (design runs, design notes "Settled before measured").
@@ -145,13 +156,18 @@ band decoder's own RTL inside. Compile it with `rtl/kq_band_table.sv` and `rtl/k
 (`iverilog -g2012`, timescale 1 fs) and give it a parameter file with `+kq_params=FILE`; the band table
 is read from `data/kq_band_table.spice` (`+kq_band_table=FILE`). A parameter file holds one corner and
 one band code; the model bench writes one at every point it runs (`kq_model.params` in its run folder).
+To follow the LO amplitude, merge the files of model bench runs at several LO levels of one corner,
+frequency and code (`tclsh scripts/kq_model_merge.tcl OUT FILE FILE ...`, as `make model-lo-amplitude`
+does): the model then reads each inverter's gm,eff and lag at its own gate amplitude, and each node's
+admittances at that node's amplitude, and solves again until the amplitudes settle. It flags
+`lo_in_range` when the LO lies within the merged sets' range; outside it holds the end set's
+parameters. With one set it holds them at that set's LO amplitude.
 The model locks on the LO after two rising zero crossings, measures its frequency in whole MHz, solves
 both InC links at that frequency, and drives each output as a sine at the fundamental with its buffer
 path's phase and amplitude, around the output's mean. It flags `band_ok` when the code on the band pins
 is the table's code for the LO it measures, and drives its outputs only when the parameters are those of
 the code on the pins, the supplies are above half their calibrated value and the LO runs; otherwise the
-outputs sit at vss. It carries no noise, no harmonics and no start-up transient, and holds gm,eff at the
-LO amplitude of its calibration.
+outputs sit at vss. It carries no noise, no harmonics and no start-up transient.
 
 ## What changed from the 130 nm, 10 GHz design, and why
 
@@ -181,5 +197,5 @@ self-biased inverter hardly conducts there, while at ff and 1.32 V it runs class
   schematic swing at the other corners (design notes, "The whole generator on the extracted core").
 - Mismatch is 2.99° sigma, set by the buffers.
 - Three slow points do not settle within the sign-off bench's 108 periods.
-- The real-number model takes its parameters at one LO amplitude and at one frequency in each band code;
-  it agrees with the transistors within 0.22° where they settle and has no figure where they do not.
+- The real-number model takes its parameters at one frequency in each band code, and at one LO
+  amplitude unless sets of several are merged; it has no figure where the transistors do not settle.

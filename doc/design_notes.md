@@ -279,7 +279,19 @@ k+1:
 with G_k = gm_k e^(-j w tau_k) the inverter's effective transconductance and lag, Yo_k its output
 admittance, Yc_k the link capacitor and Yl_k everything else on the node (the next link's gates, the
 damping, the buffer's input, junctions, wire and bias resistors). Each buffer path adds its phase and
-amplitude against its link B node's amplitude in dB, as straight lines.
+amplitude against its link B node's amplitude in dB, as straight lines through the values measured in
+the run, placed at the node amplitude of the model's own solution of that run (see "Buffer paths at
+the model's own node amplitude" below).
+
+A parameter file may hold several sets, each from the model bench at one LO amplitude. Each set, solved
+alone at its own LO amplitude, gives the amplitude at which each of its parameters was taken: the LO for
+the input stage, the gate for an inverter's gm, lag and output admittance, the node itself for its
+capacitor and load. At another LO amplitude each parameter is read from the sets at its own amplitude,
+on a straight line in ln(amplitude) between the two sets around it and held at the end sets outside
+them, and the node equations are solved again, each new amplitude taken 0.7 of the way, until no
+amplitude moves by more than 1e-10 of itself (10 to 19 solves in the runs below). This is a describing
+function of each element. At a set's own LO amplitude the model is that set's alone; with one set, as in
+the model bench, every parameter keeps its value.
 
 **Where its parameters come from.** The model bench (`benches/model/kq_model.tcl`, the command bench
 `model`) makes two whole-circuit runs at the row's corner, frequency and band code, through the
@@ -363,8 +375,70 @@ transistors'.
 
 ![model sweep](plots/model_sweep_typ.png)
 
-The phase against LO amplitude is not made: the model takes gm,eff at the one amplitude of its runs
-(`signoff/pending`, model_lo_amplitude).
+**Buffer paths at the model's own node amplitude.** The first model read each buffer path's line at
+the transistors' node amplitude. The model's own node amplitude is 0.05 to 0.11 dB off it (the load
+fit's residual, printed by the model for each set), and through the path's AM-to-PM of 1.3 to 3.0°/dB
+that miss came back as phase at the outputs: the difference at the outputs exceeded the core's by up to
+0.07° at the slow corners and at fast_cold. Now each path takes its measured phase and amplitude at the
+node amplitude of the model's own solution of that run, so that the outputs' difference equals the
+core's. The model rerun on the parameter files of the twelve-point run above (24 Dec 15:40, the same
+parameters and transistors' figures): phase_diff_deg at most 0.145° (slow_cold 4.9 GHz, against
+0.216°), 0.137° at slow_hot 4.9 GHz, 0.122° at slow_hot 5.4 GHz, 0.011 to 0.036° at fast_cold, and 0.032
+to 0.050° at typ, where the old reading was 0.0004 to 0.034° because the two errors happened to cancel
+there. The sign-off run's figures are in the README.
+
+**Held figure: phase against LO amplitude.** `make model-lo-amplitude` runs the model bench at 0.28,
+0.34, 0.4, 0.48 and 0.56 V peak-to-peak per side at the LO source (about −3, −1.4, 0, +1.6 and +2.9 dB
+at the pins) at one settled point of each corner: typ 5.4 GHz, slow_cold 4.9 GHz, slow_hot 5.4 GHz and
+fast_cold 5.9 GHz (20 points, 40 whole-circuit runs). The model is made of the 0.28, 0.4 and 0.56 V sets
+(`scripts/kq_model_merge.tcl`); the 0.34 and 0.48 V runs are checks, whose parameters the model does not
+read. A fit run whose transistors do not settle is left out of the model. `scripts/kq_model_lo_amplitude.tcl`
+compares the model with the transistors at every run, compares the 0.4 V set alone beside it, and sweeps
+the model in 0.25 dB steps over the fit runs' range. Design runs with the commands of the target, one
+corner after another, 4 at a time (24 Dec 15:22 to 15:57, 132 to 191 s per whole-circuit run with eight
+sharing the machine), then the script (24 Dec 16:05):
+
+| corner, GHz | LO, V per side | role | transistors | model | phase_diff_deg | 0.4 V set alone |
+|---|---|---|---|---|---|---|
+| typ 5.4 | 0.28 | fit | 1.056° | 1.086° | 0.030 | 0.106 |
+| | 0.34 | check | 1.065° | 1.090° | 0.026 | 0.064 |
+| | 0.4 | fit | 1.072° | 1.106° | 0.035 | 0.035 |
+| | 0.48 | check | 1.075° | 1.091° | 0.018 | 0.008 |
+| | 0.56 | fit | 1.055° | 1.102° | 0.047 | 0.008 |
+| slow_cold 4.9 | 0.28 | fit | not settled | | no figure | |
+| | 0.34 | check, below the fit range | 0.565° | 0.593° | 0.038 | 0.038 |
+| | 0.4 | fit | 0.711° | 0.566° | 0.145 | 0.145 |
+| | 0.48 | check | 0.937° | 0.815° | 0.126 | 0.418 |
+| | 0.56 | fit | 1.174° | 1.007° | 0.167 | 0.688 |
+| slow_hot 5.4 | 0.28, 0.34 | fit, check | not settled | | no figure | |
+| | 0.4 | fit | 0.027° | 0.109° | 0.122 | 0.122 |
+| | 0.48 | check | 0.172° | 0.076° | 0.096 | 0.318 |
+| | 0.56 | fit | 0.345° | 0.211° | 0.135 | 0.536 |
+| fast_cold 5.9 | 0.28 | fit | 1.718° | 1.757° | 0.039 | 0.586 |
+| | 0.34 | check | 1.426° | 1.434° | 0.009 | 0.290 |
+| | 0.4 | fit | 1.101° | 1.138° | 0.036 | 0.036 |
+| | 0.48 | check | 0.686° | 0.735° | 0.050 | 0.454 |
+| | 0.56 | fit | 0.349° | 0.352° | 0.003 | 0.794 |
+
+At its checks the model of three sets agrees within 0.126°, where the 0.4 V set alone misses by up to
+0.454°: the inverters' gm,eff and the input stage's gain move with the amplitude, and the phase error
+follows them. What the LO amplitude does to the circuit:
+
+- At typ 5.4 GHz the phase error stays within 1.056 to 1.075° (transistors) over −3 to +2.9 dB.
+- At fast_cold 5.9 GHz it falls from 1.72° at −3 dB to 0.35° at +2.9 dB, about −0.23°/dB: the
+  specification's 1.5° is exceeded below about −1.75 dB (model sweep: 1.55° at −2.0 dB, 1.50° at
+  −1.75 dB). Over the same range the model's core error falls from 0.94° to 0.07° and the core's
+  imbalance from 0.30 to 0.13 dB, and the buffers' AM-to-PM of about 3°/dB at fast_cold turns the
+  imbalance into the rest of the outputs' error.
+- At slow_cold 4.9 GHz it rises from 0.57° at −1.4 dB to 1.17° at +2.9 dB; at slow_hot 5.4 GHz from
+  0.03° at 0 dB to 0.35° at +2.9 dB. There the buffers take part of the core's error away (the model's
+  core: 1.39 to 2.01° at slow_cold, 0.41 to 0.81° at slow_hot). At −3 dB neither settles within quad's 108 periods, nor slow_hot at
+  −1.4 dB: the same slow settling as at the three points of `signoff/pending`, worse with less drive.
+
+The LO at 0.4 V per side is where the specification holds the circuit; a user whose LO may fall 2 dB
+below it should expect more than 1.5° at the fast corner.
+
+![phase against LO amplitude](plots/model_lo_amplitude.png)
 
 **Logic bench and reset test** (`benches/logic/kq_logic.sh`, the command bench `logic`). The logic bench
 (`model/tb_kq_logic.sv`, 46 checks) drives every band code and checks the decoder's thermometer outputs
