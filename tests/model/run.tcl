@@ -104,15 +104,25 @@ record [expr {abs([figure $text model_lo_mhz] - 5400) < 0.5}] "model: measures t
 # Link B fed with exact quadrature from ideal links: its node k sees j(wC_k + gm) a_k over
 # jw(C_k + C_l), a real ratio, so a larger C_k moves that node's amplitude and not its phase.
 # Link A, fed with two phases, turns the same error into phase.
-proc skew {name parameter} {
+# A copy of the ideal set: each parameter matching a glob pattern of scales multiplied by its factor,
+# and lo_amp set to loAmp when one is given
+proc scaled_params {name scales {loAmp ""}} {
     global ideal runDir
     set channel [open $ideal r]
     set lines [split [string trimright [read $channel]] "\n"]
     close $channel
     set moved {}
     foreach line $lines {
-        if {[regexp "^$parameter (\\S+)\$" $line -> value]} {
-            set line "$parameter [expr {1.1 * $value}]"
+        if {[regexp {^(\S+) (\S+)$} $line -> key value] && $key ne "corner"} {
+            if {$key eq "lo_amp" && $loAmp ne ""} {
+                set value $loAmp
+            }
+            dict for {pattern factor} $scales {
+                if {[string match $pattern $key]} {
+                    set value [expr {$factor * $value}]
+                }
+            }
+            set line "$key $value"
         }
         lappend moved $line
     }
@@ -120,7 +130,10 @@ proc skew {name parameter} {
     set channel [open $path w]
     puts $channel [join $moved "\n"]
     close $channel
-    return [model_run $name $path 5400]
+    return $path
+}
+proc skew {name parameter} {
+    return [model_run $name [scaled_params $name [list $parameter 1.1]] 5400]
 }
 lassign [skew skewed_b cc_5] status text measured
 set error [figure $measured phase_err_deg]
@@ -150,34 +163,7 @@ record [expr {$status != 0 || [string match "*unknown parameter*" $text]}] \
 # 90 deg; each set scales the input stage and the inverters' gm as a compressing circuit would.
 set merge [file join $root scripts kq_model_merge.tcl]
 proc set_file {name amp scales} {
-    # scales: parameter glob pattern -> factor, applied after cc_1 at 110%
-    global ideal runDir
-    set channel [open $ideal r]
-    set lines [split [string trimright [read $channel]] "\n"]
-    close $channel
-    set moved {}
-    foreach line $lines {
-        if {[regexp {^(\S+) (\S+)$} $line -> key value] && $key ne "corner"} {
-            if {$key eq "cc_1"} {
-                set value [expr {1.1 * $value}]
-            }
-            if {$key eq "lo_amp"} {
-                set value $amp
-            }
-            dict for {pattern factor} $scales {
-                if {[string match $pattern $key]} {
-                    set value [expr {$factor * $value}]
-                }
-            }
-            set line "$key $value"
-        }
-        lappend moved $line
-    }
-    set path [file join $runDir $name.params]
-    set channel [open $path w]
-    puts $channel [join $moved "\n"]
-    close $channel
-    return $path
+    return [scaled_params $name [concat {cc_1 1.1} $scales] $amp]
 }
 proc steps_of {measured} {
     set steps {}
