@@ -137,6 +137,161 @@ swing from 0.18 Vpp at slow_cold is 0.91 Vpp.
 14. **Whole-circuit wander from link B's DC transient.** Open; see above.
 15. **Oscillation after start-up through the shared bias diode.** Cause and fix above.
 
+## Shared bias for matching (not adopted)
+
+This was the third attempt at the mismatch row, the first aimed at the five-stage buffer's delay
+spread. The buffer's own bias diode and its kq_bias mirror output move every stage of one path at
+once, so the attempt joined the four buffers' bias lines into one. A draw of any diode or mirror
+then moves all four paths alike and drops out of the I/Q error. In the whole circuit the row's
+figure fell from 2.99° to 1.53°, and start-up, swing, settling, idle stability and power held.
+The systematic phase error, however, rose by 0.036 to 0.067° at the three slow points that
+settle (0.049° at slow_cold 4.9 GHz, 0.067° at slow_hot 5.4 GHz), beyond the 0.02° settling
+floor, and the rule of this attempt admits no figure that gets worse. The change is therefore
+not in `kq_top`. It is recorded here with its runs, so that it can be taken up as a decision on
+the systematic figure.
+
+The change (version E) is four straps at the end of `kq_top`, after the four buffers:
+
+```
+* join the buffer bias lines
+xsb0 ib_buf0 ib_buf vss rsil w=1u l=1u $ about 16 ohm
+xsb1 ib_buf1 ib_buf vss rsil w=1u l=1u $ about 16 ohm
+xsb2 ib_buf2 ib_buf vss rsil w=1u l=1u $ about 16 ohm
+xsb3 ib_buf3 ib_buf vss rsil w=1u l=1u $ about 16 ohm
+```
+
+The straps stand for the wire and keep the names `ib_buf0` to `ib_buf3`, which the project's
+startup bench probes. The joined line carries four diodes and four 1 pF capacitors, so its time
+constant is that of one buffer's line, and the filter was left as it is. The stage 4 and 5 gate
+feeds of the four paths are in quadrature and cancel on the joined line at the LO and its second
+harmonic.
+
+### Whole-circuit runs
+
+Each run is `signoff sim signoff/kudu_quad.toml BENCH --corner C --at freq_ghz=F --samples 0`
+on the schematic, one thread, four runs sharing the machine with four others. "Today" is the
+circuit of main, run the same way from a copy of the project. Times are wall times of one run.
+
+| version | bench | corner, GHz | output / core phase error | swing | power | settled | time |
+|---|---|---|---|---|---|---|---|
+| today | quad | typ 4.9 | 1.1212 / 0.9932° | 1.232 V | 12.99 mW | yes | 130 s |
+| E | quad | typ 4.9 | 1.1182 / 0.9932° | 1.232 V | 12.99 mW | yes | 130 s |
+| today | quad | typ 5.4 | 1.0717 / 1.0197° | 1.228 V | 13.676 mW | yes | 126 s |
+| E | quad | typ 5.4 | 1.0658 / 1.0197° | 1.228 V | 13.676 mW | yes | 140 s, the nominal run of the mismatch run |
+| today | quad | typ 5.9 | 1.0745 / 1.0218° | 1.220 V | 14.24 mW | yes | 139 s |
+| E | quad | typ 5.9 | 1.0582 / 1.0216° | 1.220 V | 14.24 mW | yes | 128 s |
+| today | quad | slow_cold 4.9 | 0.7109 / 1.5329° | 1.053 V | | yes | 128 s |
+| E | quad | slow_cold 4.9 | 0.7599 / 1.5347° | 1.053 V | | yes | 156 s |
+| today | quad | slow_hot 4.9 | 0.5841 / 1.1844° | 1.022 V | | yes | 137 s |
+| E | quad | slow_hot 4.9 | 0.6197 / 1.1852° | 1.022 V | | yes | 134 s |
+| today | quad | slow_hot 5.4 | 0.0266 / 0.5286° | 0.974 V | | yes | 127 s |
+| E | quad | slow_hot 5.4 | 0.0935 / 0.5299° | 0.974 V | | yes | 150 s |
+| today | quad | fast_cold 4.9 | 0.1632 / 0.1554° | 1.373 V | | yes | 157 s |
+| E | quad | fast_cold 4.9 | 0.1610 / 0.1553° | 1.373 V | | yes | 148 s |
+| today | quad | fast_cold 5.4 | 0.8235 / 0.3261° | 1.375 V | | yes | 144 s |
+| E | quad | fast_cold 5.4 | 0.8199 / 0.3262° | 1.375 V | | yes | 129 s |
+| today | quad | fast_cold 5.9 | 1.1014 / 0.4901° | 1.375 V | | yes | 133 s |
+| E | quad | fast_cold 5.9 | 1.0964 / 0.4901° | 1.375 V | | yes | 162 s |
+
+Start-up and idle stability of version E (the project's startup and idle benches):
+
+| bench | typ 5.4 | slow_cold 4.9 | slow_hot 5.4 | fast_cold 5.9 | slow_cold 5.9 |
+|---|---|---|---|---|---|
+| startup, settle_err_mv | 0.126 (35 s) | 0.365 (31 s) | 0.328 (34 s) | 0.396 (37 s) | 1.048 (26 s) |
+| idle, ripple_mvpp | | | | 0.00056 (37 s) | 0.048 (37 s) |
+
+The oscillation of design failure 15 did not come back, and the idle ripple is as small as
+today's. Slow_cold 5.4 and 5.9 GHz and slow_hot 5.9 GHz were not run, because today's circuit
+does not settle there either.
+
+**Mismatch, 30 fixed seeds** (`signoff sim signoff/kudu_quad.toml quad --corner typ --at
+freq_ghz=5.4 --samples 30 -j 4`, 31 runs of 130 to 171 s, 20 minutes on four threads). The
+buffers' share is the output figure less the core's, seed by seed.
+
+| version | outputs (the row) | core, b0 to b3 | buffers | correlation of core and buffers |
+|---|---|---|---|---|
+| today (sign-off run) | 2.99° | 0.38° | 2.78° | 0.47 |
+| E | 1.53° | 0.36° | 1.51° | −0.06 |
+
+**The systematic rise at the slow corners.** At typical and fast_cold, E is better than today's by
+0.002 to 0.016°. At the slow corners the core's nodes carry an I/Q amplitude imbalance of 0.3
+to 0.4 dB, and the buffers take part of the core's error away (from 1.53° to 0.71° at slow_cold
+4.9 GHz). With separate lines each buffer's bias settles to a level that follows its own signal,
+which adds to that correction. The joined line averages these levels, so the correction is
+smaller. Two checks support this reading. With half the time step of the quad deck (period/208,
+on a copy of the deck, 232 to 242 s a run) the difference stays: 0.0853 against 0.0186° at
+slow_hot 5.4 GHz and 0.7493 against 0.7005° at slow_cold 4.9 GHz. And with rppd straps of
+about 200 Ω and 1 kΩ in place of the rsil straps (116 to 123 s a run), the figures are 0.0871
+and 0.0696° at slow_hot 5.4 GHz and 0.7555 and 0.7441° at slow_cold 4.9 GHz. A 1 kΩ strap thus gives back only a third of the rise, and it leaves part of each diode's
+draw on its own path again. Because the correction and the mismatch use the same DC level of each line,
+no strap value keeps both.
+
+### What remains in the buffers
+
+A design-experiment copy of the buffer with a gate offset in series with every bias feed and a
+length offset on every MOS gave the delay's sensitivity to each device (`buffer_delay.sp` at
+0.3 Vpp, typ, 5.4 GHz, 97.7 µA, about 20 s a run, 21 runs). Weighted with the kit's mismatch
+(threshold 3.9 mV·µm for nmos and 2.2 mV·µm for pmos over the root of the area, and 2 nm of
+length for every instance, whatever its width), per path:
+
+| stage | nmos threshold | nmos length | pmos threshold | pmos length |
+|---|---|---|---|---|
+| 1 (4 / 8 µm) | 0.337 ps | 0.056 ps | 0.006 ps | 0.160 ps |
+| 2 (4 / 8 µm) | 0.251 ps | 0.018 ps | 0.017 ps | 0.240 ps |
+| 3 (6 / 12 µm) | 0.143 ps | 0.049 ps | 0.025 ps | 0.267 ps |
+| 4 (8 / 16 µm) | 0.093 ps | 0.052 ps | 0.023 ps | 0.276 ps |
+| 5 (10 / 22 µm) | 0.107 ps | 0.055 ps | 0.019 ps | 0.264 ps |
+| share of the variance | 41% | 2% | 0.4% | 57% |
+
+Their sum is 0.73 ps per path, or 1.42° of I/Q error, against 1.51° measured; the rest is
+mobility, width, capacitors and resistors. The self-bias cancels the pmos threshold, but not the
+pmos strength, and the kit draws the length of each pmos once, so the pmos length of every stage
+carries more than half. The nmos thresholds of stages 1 and 2 carry a third. With the core at
+0.36°, the row leaves the buffers about 0.6°, which needs about six times less variance than
+now, and the plan's share of 0.3° needs 25 times less. Longer devices in every stage
+would add capacitance at every node, and fewer stages need a larger amplitude on link B's nodes.
+
+With separate lines, as today, the diode's own threshold (7.8 mV sigma for 1.9 by 0.13 µm) moves
+the nmos of all five stages at once. By the same deck that is 2.0 ps per 10 mV, or about 1.5 ps per path at 0.3 Vpp, which is
+most of today's spread. Halving it on a separate line needs four times the diode's area at the same current
+density, so four times its current, about 1.4 mW more for the four buffers, which the power row
+does not allow.
+
+### Larger nmos in stages 1 and 2
+
+Screened on the buffer alone with version E's sensitivity deck (typ, 5.4 GHz) and `buffer_sine.sp`
+(about 60 s a run):
+
+| version | stages 1 and 2 nmos | estimated I/Q share | power of one buffer, typ 5.4 GHz | C_in, typ 5.4 GHz | swing from 0.3 Vpp, slow_hot 5.9 GHz |
+|---|---|---|---|---|---|
+| E | 4 / 0.13 µm | 1.42° | 2.65 mW | 18.8 fF | 0.980 Vpp |
+| F | 6 / 0.195 µm | 1.23° | 2.91 mW | 25.9 fF | 0.973 Vpp |
+| G | 4 / 0.195 µm | 1.27° | 2.70 mW | 20.6 fF | 0.969 Vpp |
+
+F would take 1.0 mW more for the four buffers and miss the power row. G stays within it
+(about 13.9 mW by the buffer-alone power) and would take about 10% off the buffers' share. A 30-seed run of G in the whole
+circuit was started and stopped after 7 seeds to free the cores for the strap runs, so G has no
+whole-circuit figure. G builds on E and was not taken further once E was set aside.
+
+### Four buffers alone
+
+`buffer_iq.sp` drives four buffers on kq_bias from four quadrature sources and prints the I/Q
+error that the buffers add. Thirty fixed seeds at typ and 5.4 GHz (`signoff sim
+benches/buffer/kq_buffer_design.toml iq --corner typ --at freq_ghz=5.4 --at shared=0 --samples
+30 -j 4`, about 60 s a run, 7 to 8 minutes on four threads) give 2.84° with today's separate
+lines and 1.11° with the joined line (`--at shared=1`), against 2.78° and 1.51° read from the
+whole circuit. Each device gets another draw in the deck than in the whole circuit, and a sigma
+from 30 seeds is known to about 13%, so the deck ranks a buffer change in 8 minutes but does not
+replace the 20-minute run of the whole circuit.
+
+**Design failures of this attempt.**
+16. **Joined bias lines lose the buffers' correction at the slow corners.** The joined line
+    cannot follow each buffer's own signal, so the buffers correct less of the core's error where
+    the core's I and Q amplitudes differ. Open; no strap value keeps both, see above.
+17. **A longer nmos at the same W/L drew half as much current again.** Stages 1 and 2 at
+    6 / 0.195 µm (F) carried about 1.5 times the current of 4 / 0.13 µm from the same bias
+    line, 1.0 mW more for four buffers. Fix: keep the width at 4 µm (G).
+
 ## Ports
 
 | port | direction | description |
@@ -347,7 +502,7 @@ constants (1.0 and 1.3 ns), settling and start-up are within their budgets.
 
 Decks in `benches/buffer/` are design decks, not benches of the sign-off configuration. They take the
 models, `.param vdd` and `.temp` from the sign-off tool and instantiate `kq_buffer`, so you run them from
-a configuration of kind models that holds the corners of the specification and names them as benches. The current source on `ibias` stands in for kq_bias. Pass the corner's current
+a configuration of kind models that holds the corners of the specification and names them as benches. In the first three decks a current source on `ibias` stands in for kq_bias; `buffer_iq.sp` uses kq_bias itself. Pass the corner's current
 and frequency, for example `--corner slow_hot --at freq_ghz=5.9 --at ib=37.8u`.
 
 | deck | stimulus | figures |
@@ -355,6 +510,7 @@ and frequency, for example `--corner slow_hot --at freq_ghz=5.9 --at ib=37.8u`.
 | buffer_sine.sp | sine at `freq_ghz` on the link node, node amplitudes 0.3 to 1.1 Vpp in seven steps | node_design_vpp, swing_design_vpp, swing_min_vpp, node_for_goal_vpp, edge_max_ps, duty_min_pct, duty_max_pct, power_design_mw, power_max_mw, cin_max_ff, ampm_deg, ampm_slope_deg_per_db, settle_deg, failures |
 | buffer_delay.sp | the same at one amplitude `amp_vpp` | in_vpp, delay_ps, swing_vpp, duty_pct; the deck for a mismatch run |
 | buffer_startup.sp | 1 µs ramp of supply and bias current, link node at rest | settle_err_mv, failures |
+| buffer_iq.sp | four buffers on kq_bias, four quadrature link nodes at `amp_vpp`; `shared=1` joins the bias lines | bias_shared, node_iq_deg, out_iq_deg, buffer_iq_deg, swing_vpp, power_buf_mw; the deck for a mismatch run of the four paths |
 
 The stage-by-stage phases, the coupling ratios, the 300-period settling runs and the mismatch split by
 device come from design-experiment decks that are not kept in the project. The delay is a phase of the
