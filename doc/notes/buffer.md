@@ -147,8 +147,9 @@ figure fell from 2.99° to 1.53°, and start-up, swing, settling, idle stability
 The systematic phase error, however, rose by 0.036 to 0.067° at the three slow points that
 settle (0.049° at slow_cold 4.9 GHz, 0.067° at slow_hot 5.4 GHz), beyond the 0.02° settling
 floor, and the rule of this attempt admits no figure that gets worse. The change is therefore
-not in `kq_top`. It is recorded here with its runs, so that it can be taken up as a decision on
-the systematic figure.
+not in `kq_top`. It is recorded here with its runs, so that it can be taken up as a decision on the
+systematic figure. Longer nmos in stages 1 and 2 on top of it (G) took the row to 1.34° and
+raised the systematic error at the slow corners further.
 
 The change (version E) is four straps at the end of `kq_top`, after the four buffers:
 
@@ -268,10 +269,26 @@ Screened on the buffer alone with version E's sensitivity deck (typ, 5.4 GHz) an
 | F | 6 / 0.195 µm | 1.23° | 2.91 mW | 25.9 fF | 0.973 Vpp |
 | G | 4 / 0.195 µm | 1.27° | 2.70 mW | 20.6 fF | 0.969 Vpp |
 
-F would take 1.0 mW more for the four buffers and miss the power row. G stays within it
-(about 13.9 mW by the buffer-alone power) and would take about 10% off the buffers' share. A 30-seed run of G in the whole
-circuit was started and stopped after 7 seeds to free the cores for the strap runs, so G has no
-whole-circuit figure. G builds on E and was not taken further once E was set aside.
+F would take 1.0 mW more for the four buffers and miss the power row. G stays within it and was
+run in the whole circuit on top of E (version E+G), from a copy of the project. A first 30-seed
+run of it was stopped after 7 seeds to free the cores for the strap runs and was run again
+whole:
+
+| run | figure | time |
+|---|---|---|
+| quad, typ 5.4 GHz, 30 seeds | outputs 1.34°, core 0.36°, buffers 1.33° (sigma) | 31 runs, 17 minutes on four threads |
+| quad, typ 5.4 GHz | 1.0320 / 1.0260°, 1.226 V, 13.92 mW | nominal run of the above |
+| quad, slow_cold 4.9 GHz | 0.9454 / 1.5323°, 1.058 V, settled | 129 s |
+| quad, slow_hot 4.9 GHz | 0.7109 / 1.1649°, 1.013 V, settled | 134 s |
+| quad, slow_hot 5.4 GHz | 0.1541 / 0.5106°, 0.961 V, settled | 121 s |
+| quad, fast_cold 5.9 GHz | 1.0265 / 0.5075°, 1.373 V, settled | 121 s |
+| startup, settle_err_mv | 0.127 (typ 5.4), 0.364 (slow_cold 4.9), 0.308 (slow_hot 5.4), 0.111 mV (fast_cold 5.9) | 24 to 30 s |
+
+G takes the row from 1.53° to 1.34°, as the screening estimated, and keeps start-up, swing and
+power (0.08 mW to spare). The longer nmos changes the AM-to-PM of stages 1 and 2, though, and
+the buffers then correct still less of the core's error at the slow corners: 0.945° in place of
+today's 0.711° at slow_cold 4.9 GHz and 0.154° in place of 0.027° at slow_hot 5.4 GHz. G was not
+adopted either.
 
 ### Four buffers alone
 
@@ -291,6 +308,9 @@ replace the 20-minute run of the whole circuit.
 17. **A longer nmos at the same W/L drew half as much current again.** Stages 1 and 2 at
     6 / 0.195 µm (F) carried about 1.5 times the current of 4 / 0.13 µm from the same bias
     line, 1.0 mW more for four buffers. Fix: keep the width at 4 µm (G).
+18. **Longer stage-1 and stage-2 nmos weaken the correction at the slow corners.** G lowers
+    the buffers' share but raises the systematic error by up to 0.23° at slow_cold 4.9 GHz,
+    because the front stages' AM-to-PM changes. Open; not adopted.
 
 ## Ports
 
