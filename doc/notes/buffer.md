@@ -146,9 +146,9 @@ then moves all four paths alike and drops out of the I/Q error. In the whole cir
 figure fell from 2.99° to 1.53°, and start-up, swing, settling, idle stability and power held.
 The systematic phase error, however, rose by 0.036 to 0.067° at the three slow points that
 settle (0.049° at slow_cold 4.9 GHz, 0.067° at slow_hot 5.4 GHz), beyond the 0.02° settling
-floor, and the rule of this attempt admits no figure that gets worse. The change is therefore
-not in `kq_top`. It is recorded here with its runs, so that it can be taken up as a decision on the
-systematic figure. Longer nmos in stages 1 and 2 on top of it (G) took the row to 1.34° and
+floor, and a change to the buffers is taken only if no figure of the whole circuit gets worse.
+The change is therefore not in `kq_top`. It is recorded here with its runs, so that it can be
+taken up as a decision on the systematic figure. Longer nmos in stages 1 and 2 on top of it (G) took the row to 1.34° and
 raised the systematic error at the slow corners further.
 
 The change (version E) is four straps at the end of `kq_top`, after the four buffers:
