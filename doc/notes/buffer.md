@@ -143,13 +143,13 @@ This was the third attempt at the mismatch row, the first aimed at the five-stag
 spread. The buffer's own bias diode and its kq_bias mirror output move every stage of one path at
 once, so the attempt joined the four buffers' bias lines into one. A draw of any diode or mirror
 then moves all four paths alike and drops out of the I/Q error. In the whole circuit the row's
-figure fell from 2.99° to 1.53°, and start-up, swing, settling, idle stability and power held.
-The systematic phase error, however, rose by 0.036 to 0.067° at the three slow points that
-settle (0.049° at slow_cold 4.9 GHz, 0.067° at slow_hot 5.4 GHz), beyond the 0.02° settling
-floor, and a change to the buffers is taken only if no figure of the whole circuit gets worse.
-The change is therefore not in `kq_top`. It is recorded here with its runs, so that it can be
-taken up as a decision on the systematic figure. Longer nmos in stages 1 and 2 on top of it (G) took the row to 1.34° and
-raised the systematic error at the slow corners further.
+figure fell from 2.99° to 1.53°, and start-up, swing, settling, idle stability and power held. The
+systematic phase error, however, rose by 0.036 to 0.067° at the three slow points that settle
+(0.049° at slow_cold 4.9 GHz, 0.067° at slow_hot 5.4 GHz), beyond the 0.02° settling floor, and a
+change to the buffers is taken only if no figure of the whole circuit gets worse. The change is
+therefore not in `kq_top`. It is recorded here with its runs, so that it can be taken up as a
+decision on the systematic figure. Longer nmos in stages 1 and 2 on top of it (G) took the row to
+1.34° and raised the systematic error at the slow corners further.
 
 The change (version E) is four straps at the end of `kq_top`, after the four buffers:
 
@@ -215,17 +215,17 @@ buffers' share is the output figure less the core's, seed by seed.
 | E | 1.53° | 0.36° | 1.51° | −0.06 |
 
 **The systematic rise at the slow corners.** At typical and fast_cold, E is better than today's by
-0.002 to 0.016°. At the slow corners the core's nodes carry an I/Q amplitude imbalance of 0.3
-to 0.4 dB, and the buffers take part of the core's error away (from 1.53° to 0.71° at slow_cold
-4.9 GHz). With separate lines each buffer's bias settles to a level that follows its own signal,
-which adds to that correction. The joined line averages these levels, so the correction is
-smaller. Two checks support this reading. With half the time step of the quad deck (period/208,
-on a copy of the deck, 232 to 242 s a run) the difference stays: 0.0853 against 0.0186° at
-slow_hot 5.4 GHz and 0.7493 against 0.7005° at slow_cold 4.9 GHz. And with rppd straps of
-about 200 Ω and 1 kΩ in place of the rsil straps (116 to 123 s a run), the figures are 0.0871
-and 0.0696° at slow_hot 5.4 GHz and 0.7555 and 0.7441° at slow_cold 4.9 GHz. A 1 kΩ strap thus gives back only a third of the rise, and it leaves part of each diode's
-draw on its own path again. Because the correction and the mismatch use the same DC level of each line,
-no strap value keeps both.
+0.002 to 0.016°. At the slow corners the core's nodes carry an I/Q amplitude imbalance of 0.3 to 0.4
+dB, and the buffers take part of the core's error away (from 1.53° to 0.71° at slow_cold 4.9 GHz).
+With separate lines each buffer's bias settles to a level that follows its own signal, which adds to
+that correction. The joined line averages these levels, so the correction is smaller. Two checks
+support this reading. With half the time step of the quad deck (period/208, on a copy of the deck,
+232 to 242 s a run) the difference stays: 0.0853 against 0.0186° at slow_hot 5.4 GHz and 0.7493
+against 0.7005° at slow_cold 4.9 GHz. And with rppd straps of about 200 Ω and 1 kΩ in place of the
+rsil straps (116 to 123 s a run), the figures are 0.0871 and 0.0696° at slow_hot 5.4 GHz and 0.7555
+and 0.7441° at slow_cold 4.9 GHz. A 1 kΩ strap thus gives back only a third of the rise, and it
+leaves part of each diode's draw on its own path again. Because the correction and the mismatch use
+the same DC level of each line, no strap value keeps both.
 
 ### What remains in the buffers
 
