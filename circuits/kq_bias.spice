@@ -47,7 +47,8 @@ xnpd bpd n1 vss vss sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd
 xdpd bpd bpd vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 17 uA/um
 xcpd bpd vdd cap_cmim w=10u l=10u $ 150 fF
 
-* buffer currents, sunk by each buffer's own diode
+* buffer currents, one per buffer, sunk by the buffers' diodes; kq_top joins the four outputs and
+* the four buffers on one bias line, so their draws move the four paths alike
 xpb0 ib_buf0 pg vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u $ 98 uA at typical, 56 at slow_cold, 72 at slow_hot, 127 at fast_cold; twice the former 5.5 um, for a low-ohmic buffer bias node
 xpb1 ib_buf1 pg vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u $ 98 uA
 xpb2 ib_buf2 pg vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u $ 98 uA

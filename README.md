@@ -11,7 +11,7 @@ This is the second cut. One bias block, kq_bias, feeds every stage; the link inv
 both halves; the buffer is five split-gate stages; the filter core is drawn with equal neighbours on its
 phase nets, DRC clean and LVS matched; and the band decoder goes through the stock OpenROAD flow. On the
 schematic the whole generator meets the corner rows wherever it settles within the bench's window, but
-three slow points do not settle there, the mismatch row is missed by the buffers, and the drawn core does
+two slow points do not settle there, the mismatch row is missed by the buffers, and the drawn core does
 not work yet at its extracted wire loads. A timed real-number model of kq_top (`model/kq_top.sv`) takes
 its parameters from the model bench's own whole-circuit runs and agrees with the transistors wherever
 they settle; a logic bench and a reset test run around it in Icarus. Every open item stands in
@@ -43,40 +43,41 @@ the buffers.
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
 | function_typ (order of the four outputs) | 1 | 1 | typ, 5.4 GHz | schematic | met |
-| function_corners | 1 | 1 at nine points; no figure at slow_cold 5.4 and 5.9 GHz and slow_hot 5.9 GHz (not settled within 108 periods) | | schematic | pending |
-| phase_error | ≤ 1.5° | 1.12° (core 1.53° at slow_cold 4.9 GHz); no figure at the three unsettled points | typ, 4.9 GHz | schematic | pending |
-| phase_mismatch (sigma, 30 seeds) | ≤ 0.7° | 2.99° (core 0.38°, buffers 2.78°) | typ, 5.4 GHz | schematic | missed, pending |
-| amplitude_imbalance | ≤ 0.5 dB | 0.037 dB (core 0.41 dB); no figure at the three unsettled points | slow_hot, 5.4 GHz | schematic | pending |
-| output_swing | ≥ 0.85 V | 0.974 V; no figure at the three unsettled points | slow_hot, 5.4 GHz | schematic | pending |
+| function_corners | 1 | 1 at ten points; no figure at slow_cold 5.9 GHz and slow_hot 5.9 GHz (not settled within 108 periods) | | schematic | pending |
+| phase_error | ≤ 1.5° | 1.118° (core 1.53° at slow_cold 4.9 GHz); no figure at the two unsettled points | typ, 4.9 GHz | schematic | pending |
+| phase_mismatch (sigma, 30 seeds) | ≤ 0.7° | 1.53° (core 0.36°, buffers 1.50°) | typ, 5.4 GHz | schematic | missed, pending |
+| amplitude_imbalance | ≤ 0.5 dB | 0.038 dB (core 0.41 dB); no figure at the two unsettled points | slow_cold, 5.4 GHz | schematic | pending |
+| output_swing | ≥ 0.85 V | 0.974 V; no figure at the two unsettled points | slow_hot, 5.4 GHz | schematic | pending |
 | supply_power | ≤ 14 mW | 13.68 mW (vdd 3.61, vdd_buf 10.07) | typ, 5.4 GHz | schematic | met |
 | startup_settle | ≤ 60 mV | 1.05 mV | slow_cold, 5.9 GHz | schematic | met |
-| stability_idle | ≤ 10 mV | 0.058 mV | slow_cold, 5.9 GHz | schematic | met |
+| stability_idle | ≤ 10 mV | 0.048 mV | slow_cold, 5.9 GHz | schematic | met |
 | phase_error_typ (the phase_error limit at one point, a row of the project's configuration) | ≤ 1.5° | 1.07° | typ, 5.4 GHz | schematic | met |
-| model_agreement | ≤ 0.3° | 0.216° at nine points; no figure at the three unsettled points | slow_cold, 4.9 GHz | model against schematic | pending |
+| model_agreement | ≤ 0.3° | 0.145° at ten points; no figure at the two unsettled points | slow_cold, 4.9 GHz | model against schematic | pending |
 | logic_bench | 0 | 0 failed of 46 checks, RTL and gate netlist of the decoder | typ | model in Icarus | met |
 | logic_reset | 0 | 0 unknown outputs | typ | model in Icarus | met |
 | flow_setup_slack | ≥ 0 ns | 1.307 ns | slow corner of the flow (slow 1.08 V 125 °C, fast 1.32 V −40 °C, 5% derate) | routed decoder | met |
 | flow_hold_slack | ≥ 0 ns | 3.136 ns | fast corner of the flow | routed decoder | met |
 | flow_route | 0 | 0 violations | | routed decoder | met |
 | phase_noise_floor (stretch, estimate from .noise) | ≤ -150 dBc/Hz | -153.7 dBc/Hz | slow_hot, 5.9 GHz | schematic | met |
-| reverse_isolation (stretch) | ≥ 30 dB | 91.0 dB | fast_cold, 5.9 GHz | schematic | met |
+| reverse_isolation (stretch) | ≥ 30 dB | 89.2 dB | fast_cold, 4.9 GHz | schematic | met |
 
 The drawn core alone (`signoff run signoff/kq_core.toml`, in the same CI run): DRC 0 errors, LVS matched,
 phase_net_balance 1.95% and phase_coupling_balance 1.82% (limits 2%), 70,730 µm²; its planted fault (a
 dummy inverter tied to b3) is caught by phase_net_balance. The planted fault that leaves out the links'
-damping inverters is not caught: the links are stable without them (idle ripple at most 0.093 mV in the
+damping inverters is not caught: the links are stable without them (idle ripple at most 0.078 mV in the
 fault's run), and it stands in `signoff/pending`. The planted fault that writes one link capacitor at half
 its size is caught by phase_error_typ, and the one that writes the decoder's `>` as `>=` by the logic bench.
 
-The sign-off run of the final commit (`.ci/run` on a clean clone, 24 Dec 14:18, 1324 s, 146.2 CPU-minutes
-for the whole generator) gave the model's figures above, the same at every point as the design run of the
-model bench (24 Dec 10:38) that the design notes, section "The real-number model", list point by point. Over the whole band at typical, every 10 MHz, the model gives at most 1.18° (5113 MHz) and 0.089 dB
-of core imbalance (`make model-sweep`, 24 Dec 10:52), a figure of the model, not of the transistors.
-Against the LO amplitude, −3 to +2.9 dB around 0.4 Vpp per side at one settled point of each corner
-(`make model-lo-amplitude`, design runs of 24 Dec 15:22 to 16:05), the model made of sets at three LO
-levels agrees with the transistors within 0.126° at the two levels it did not read; the phase error at
-fast_cold 5.9 GHz rises to 1.72° at −3 dB (above 1.5° below about −1.75 dB), while at typical it stays
-within 1.056 to 1.075°.
+The sign-off run of the final circuit (`.ci/run` on a clean clone, CIRUN) gave the
+figures above. The model bench's figure equals the core's at every point, since each buffer path is
+read at the model's own node amplitude (design notes, section "The real-number model", point by point).
+Over the whole band at typical, every 10 MHz, the model gives at most 1.18° (5113 MHz) and 0.089 dB of
+core imbalance (`make model-sweep`, 24 Dec 10:52, on the circuit before the buffers shared their bias
+line), a figure of the model, not of the transistors. Against the LO amplitude, −3 to +2.9 dB around
+0.4 Vpp per side at one settled point of each corner (`make model-lo-amplitude`, 24 Dec 17:01 to 17:54,
+the final circuit), the model made of sets at three LO levels agrees with the transistors within 0.124°
+at the two levels it did not read. The phase error at fast_cold 5.9 GHz rises to 1.72° at −3 dB (above
+1.5° below about −1.75 dB), while at typical it stays within 1.043 to 1.072°.
 
 On the extracted core, a design run of all twelve points (`signoff sim benches/kq_extracted.toml quad
 --samples 0`, 24 December 06:21, not part of CI) settles and meets the rows only at fast_cold (at most

@@ -64,32 +64,32 @@ at most mhz. A frequency outside 4900 to 5900 MHz is an error. The same code ser
 ## Performance
 
 "Sign-off run" is the run of `signoff run signoff/kudu_quad.toml` that `.ci/run` makes on a clean clone
-(24 December 2026); its tables are in `build/signoff/kudu_quad/spec/`. "Design run" is a run of the same
-benches made by hand, not by CI. The figure is the worst over the corners and frequencies where quad gave
+(CIRUN); its tables are in `build/signoff/kudu_quad/spec/`. "Design run" is a run of the same
+benches made outside CI. The figure is the worst over the corners and frequencies where quad gave
 one. Every row is judged on the schematic of the core; the extracted core's figures stand beside them.
 
 | row | limit | figure | where | from | run | status |
 |---|---|---|---|---|---|---|
 | function, typical | order I+, Q+, I−, Q− | met | typ, 5.4 GHz | schematic | sign-off run | met |
-| function, every corner | order | met at 9 of 12 points; no figure at slow_cold 5.4 and 5.9 GHz and slow_hot 5.9 GHz (not settled within 108 periods) | | schematic | sign-off run | open |
-| systematic phase error | ≤ 1.5° | 1.12° where settled | typ, 4.9 GHz | schematic | sign-off run | open |
+| function, every corner | order | met at 10 of 12 points; no figure at slow_cold 5.9 GHz and slow_hot 5.9 GHz (not settled within 108 periods) | | schematic | sign-off run | open |
+| systematic phase error | ≤ 1.5° | 1.118° where settled | typ, 4.9 GHz | schematic | sign-off run | open |
 | systematic phase error, extracted core | ≤ 1.5° | 1.29° at fast_cold; 1.4 to 2.1° at typ and 2.5 to 4.1° at the slow corners, none of them settled | fast_cold, 5.9 GHz | extracted core | design run of `benches/kq_extracted.toml` | missed |
-| phase error from mismatch, sigma | ≤ 0.7° | 2.99° (core 0.38°, buffers 2.78°) | typ, 5.4 GHz, 30 seeds | schematic | sign-off run | missed |
-| amplitude imbalance | ≤ 0.5 dB | 0.037 dB where settled | slow_hot, 5.4 GHz | schematic | sign-off run | open |
+| phase error from mismatch, sigma | ≤ 0.7° | 1.53° (core 0.36°, buffers 1.50°) | typ, 5.4 GHz, 30 seeds | schematic | sign-off run | missed |
+| amplitude imbalance | ≤ 0.5 dB | 0.038 dB where settled | slow_cold, 5.4 GHz | schematic | sign-off run | open |
 | amplitude imbalance, extracted core | ≤ 0.5 dB | 0.03 dB at fast_cold; up to 1.08 dB at the slow corners, not settled | | extracted core | design run | missed |
 | output swing | ≥ 0.85 Vpp | 0.974 V where settled | slow_hot, 5.4 GHz | schematic | sign-off run | open |
 | output swing, extracted core | ≥ 0.85 Vpp | 1.305 V at fast_cold; 0.23 to 0.40 V at the slow corners, not settled | | extracted core | design run | missed |
 | start-up, 20 ns after a 1 µs ramp | ≤ 60 mV | 1.05 mV | slow_cold, 5.9 GHz | schematic | sign-off run | met |
-| idle ripple (stability) | ≤ 10 mVpp | 0.058 mV | slow_cold, 5.9 GHz | schematic | sign-off run | met |
+| idle ripple (stability) | ≤ 10 mVpp | 0.048 mV | slow_cold, 5.9 GHz | schematic | sign-off run | met |
 | supply power | ≤ 14 mW | 13.68 mW (vdd 3.61, vdd_buf 10.07) | typ, 5.4 GHz | schematic | sign-off run | met |
-| model against transistors (largest difference of the four signed steps) | ≤ 0.3° | 0.216° at the nine points where the schematic settles; no figure at slow_cold 5.4 and 5.9 GHz and slow_hot 5.9 GHz | slow_cold, 4.9 GHz | model against schematic | sign-off run (24 Dec 14:18), the same as the design run of 10:38 | open |
-| logic bench | 0 failures | 0 of 46 checks, with the decoder's RTL and its gate netlist | typ | model in Icarus | sign-off run (24 Dec 14:18) | met |
+| model against transistors (largest difference of the four signed steps) | ≤ 0.3° | 0.145° at the ten points where the schematic settles; no figure at slow_cold 5.9 GHz and slow_hot 5.9 GHz | slow_cold, 4.9 GHz | model against schematic | sign-off run | open |
+| logic bench | 0 failures | 0 of 46 checks, with the decoder's RTL and its gate netlist | typ | model in Icarus | sign-off run | met |
 | reset test | 0 unknown outputs | 0 | typ | model in Icarus | as above | met |
 | decoder flow: setup slack | ≥ 0 ns | 1.307 ns | slow Liberty, 5% derate | routed decoder | `make flow`, design run of 24 Dec; sign-off run | met |
 | decoder flow: hold slack | ≥ 0 ns | 3.136 ns | fast Liberty, 5% derate | routed decoder | as above | met |
 | decoder flow: route violations | 0 | 0 | | routed decoder | as above | met |
 | added phase-noise floor at 10 MHz (stretch) | ≤ −150 dBc/Hz | −153.7 dBc/Hz, an estimate from .noise at the operating point, not a periodic noise analysis | slow_hot, 5.9 GHz | schematic | sign-off run | met |
-| reverse isolation, output to input (stretch) | ≥ 30 dB | 91.0 dB | fast_cold, 5.9 GHz | schematic | sign-off run | met |
+| reverse isolation, output to input (stretch) | ≥ 30 dB | 89.2 dB | fast_cold, 4.9 GHz | schematic | sign-off run | met |
 
 At the six crossing corners (sf and fs at 1.2 V and 27 °C; ff at 1.08 V and 85 °C with best-case
 passives; ss at 1.32 V and −40 °C with worst-case passives; ss with best-case and ff with worst-case
@@ -125,12 +125,13 @@ runs the model bench agreed with the transistors within 0.003 to 0.037°.
 ![model sweep](plots/model_sweep_typ.png)
 
 Phase error against the LO amplitude at the pins, −3 to +2.9 dB around the 0.4 Vpp-per-side LO, at one
-settled point of each corner (`make model-lo-amplitude`, design runs of 24 Dec 15:22 to 16:05; design
-notes "The real-number model"). Lines: the model made of the model bench's sets at 0.28, 0.4 and 0.56 V
+settled point of each corner (`make model-lo-amplitude`, 24 Dec 17:01 to 17:54, the final circuit;
+design notes "The real-number model"). Lines: the model made of the model bench's sets at 0.28, 0.4 and 0.56 V
 per side; dots: the transistors at all five LO levels, two of which the model did not read (it agreed
-there within 0.126°). At fast_cold and 5.9 GHz the phase error rises to 1.72° at −3 dB and passes 1.5°
-below about −1.75 dB; at typical it stays within 1.056 to 1.075°. At slow_cold −3 dB and slow_hot −3 and
-−1.4 dB the transistors do not settle within 108 periods, so those points have no figure.
+there within 0.124°). At fast_cold and 5.9 GHz the phase error rises to 1.72° at −3 dB and passes 1.5°
+below about −1.75 dB; at typical it stays within 1.043 to 1.072°, and at slow_cold 4.9 GHz it rises from
+0.52° at −3 dB to 1.20° at +2.9 dB. At slow_hot 5.4 GHz, −3 and −1.4 dB, the transistors do not settle
+within 108 periods, so those points have no figure.
 
 ![phase against LO amplitude](plots/model_lo_amplitude.png)
 
@@ -195,7 +196,7 @@ self-biased inverter hardly conducts there, while at ff and 1.32 V it runs class
 
 - The drawn core does its job only at fast_cold: its wiring leaves the phase nets a tenth of their
   schematic swing at the other corners (design notes, "The whole generator on the extracted core").
-- Mismatch is 2.99° sigma, set by the buffers.
-- Three slow points do not settle within the sign-off bench's 108 periods.
+- Mismatch is 1.53° sigma, set by the buffers.
+- Two slow points do not settle within the sign-off bench's 108 periods.
 - The real-number model takes its parameters at one frequency in each band code, and at one LO
   amplitude unless sets of several are merged; it has no figure where the transistors do not settle.

@@ -130,8 +130,10 @@ Every crossing settles and meets the specification's rows there; none needed a m
 The first attempt is the first cut, the second is the second cut as committed at 4b0d7dc, and the third
 is this layout and the buffer experiments below.
 
-**function_corners, phase_error, amplitude_imbalance, output_swing** (slow_cold 5.4 and 5.9 GHz and
-slow_hot 5.9 GHz unsettled on the schematic; every slow and typical point on the extracted core).
+**function_corners, phase_error, amplitude_imbalance, output_swing** (slow_cold 5.9 GHz and slow_hot
+5.9 GHz unsettled on the schematic; every slow and typical point on the extracted core). Since the four
+buffers share one bias line (phase_mismatch, attempt 3), slow_cold 5.4 GHz settles within 108 periods
+and meets every row (0.303°, 0.038 dB, 1.008 V; sign-off run CIRUN); the other two still do not.
 
 1. First cut: no quadrature at slow_cold, 41.7° at slow_hot 5.9 GHz, 5.41° at fast_cold 5.9 GHz
    (sign-off run of the first cut).
@@ -153,7 +155,7 @@ slow_hot 5.9 GHz unsettled on the schematic; every slow and typical point on the
    Every change that speeds the buffer's settling costs swing at slow_cold, where it has no margin
    (0.94 V settled), because the buffers make 0.9 V from link B's 0.2 Vpp. None was kept.
 
-Analysis: the three points need either the buffer's low-frequency gain cut, which needs link B's
+Analysis: the remaining points need either the buffer's low-frequency gain cut, which needs link B's
 amplitude raised towards the plan's 0.5 Vpp, or quad's window moved to about 200 periods, which costs
 about 90 CPU-minutes more than the budget holds. On the extracted core both the amplitude and the
 settling are ten times worse, for the reason in "Where the amplitude goes".
@@ -163,24 +165,38 @@ settling are ten times worse, for the reason in "Where the amplitude goes".
 1. First cut: 1.99° (sign-off run of the first cut).
 2. Second cut, three-stage buffer: each buffer path's delay sigma 1.55 ps against its 0.15 ps share
    (buffer notes).
-3. Five-stage buffer (sign-off run): 2.99°, of which the core's phase nets carry 0.38° and the buffers
-   2.78° (section "Mismatch by block" below). Not a third attempt on the buffers' matching: the five
-   stages were added for swing, and no change aimed at the delay spread was tried on them.
+   Five-stage buffer (sign-off run of 24 Dec 14:18): 2.99°, of which the core's phase nets carried 0.38°
+   and the buffers 2.78°. Not an attempt on the buffers' matching: the five stages were added for swing.
+3. The four buffers' bias lines joined into one (buffer notes, "Shared bias for matching"): a draw of
+   any buffer diode or kq_bias buffer mirror now moves the four paths alike. 1.53° in the design run
+   (30 seeds, 20 minutes on four threads) and 1.53° in the sign-off run (core 0.36°, buffers 1.50°;
+   section "Mismatch by block"). Taken, although it adds up to 0.067° of systematic error at the slow
+   corners, where the error has the most margin. Longer stage-1 and stage-2 nmos on top of it gave 1.34°
+   but 0.23° more systematic error at slow_cold and left 0.08 mW of the power row; not taken.
+
+Analysis: what remains is each buffer stage's own draw, 0.73 ps per path by a sensitivity run of the
+buffer alone: the pmos length of every stage (57% of the variance; the kit draws one length error per
+instance and the pmos self-bias does not cancel drive strength) and the nmos thresholds of stages 1 and 2
+(41% with the other nmos). The row leaves the buffers about 0.6°, six times less variance than now, and
+the plan's 0.3° share 25 times less. Device area in five stages costs power the row does not leave
+(13.68 of 14 mW), and longer devices load every node; the lever is fewer stages, which needs link B's
+amplitude near the plan's 0.5 Vpp (link_b_amplitude in `signoff/pending`).
 
 ## Mismatch by block
 
 The sign-off run's 30 fixed seeds (typ, 5.4 GHz) print the signed I/Q error both at the outputs and at
 link B's nodes b0 to b3, so each seed gives the core's share and the buffers' share of one draw. Read from
-the 30 post logs of that run (`build/signoff/kudu_quad/spec/quad/typ_freq_ghz_5.4_sample_*`):
+the 30 post logs of that run (CIRUN, `build/signoff/kudu_quad/spec/quad/typ_freq_ghz_5.4_sample_*`):
 
 | read at | mean | sigma (30 seeds) | share in the plan |
 |---|---|---|---|
-| outputs (the row's figure) | 0.94° | 2.99° | 0.7° in all |
-| core's phase nets b0 to b3 (link A, link B, damping, capacitors, input stage) | 0.93° | 0.38° | 0.43° (RSS of 0.35, 0.2, 0.1, 0.1, 0.05) |
-| buffers, outputs minus core for each seed | 0.005° | 2.78° | 0.3° |
+| outputs (the row's figure) | 0.82° | 1.53° | 0.7° in all |
+| core's phase nets b0 to b3 (link A, link B, damping, capacitors, input stage) | 0.94° | 0.36° | 0.43° (RSS of 0.35, 0.2, 0.1, 0.1, 0.05) |
+| buffers, outputs minus core for each seed | −0.12° | 1.50° | 0.3° |
 
-The two shares correlate by 0.47, so the buffer's figure is that of the difference, not a sum of squares.
-The core meets its share; the buffers take nine times theirs. The buffer alone (three-stage version,
+With separate bias lines (sign-off run of 24 Dec 14:18) the same read gave 2.99°, 0.38° and 2.78°, with the
+two shares correlated by 0.47; with the joined line they correlate by −0.05. The core meets its share; the
+buffers take five times theirs. The buffer alone (three-stage version,
 30 seeds, buffer notes "Mismatch") gave a delay sigma of 1.55 ps per path against 0.15 ps, which is about
 3.0° of I/Q error at 5.4 GHz, the same order as the 2.78° read here on five stages. Every buffer stage
 draws its threshold and length alone, and each stage's delay follows its own current at 17 ps per unit of
@@ -385,7 +401,10 @@ core's. The model rerun on the parameter files of the twelve-point run above (24
 parameters and transistors' figures): phase_diff_deg at most 0.145° (slow_cold 4.9 GHz, against
 0.216°), 0.137° at slow_hot 4.9 GHz, 0.122° at slow_hot 5.4 GHz, 0.011 to 0.036° at fast_cold, and 0.032
 to 0.050° at typ, where the old reading was 0.0004 to 0.034° because the two errors happened to cancel
-there. The sign-off run's figures are in the README.
+there. The sign-off run of the final circuit (shared buffer bias, CIRUN) gave at most 0.145°
+(slow_cold 4.9 GHz), 0.133° at slow_cold 5.4 GHz, which now settles, 0.136 and 0.122° at slow_hot 4.9 and
+5.4 GHz, 0.011 to 0.036° at fast_cold and 0.032 to 0.050° at typ, each equal to the core's difference;
+no figure at slow_cold and slow_hot 5.9 GHz, where the transistors do not settle.
 
 **Held figure: phase against LO amplitude.** `make model-lo-amplitude` runs the model bench at 0.28,
 0.34, 0.4, 0.48 and 0.56 V peak-to-peak per side at the LO source (about −3, −1.4, 0, +1.6 and +2.9 dB
@@ -394,46 +413,49 @@ fast_cold 5.9 GHz (20 points, 40 whole-circuit runs). The model is made of the 0
 (`scripts/kq_model_merge.tcl`); the 0.34 and 0.48 V runs are checks, whose parameters the model does not
 read. A fit run whose transistors do not settle is left out of the model. `scripts/kq_model_lo_amplitude.tcl`
 compares the model with the transistors at every run, compares the 0.4 V set alone beside it, and sweeps
-the model in 0.25 dB steps over the fit runs' range. Design runs with the commands of the target, one
-corner after another, 4 at a time (24 Dec 15:22 to 15:57, 132 to 191 s per whole-circuit run with eight
-sharing the machine), then the script (24 Dec 16:05):
+the model in 0.25 dB steps over the fit runs' range. Run on the final circuit (the four buffers on one
+bias line) with `make model-lo-amplitude LO_JOBS=3` (24 Dec 17:01 to 17:54, 126 to 226 s per whole-circuit
+run while a CI run shared the machine); an earlier run of the same commands on the circuit with separate
+buffer bias lines (15:22 to 16:05) gave the same picture within 0.05° at typ and fast_cold:
 
 | corner, GHz | LO, V per side | role | transistors | model | phase_diff_deg | 0.4 V set alone |
 |---|---|---|---|---|---|---|
-| typ 5.4 | 0.28 | fit | 1.056° | 1.086° | 0.030 | 0.106 |
-| | 0.34 | check | 1.065° | 1.090° | 0.026 | 0.064 |
-| | 0.4 | fit | 1.072° | 1.106° | 0.035 | 0.035 |
-| | 0.48 | check | 1.075° | 1.091° | 0.018 | 0.008 |
-| | 0.56 | fit | 1.055° | 1.102° | 0.047 | 0.008 |
-| slow_cold 4.9 | 0.28 | fit | not settled | | no figure | |
-| | 0.34 | check, below the fit range | 0.565° | 0.593° | 0.038 | 0.038 |
-| | 0.4 | fit | 0.711° | 0.566° | 0.145 | 0.145 |
-| | 0.48 | check | 0.937° | 0.815° | 0.126 | 0.418 |
-| | 0.56 | fit | 1.174° | 1.007° | 0.167 | 0.688 |
+| typ 5.4 | 0.28 | fit | 1.043° | 1.073° | 0.030 | 0.102 |
+| | 0.34 | check | 1.058° | 1.083° | 0.026 | 0.063 |
+| | 0.4 | fit | 1.066° | 1.100° | 0.035 | 0.035 |
+| | 0.48 | check | 1.072° | 1.088° | 0.016 | 0.008 |
+| | 0.56 | fit | 1.054° | 1.101° | 0.047 | 0.007 |
+| slow_cold 4.9 | 0.28 | fit | 0.517° | 0.382° | 0.135 | 0.208 |
+| | 0.34 | check | 0.625° | 0.512° | 0.114 | 0.041 |
+| | 0.4 | fit | 0.760° | 0.616° | 0.145 | 0.145 |
+| | 0.48 | check | 0.975° | 0.853° | 0.124 | 0.414 |
+| | 0.56 | fit | 1.202° | 1.036° | 0.167 | 0.687 |
 | slow_hot 5.4 | 0.28, 0.34 | fit, check | not settled | | no figure | |
-| | 0.4 | fit | 0.027° | 0.109° | 0.122 | 0.122 |
-| | 0.48 | check | 0.172° | 0.076° | 0.096 | 0.318 |
-| | 0.56 | fit | 0.345° | 0.211° | 0.135 | 0.536 |
-| fast_cold 5.9 | 0.28 | fit | 1.718° | 1.757° | 0.039 | 0.586 |
-| | 0.34 | check | 1.426° | 1.434° | 0.009 | 0.290 |
-| | 0.4 | fit | 1.101° | 1.138° | 0.036 | 0.036 |
-| | 0.48 | check | 0.686° | 0.735° | 0.050 | 0.454 |
-| | 0.56 | fit | 0.349° | 0.352° | 0.003 | 0.794 |
+| | 0.4 | fit | 0.094° | 0.046° | 0.122 | 0.122 |
+| | 0.48 | check | 0.229° | 0.134° | 0.096 | 0.315 |
+| | 0.56 | fit | 0.393° | 0.259° | 0.134 | 0.529 |
+| fast_cold 5.9 | 0.28 | fit | 1.715° | 1.754° | 0.039 | 0.582 |
+| | 0.34 | check | 1.422° | 1.430° | 0.008 | 0.289 |
+| | 0.4 | fit | 1.096° | 1.133° | 0.037 | 0.036 |
+| | 0.48 | check | 0.681° | 0.730° | 0.050 | 0.452 |
+| | 0.56 | fit | 0.343° | 0.346° | 0.003 | 0.790 |
 
-At its checks the model of three sets agrees within 0.126°, where the 0.4 V set alone misses by up to
-0.454°: the inverters' gm,eff and the input stage's gain move with the amplitude, and the phase error
+At its checks the model of three sets agrees within 0.124°, where the 0.4 V set alone misses by up to
+0.452°: the inverters' gm,eff and the input stage's gain move with the amplitude, and the phase error
 follows them. What the LO amplitude does to the circuit:
 
-- At typ 5.4 GHz the phase error stays within 1.056 to 1.075° (transistors) over −3 to +2.9 dB.
-- At fast_cold 5.9 GHz it falls from 1.72° at −3 dB to 0.35° at +2.9 dB, about −0.23°/dB: the
+- At typ 5.4 GHz the phase error stays within 1.043 to 1.072° (transistors) over −3 to +2.9 dB.
+- At fast_cold 5.9 GHz it falls from 1.72° at −3 dB to 0.34° at +2.9 dB, about −0.23°/dB: the
   specification's 1.5° is exceeded below about −1.75 dB (model sweep: 1.55° at −2.0 dB, 1.50° at
   −1.75 dB). Over the same range the model's core error falls from 0.94° to 0.07° and the core's
   imbalance from 0.30 to 0.13 dB, and the buffers' AM-to-PM of about 3°/dB at fast_cold turns the
   imbalance into the rest of the outputs' error.
-- At slow_cold 4.9 GHz it rises from 0.57° at −1.4 dB to 1.17° at +2.9 dB; at slow_hot 5.4 GHz from
-  0.03° at 0 dB to 0.35° at +2.9 dB. There the buffers take part of the core's error away (the model's
-  core: 1.39 to 2.01° at slow_cold, 0.41 to 0.81° at slow_hot). At −3 dB neither settles within quad's 108 periods, nor slow_hot at
-  −1.4 dB: the same slow settling as at the three points of `signoff/pending`, worse with less drive.
+- At slow_cold 4.9 GHz it rises from 0.52° at −3 dB to 1.20° at +2.9 dB; at slow_hot 5.4 GHz from
+  0.09° at 0 dB to 0.39° at +2.9 dB. There the buffers take part of the core's error away (the model's
+  core: 1.00 to 2.01° at slow_cold, 0.41 to 0.82° at slow_hot). At slow_hot −3 and −1.4 dB the
+  transistors do not settle within quad's 108 periods: the same slow settling as at the two points of
+  `signoff/pending`, worse with less drive. (With separate buffer bias lines slow_cold did not settle at
+  −3 dB either.)
 
 The LO at 0.4 V per side is where the specification holds the circuit; a user whose LO may fall 2 dB
 below it should expect more than 1.5° at the fast corner.
