@@ -40,7 +40,7 @@ Findings of the first review
        capacitor, each node's load and each buffer path's phase against amplitude.
      - Design run of the model bench at twelve points (24 Dec 10:38): phase_diff_deg at most 0.216° where
        the schematic settles, no figure at the three unsettled points. With each buffer path read at the
-       model's own node amplitude, at most 0.145° at the ten points that settle in the sign-off run CIRUN,
+       model's own node amplitude, at most 0.145° at the ten points that settle in the sign-off run of 24 Dec 18:16,
        no figure at the two that do not (open). The half-size link
        capacitor moved the transistors to 6.60° and the model to 6.63° (design run on a copy), and the
        fault is caught by phase_error_typ.
@@ -71,7 +71,7 @@ Findings of the first review
      - L = 0.13 um throughout; separate instances, no ``m=`` on own subcircuits.
      - phase_mismatch at typ, 30 fixed seeds (sign-off run of the second cut): 2.99° sigma against 0.7°,
        open; read at the core's phase nets in the same seeds 0.38°, so the buffers take 2.78°. With the
-       four buffers on one bias line (third attempt, sign-off run CIRUN): 1.53°, core 0.36°, buffers
+       four buffers on one bias line (third attempt, sign-off run of 24 Dec 18:16): 1.53°, core 0.36°, buffers
        1.50°; open.
    * - 7
      - The pattern without signal oscillates at rest, and no planned bench saw it.
@@ -79,8 +79,8 @@ Findings of the first review
      - Common-mode damping inverters on each opposite-phase pair of both links; the idle bench kicks
        link A's node a0 with 100 uA for 100 ps after a differential step.
      - Sign-off run of the second cut, idle at every corner and frequency: worst ripple 0.058 mV at
-       slow_cold 5.9 GHz, against 10 mV (0.048 mV in the sign-off run CIRUN). The planted fault that leaves
-       the damping out is no longer caught (at most 0.093 mV without it, 0.078 mV in CIRUN): see R2-1.
+       slow_cold 5.9 GHz, against 10 mV (0.048 mV in the sign-off run of 24 Dec 18:16). The planted fault that leaves
+       the damping out is no longer caught (at most 0.093 mV without it, 0.078 mV in that run): see R2-1.
    * - 8
      - The start-up row had no band code.
      - medium
@@ -247,9 +247,10 @@ Findings of the second review of the plan
      - high
      - Short benches shortened (C6); the CPU table run by run in the design notes.
      - CI prints the CPU-minutes of each sign-off run: 146.2 for the whole generator with the model (24 Dec
-       14:18; 96.4 before the model). A quad run takes 82
-       to 112 s on the schematic (sign-off run) and 299 to 324 s on the extracted core (design run), against
-       the 90 s target: open.
+       14:18; 96.4 before the model) and 194.4 for the final circuit (24 Dec 18:16), where every bench ran
+       30 to 50% slower with eight sharing the machine (quad alone, two sharing: 107.3 s before the buffer
+       change, 107.5 s after). A quad run takes 122 to 157 s on the schematic (sign-off run of 18:16) and
+       299 to 324 s on the extracted core (design run), against the 90 s target: open.
    * - R2-4
      - The phase-error split did not close at the buffer's own limit.
      - medium

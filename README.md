@@ -68,7 +68,7 @@ damping inverters is not caught: the links are stable without them (idle ripple 
 fault's run), and it stands in `signoff/pending`. The planted fault that writes one link capacitor at half
 its size is caught by phase_error_typ, and the one that writes the decoder's `>` as `>=` by the logic bench.
 
-The sign-off run of the final circuit (`.ci/run` on a clean clone, CIRUN) gave the
+The sign-off run of the final circuit (`.ci/run` on a clean clone of 5d41603, 24 Dec 18:16, 1756 s, 194.4 CPU-minutes for the whole generator) gave the
 figures above. The model bench's figure equals the core's at every point, since each buffer path is
 read at the model's own node amplitude (design notes, section "The real-number model", point by point).
 Over the whole band at typical, every 10 MHz, the model gives at most 1.18° (5113 MHz) and 0.089 dB of

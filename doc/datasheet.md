@@ -64,7 +64,7 @@ at most mhz. A frequency outside 4900 to 5900 MHz is an error. The same code ser
 ## Performance
 
 "Sign-off run" is the run of `signoff run signoff/kudu_quad.toml` that `.ci/run` makes on a clean clone
-(CIRUN); its tables are in `build/signoff/kudu_quad/spec/`. "Design run" is a run of the same
+(24 Dec 18:16, on commit 5d41603); its tables are in `build/signoff/kudu_quad/spec/`. "Design run" is a run of the same
 benches made outside CI. The figure is the worst over the corners and frequencies where quad gave
 one. Every row is judged on the schematic of the core; the extracted core's figures stand beside them.
 

@@ -133,7 +133,7 @@ is this layout and the buffer experiments below.
 **function_corners, phase_error, amplitude_imbalance, output_swing** (slow_cold 5.9 GHz and slow_hot
 5.9 GHz unsettled on the schematic; every slow and typical point on the extracted core). Since the four
 buffers share one bias line (phase_mismatch, attempt 3), slow_cold 5.4 GHz settles within 108 periods
-and meets every row (0.303°, 0.038 dB, 1.008 V; sign-off run CIRUN); the other two still do not.
+and meets every row (0.303°, 0.038 dB, 1.008 V; sign-off run of 24 Dec 18:16); the other two still do not.
 
 1. First cut: no quadrature at slow_cold, 41.7° at slow_hot 5.9 GHz, 5.41° at fast_cold 5.9 GHz
    (sign-off run of the first cut).
@@ -186,7 +186,7 @@ amplitude near the plan's 0.5 Vpp (link_b_amplitude in `signoff/pending`).
 
 The sign-off run's 30 fixed seeds (typ, 5.4 GHz) print the signed I/Q error both at the outputs and at
 link B's nodes b0 to b3, so each seed gives the core's share and the buffers' share of one draw. Read from
-the 30 post logs of that run (CIRUN, `build/signoff/kudu_quad/spec/quad/typ_freq_ghz_5.4_sample_*`):
+the 30 post logs of that run (24 Dec 18:16, `build/signoff/kudu_quad/spec/quad/typ_freq_ghz_5.4_sample_*`):
 
 | read at | mean | sigma (30 seeds) | share in the plan |
 |---|---|---|---|
@@ -225,11 +225,19 @@ machine; CI printed 96.4 CPU-minutes for the whole of `signoff run signoff/kudu_
 | faults link_cap_half (quad at typ 5.4 GHz) and decoder_extra_segment (logic bench) | 2 | about 100 s and 2 s | about 2 min | |
 
 About 100 CPU-minutes with the flow before the model, and about 155 with it by that count. The sign-off
-run of the final commit (`.ci/run` on a clean clone, 24 Dec 14:18, on another machine of 8 cores) printed
-146.2 CPU-minutes for the whole generator with the model (its model bench points took 204 to 228 s each)
-and 0.7 for the drawn core; the whole of `.ci/run` took 1324 s of wall time. That is inside the plan's
-150 with little margin, while a quad run is still above its 90 s target (`signoff/pending`,
-quad_cpu_time). The model's runs cost more than quad's because each saves the
+run of the commit before the shared buffer bias (`.ci/run` on a clean clone, 24 Dec 14:18) printed 146.2
+CPU-minutes for the whole generator with the model (its model bench points took 204 to 228 s each) and
+0.7 for the drawn core, in 1324 s of wall time. The sign-off run of the final circuit (24 Dec 18:16,
+nothing else running) printed 194.4 and 0.8 CPU-minutes in 1756 s: quad runs took 139 s mean (122 to
+157 s), model bench points 256 to 282 s, startup 30 s, idle 36 s, noise 67 s and isolation 38 s, each
+30 to 50% longer than at 14:18, isolation and noise as much as quad. Run on
+the same machine two at a time (24 Dec 18:50), quad at typ 5.4 GHz took 107.3 s on the circuit before
+the change and 107.5 s on the final circuit: the rise is the machine's speed with eight runs sharing
+it, not the circuit. At 14:18 the run was inside the plan's 150
+CPU-minutes with little margin; at 18:16 it was 30% over it, and a quad run is above its 90 s target
+either way (`signoff/pending`, quad_cpu_time). On a machine of 2 cores, with no eight-way sharing, the
+runs' times at two sharing (107 s a quad run) put the whole generator at about 150 CPU-minutes, about 75
+minutes of wall time. The model's runs cost more than quad's because each saves the
 channel currents of 128 transistors and the currents of 32 capacitors; its second run exists only to
 give the output admittances and the buffers' slopes. One settled quad run on the extracted core at
 slow_cold was asked for by the plan (R2-3): none settled there; the unsettled runs took 299 to 307 s at
@@ -401,7 +409,7 @@ core's. The model rerun on the parameter files of the twelve-point run above (24
 parameters and transistors' figures): phase_diff_deg at most 0.145° (slow_cold 4.9 GHz, against
 0.216°), 0.137° at slow_hot 4.9 GHz, 0.122° at slow_hot 5.4 GHz, 0.011 to 0.036° at fast_cold, and 0.032
 to 0.050° at typ, where the old reading was 0.0004 to 0.034° because the two errors happened to cancel
-there. The sign-off run of the final circuit (shared buffer bias, CIRUN) gave at most 0.145°
+there. The sign-off run of the final circuit (shared buffer bias, 24 Dec 18:16) gave at most 0.145°
 (slow_cold 4.9 GHz), 0.133° at slow_cold 5.4 GHz, which now settles, 0.136 and 0.122° at slow_hot 4.9 and
 5.4 GHz, 0.011 to 0.036° at fast_cold and 0.032 to 0.050° at typ, each equal to the core's difference;
 no figure at slow_cold and slow_hot 5.9 GHz, where the transistors do not settle.
