@@ -503,6 +503,20 @@ failures", layout notes "Design failures"). Those of the whole generator:
   cleared it, and drove its outputs with the parameters of another band code. Fix: an LO that stops for
   two periods unlocks it, and the outputs stay at vss unless the parameters are those of the code on the
   pins.
+- **A model whose buffer term turned its own node error into phase.** Cause: each buffer path's line was
+  read at the transistors' node amplitude, which the model misses by 0.05 to 0.11 dB, and the path's
+  AM-to-PM of up to 3°/dB made that miss into up to 0.07° at the outputs. Fix: each path takes its measured
+  values at the model's own solved amplitude of its run (model_agreement 0.216 to 0.145°).
+- **A test of the LO-amplitude sets that asked for a property the model need not have.** Cause: the test
+  expected the phase error between two sets to lie between the two sets' own errors; link A and link B
+  are read at different amplitudes, so the mix can fall outside (0.649° against 0.662 and 0.680°). Fix:
+  the test checks that the solution is a fixed point, by a set written from its amplitudes by hand.
+- **An LO-amplitude range flag that failed at its own end sets.** Cause: the model measures its LO from
+  sampled extremes, 1e-5 below the set's amplitude, and the flag compared exactly. Fix: 0.1% allowance.
+- **A mismatch change held back by a rule drawn too tight.** Cause: the buffer matching attempt was run
+  under "no figure of the whole circuit gets worse", and the joined bias line, which halves the mismatch
+  row, adds up to 0.067° at the slow corners where the margin is largest. Fix: weighed as the product's
+  figure and taken (buffer notes, "Shared bias for matching").
 - **A model test that expected the wrong physics.** Cause: the test made one link B capacitor 10% large
   in two ideal links and expected a phase error; fed with exact quadrature, an InC node's response to its
   own capacitor is a real ratio, so only its amplitude moves. Fix: the test now expects the amplitude
