@@ -84,7 +84,8 @@ On the extracted core, a design run of all twelve points (`signoff sim benches/k
 1.29°, 0.03 dB, 1.305 V); at typical the outputs reach 1.4 to 2.1° and 0.75 to 1.06 V without settling,
 and at the slow corners 2.5 to 4.1° and 0.23 to 0.40 V. The design notes, section "The whole generator on
 the extracted core", give every point and the reason. The crossing runs (`make crossings`, six corners at
-5.9 GHz, schematic) all settle and meet the rows: at most 1.27° (ss, 1.08 V, −40 °C, fast passives).
+5.9 GHz, schematic, 24 Dec 18:56 on the final circuit) all settle and meet the rows: at most 1.23° (ss,
+1.08 V, −40 °C, fast passives).
 
 ![phase error](doc/plots/phase_error.png)
 ![amplitude imbalance](doc/plots/amplitude_imbalance.png)

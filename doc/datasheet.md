@@ -94,8 +94,8 @@ one. Every row is judged on the schematic of the core; the extracted core's figu
 At the six crossing corners (sf and fs at 1.2 V and 27 °C; ff at 1.08 V and 85 °C with best-case
 passives; ss at 1.32 V and −40 °C with worst-case passives; ss with best-case and ff with worst-case
 passives), quad and startup at 5.9 GHz on the schematic all settle and meet the rows: phase error 0.74
-to 1.27°, imbalance at most 0.012 dB, swing at least 0.947 V, start-up at most 4.6 mV (`make crossings`,
-24 December, design notes).
+to 1.23°, imbalance at most 0.011 dB, swing at least 0.947 V, start-up at most 4.6 mV (`make crossings`,
+24 Dec 18:56 on the final circuit, design notes).
 
 ## Curves
 

@@ -125,6 +125,11 @@ ranges that the locked corners leave out:
 
 Every crossing settles and meets the specification's rows there; none needed a mend.
 
+Rerun on the final circuit, with the four buffers on one bias line (`make crossings`, 24 Dec 18:56,
+SIGNOFF PASS, spec in 271 s): sf 0.95°, fs 1.12°, ff 1.08 V 85 °C 0.74°, ss 1.32 V wcs 1.13°, ss 1.08 V bcs
+1.23° (0.011 dB, 0.947 V), ff 1.32 V wcs 0.92°; imbalance at most 0.011 dB, swing at least 0.947 V,
+start-up at most 4.61 mV. Every crossing still settles and meets the rows.
+
 ## Attempts on the rows still missed
 
 The first attempt is the first cut, the second is the second cut as committed at 4b0d7dc, and the third
