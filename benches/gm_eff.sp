@@ -44,7 +44,7 @@ if band_valid = 0
 end
 echo "band_code = $&band_code"
 option method=gear
-save xdut.p xdut.n xdut.xcore.a0 xdut.xcore.a1 xdut.xcore.a2 xdut.xcore.a3 xdut.b0 xdut.b1 xdut.b2 xdut.b3 cref i(vcra) i(vcrb)
+save xdut.p xdut.n xdut.a0 xdut.a1 xdut.a2 xdut.a3 xdut.b0 xdut.b1 xdut.b2 xdut.b3 cref i(vcra) i(vcrb)
 save @n.xdut.xcore.xa.xi0.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi0.xs1.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi0.xs2.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi0.xs3.xn.nsg13_lv_nmos[ids]
 save @n.xdut.xcore.xa.xi0.xs4.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi0.xs5.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi0.xs6.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xa.xi0.xs7.xn.nsg13_lv_nmos[ids]
 save @n.xdut.xcore.xa.xi0.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi0.xs1.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi0.xs2.xp.nsg13_lv_pmos[ids] @n.xdut.xcore.xa.xi0.xs3.xp.nsg13_lv_pmos[ids]
@@ -95,14 +95,14 @@ let ib3 = (@n.xdut.xcore.xb.xi3.xp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xb.xi3.xs1
 * pairs, differential
 let g_a0 = (v(xdut.p) - v(xdut.n))/2
 let i_a0 = (ia0 - ia2)/2
-let d_a0 = (v(xdut.xcore.a0) - v(xdut.xcore.a2))/2
+let d_a0 = (v(xdut.a0) - v(xdut.a2))/2
 let g_a1 = (v(xdut.n) - v(xdut.p))/2
 let i_a1 = (ia1 - ia3)/2
-let d_a1 = (v(xdut.xcore.a1) - v(xdut.xcore.a3))/2
-let g_b0 = (v(xdut.xcore.a1) - v(xdut.xcore.a3))/2
+let d_a1 = (v(xdut.a1) - v(xdut.a3))/2
+let g_b0 = (v(xdut.a1) - v(xdut.a3))/2
 let i_b0 = (ib0 - ib2)/2
 let d_b0 = (v(xdut.b0) - v(xdut.b2))/2
-let g_b1 = (v(xdut.xcore.a2) - v(xdut.xcore.a0))/2
+let g_b1 = (v(xdut.a2) - v(xdut.a0))/2
 let i_b1 = (ib1 - ib3)/2
 let d_b1 = (v(xdut.b1) - v(xdut.b3))/2
 let vref = v(cref)

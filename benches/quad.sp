@@ -2,7 +2,7 @@ quad: four-phase output of the whole generator
 * The LO comes as a sine through 50 ohm per side, 0.4 Vpp per side. Each output drives a
 * real sg13_lv nmos gate (W 40 um, L 0.13 um) and 20 fF of wire. The run starts from the
 * operating point and lasts 108 LO periods. The last 25 are written, outputs and the
-* core's phase nets b0 to b3, and the measurement script takes them as three windows
+* core's phase nets b0 to b3 with p, n and a0, and the measurement script takes them as three windows
 * of 8 periods: the figures come from the last window, and the change from window to
 * window shows what is still left to settle.
 .param freq_ghz=5.4
@@ -51,7 +51,7 @@ echo "power_buf_mw = $&power_buf_mw"
 echo "power_mw = $&power_mw"
 set wr_singlescale
 set wr_vecnames
-wrdata quad.dat v(out_i_p) v(out_q_p) v(out_i_n) v(out_q_n) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+wrdata quad.dat v(out_i_p) v(out_q_p) v(out_i_n) v(out_q_n) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.p) v(xdut.n) v(xdut.a0)
 
 * record the run's own cost
 rusage trantime tranpoints rejected

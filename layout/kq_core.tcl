@@ -793,6 +793,7 @@ proc core {} {
         }
     }
     foreach net {p n} {pin $net [expr {$hi(low,pn) - 0.5}] $liney(low,$net) metal3}
+    foreach net {a0 a1 a2 a3} {pin $net [expr {$hi(low,a) - 0.5}] $liney(low,$net) metal3}
     foreach net {b0 b1 b2 b3} {pin $net [expr {$hi(up,b) - 0.5}] $liney(up,$net) metal3}
     set ystack $ylow
 

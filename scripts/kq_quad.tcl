@@ -4,7 +4,7 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] kq_fourier.tcl]
 
 set usage "usage: tclsh kq_quad.tcl FILE FREQ_GHZ \[--periods N | --from TIME_NS\]\
-    \[--windows 1|3\] \[--core I_P,Q_P,I_N,Q_N\]"
+    \[--windows 1|3\] \[--core I_P,Q_P,I_N,Q_N\] \[--nodes NET,...\]"
 set outputs {out_i_p out_q_p out_i_n out_q_n}
 set labels {i_p q_p i_n q_n}
 
@@ -29,7 +29,7 @@ proc parse {arguments} {
         error "FILE and FREQ_GHZ are required\n$usage"
     }
     set options [dict create file [lindex $arguments 0] freq_ghz [lindex $arguments 1] \
-        periods 8 from {} windows 3 core {}]
+        periods 8 from {} windows 3 core {} nodes {}]
     set periodsGiven 0
     set rest [lrange $arguments 2 end]
     while {[llength $rest] > 0} {
@@ -46,6 +46,7 @@ proc parse {arguments} {
             --from { dict set options from $value }
             --windows { dict set options windows $value }
             --core { dict set options core $value }
+            --nodes { dict set options nodes $value }
             default { error "unknown option '$option'\n$usage" }
         }
     }
@@ -70,6 +71,14 @@ proc parse {arguments} {
             error "--core needs four net names separated by commas\n$usage"
         }
         dict set options core $core
+    }
+    set nodes [dict get $options nodes]
+    if {$nodes ne ""} {
+        set nodes [split $nodes ,]
+        if {"" in $nodes || [llength [lsort -unique $nodes]] != [llength $nodes]} {
+            error "--nodes needs distinct net names separated by commas\n$usage"
+        }
+        dict set options nodes $nodes
     }
     return $options
 }
@@ -301,6 +310,18 @@ proc main {arguments} {
         } else {
             progress "${prefix}one window: settling is not checked"
         }
+    }
+
+    # Print the swing of each named node in the last window
+    lassign [lindex $spans end] t0 t1
+    foreach name [dict get $options nodes] {
+        set index [kq_fourier::find_column $table $name voltage]
+        if {$index == 0} {
+            error "[dict get $options file]: $name cannot be the time column"
+        }
+        set swing [kq_fourier::peak_to_peak $times [kq_fourier::column $table $index] $t0 $t1]
+        progress [format "node %s: swing %.4f V" $name $swing]
+        lappend lines [kq_fourier::figure node_${name}_vpp %.4f $swing]
     }
     if {[llength $problems] > 0} {
         error "[join $problems {; }]: the circuit has not settled under signal"

@@ -81,7 +81,7 @@ proc control_lines {step} {
     set sums {}
     set vectors {v(lo_p) v(lo_n) v(xdut.p) v(xdut.n)}
     foreach node {a0 a1 a2 a3} {
-        lappend vectors v(xdut.xcore.$node)
+        lappend vectors v(xdut.$node)
     }
     foreach node {b0 b1 b2 b3} {
         lappend vectors v(xdut.$node)

@@ -34,10 +34,10 @@ xdut lo_p lo_n band0 band1 band2 out_i_p out_q_p out_i_n out_q_n vdd vdd_buf vss
 
 * the known load step, 20 fF (3.65 um square cap_cmim) on each phase net, current read through 0 V
 .if (load_step == 1)
-xxa0 xdut.xcore.a0 xa0 cap_cmim w=3.65u l=3.65u
-xxa1 xdut.xcore.a1 xa1 cap_cmim w=3.65u l=3.65u
-xxa2 xdut.xcore.a2 xa2 cap_cmim w=3.65u l=3.65u
-xxa3 xdut.xcore.a3 xa3 cap_cmim w=3.65u l=3.65u
+xxa0 xdut.a0 xa0 cap_cmim w=3.65u l=3.65u
+xxa1 xdut.a1 xa1 cap_cmim w=3.65u l=3.65u
+xxa2 xdut.a2 xa2 cap_cmim w=3.65u l=3.65u
+xxa3 xdut.a3 xa3 cap_cmim w=3.65u l=3.65u
 xxb0 xdut.b0 xb0 cap_cmim w=3.65u l=3.65u
 xxb1 xdut.b1 xb1 cap_cmim w=3.65u l=3.65u
 xxb2 xdut.b2 xb2 cap_cmim w=3.65u l=3.65u

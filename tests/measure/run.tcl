@@ -428,6 +428,15 @@ expect_failure quad_core_missing $quad [list [case quad_settle_fast] 5.4 --perio
     "no voltage vector named b0"
 expect_failure quad_core_three $quad [list [case quad_core] 5.4 --periods 4 --core b0,b1,b2] \
     "four net names"
+
+# Check the node swings: 0.66 V for the 0.3 V core net with its third harmonic, 1 dB more on I-
+expect_figures quad_nodes $quad [list [case quad_core] 5.4 --periods 4 --nodes b2,b0] \
+    [concat $quadNames $settleNames node_b2_vpp node_b0_vpp] \
+    [list {node_b0_vpp = 0.66 0.002} [list node_b2_vpp = [expr {0.66 * pow(10.0, 1.0 / 20.0)}] 0.002]]
+expect_failure quad_nodes_missing $quad [list [case quad_core] 5.4 --periods 4 --nodes b0,p] \
+    "no voltage vector named p"
+expect_failure quad_nodes_repeated $quad [list [case quad_core] 5.4 --periods 4 --nodes b0,b0] \
+    "distinct net names"
 expect_failure quad_windows_two $quad [list [case quad_core] 5.4 --periods 4 --windows 2] \
     "neither 1 nor 3"
 
