@@ -1,6 +1,9 @@
 # Parameters of the real-number model from the model bench's two whole-circuit runs
 #
-# usage: tclsh kq_model_params.tcl NOMINAL STEP FREQ_GHZ VDD CORNER CODE OUT
+# usage: tclsh kq_model_params.tcl NOMINAL STEP FREQ_GHZ VDD CORNER CODE PATHS OUT
+#
+# PATHS names the link B node that each buffer path starts from, in the order I+, Q+, I-, Q-,
+# for example b0,b1,b2,b3 (kq_top's buffer instances say which).
 #
 # Both tables come from benches/model/model_run.sp: NOMINAL as the circuit is, STEP with 20 fF
 # more on each of the eight phase nets. Every quantity is the fundamental over the last 8 LO
@@ -23,7 +26,7 @@
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] kq_fourier.tcl]
 
-set usage "usage: tclsh kq_model_params.tcl NOMINAL STEP FREQ_GHZ VDD CORNER CODE OUT"
+set usage "usage: tclsh kq_model_params.tcl NOMINAL STEP FREQ_GHZ VDD CORNER CODE PATHS OUT"
 
 proc progress {text} {
     puts stderr "kq_model_params: $text"
@@ -79,10 +82,14 @@ proc phasors {path frequency names} {
 
 proc main {arguments} {
     global usage
-    if {[llength $arguments] != 7} {
-        error "seven arguments are needed\n$usage"
+    if {[llength $arguments] != 8} {
+        error "eight arguments are needed\n$usage"
     }
-    lassign $arguments nominalPath stepPath freq vdd corner code outPath
+    lassign $arguments nominalPath stepPath freq vdd corner code paths outPath
+    set paths [split $paths ,]
+    if {[lsort $paths] ne {b0 b1 b2 b3}} {
+        error "PATHS '[join $paths ,]' does not name each of b0 to b3 once\n$usage"
+    }
     foreach {name value} [list FREQ_GHZ $freq VDD $vdd CODE $code] {
         if {![string is double -strict $value] || $value < 0} {
             error "$name '$value' is not a number of at least 0\n$usage"
@@ -226,10 +233,10 @@ proc main {arguments} {
     lappend lines [kq_fourier::figure model_load_fit_pct %.3f [expr {$worstFit * 100.0}]]
     lappend lines [kq_fourier::figure model_conditioning %.4f $worstCondition]
 
-    # Buffer paths: I+ from b2, Q+ from b3, I- from b0, Q- from b1
+    # Buffer paths, each from its link B node
     set worstSlope 0.0
     set stepDb {}
-    foreach out {out_i_p out_q_p out_i_n out_q_n} node {b2 b3 b0 b1} o {0 1 2 3} {
+    foreach out {out_i_p out_q_p out_i_n out_q_n} node $paths o {0 1 2 3} {
         set k [lsearch $nodes $node]
         set phase {}
         set amp {}

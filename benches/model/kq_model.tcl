@@ -212,11 +212,36 @@ set code [lindex $codes 0]
 puts "band_code = $code"
 
 # 2. The model's parameters
+# Each buffer path starts from the link B node that kq_top's buffer instance takes as its input.
+proc buffer_paths {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*x\S+\s+(b[0-3])\s+(out_[iq]_[pn])\s.*\mkq_buffer\s*$} $line -> node out]} {
+            if {[dict exists $found $out]} {
+                fail "$path: $out is driven by two buffers"
+            }
+            dict set found $out $node
+        }
+    }
+    set paths {}
+    foreach out {out_i_p out_q_p out_i_n out_q_n} {
+        if {![dict exists $found $out]} {
+            fail "$path: no kq_buffer instance drives $out"
+        }
+        lappend paths [dict get $found $out]
+    }
+    return [join $paths ,]
+}
+set paths [buffer_paths [file join $root circuits kq_top.spice]]
+puts "buffer_paths: $paths"
 set nominal [file join $dir nominal model.dat]
 set stepped [file join $dir step model.dat]
 set params [file join $dir kq_model.params]
 set text [script [file join $dir params.log] tclsh [file join $root scripts kq_model_params.tcl] \
-    $nominal $stepped $freq $vdd $corner $code $params]
+    $nominal $stepped $freq $vdd $corner $code $paths $params]
 puts $text
 set loAmp [figure $text lo_amp_v]
 

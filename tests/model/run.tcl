@@ -458,7 +458,7 @@ proc synth::write {path data step} {
     global f
     set columns {v(lo_p) lo_p v(lo_n) lo_n v(xdut.p) p v(xdut.n) n}
     foreach node {a0 a1 a2 a3} {
-        lappend columns v(xdut.xcore.$node) $node
+        lappend columns v(xdut.$node) $node
     }
     foreach node {b0 b1 b2 b3} {
         lappend columns v(xdut.$node) $node
@@ -505,7 +505,7 @@ set stepTable [file join $runDir synth_step.dat]
 synth::write $nominalTable [synth::network 0] 0
 synth::write $stepTable [synth::network 1] 1
 set params [file join $runDir synth.params]
-lassign [run tclsh $extract $nominalTable $stepTable 5.4 1.2 synthetic 4 $params] status output
+lassign [run tclsh $extract $nominalTable $stepTable 5.4 1.2 synthetic 4 b2,b3,b0,b1 $params] status output
 record [expr {$status == 0}] "extraction: runs on the synthetic tables"
 set got [dict create]
 if {[file exists $params]} {
@@ -551,5 +551,36 @@ foreach o {0 1 2 3} {
 record [expr {[llength $misses] == 0 && [dict size $got] > 0}] "extraction: each buffer's 2 deg and 0.02 V per dB come back (misses: $misses)"
 set fit [figure $output model_load_fit_pct]
 record [expr {$fit ne "" && $fit < 0.01}] "extraction: a linear network leaves no load-fit residual ($fit %)"
+
+# Paths taken from the opposite nodes: I+ is read from b0, so its path's phase moves by the
+# angle from b0 to b2 of the synthetic network, about 180 deg
+set opposite [file join $runDir synth_opposite.params]
+lassign [run tclsh $extract $nominalTable $stepTable 5.4 1.2 synthetic 4 b0,b1,b2,b3 $opposite] status output
+set swapped [dict create]
+if {$status == 0 && [file exists $opposite]} {
+    set channel [open $opposite r]
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^(\S+) (\S+)$} $line -> name value]} {
+            dict set swapped $name $value
+        }
+    }
+    close $channel
+}
+set turned 0
+set nodes0 [synth::network 0]
+set b0 [dict get $nodes0 b0]
+set b2 [dict get $nodes0 b2]
+set expected [expr {(atan2([lindex $b2 1], [lindex $b2 0]) - atan2([lindex $b0 1], [lindex $b0 0])) * 180.0 / acos(-1.0)}]
+set apart none
+if {[dict exists $swapped buf_phase_0] && [dict exists $got buf_phase_0]} {
+    set apart [expr {fmod([dict get $swapped buf_phase_0] - [dict get $got buf_phase_0] - $expected + 720.0, 360.0)}]
+    set apart [expr {min($apart, 360.0 - $apart)}]
+    set turned [expr {[dict get $swapped buf_node_0] == 4 && [dict get $got buf_node_0] == 6 && $apart < 0.01}]
+}
+record $turned "extraction: paths from the opposite nodes read I+ from b0, [format %.2f $expected] deg away (miss $apart deg)"
+foreach {label bad} {three b0,b1,b2 repeated b0,b0,b1,b2 foreign b0,b1,b2,a3} {
+    lassign [run tclsh $extract $nominalTable $stepTable 5.4 1.2 synthetic 4 $bad [file join $runDir bad.params]] status output
+    record [expr {$status != 0}] "extraction: paths '$bad' ($label) fail"
+}
 
 finish
