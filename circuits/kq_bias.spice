@@ -1,56 +1,122 @@
-* kq_bias: reference current and its mirrors
+* kq_bias: reference current flat over the corners
 .subckt kq_bias bin bna fba pba bnb fbb pbb bnd bpd ib_buf0 ib_buf1 ib_buf2 ib_buf3 vdd vss
 
-* delta-VGS reference
-xr1 vdd d1 vss rppd w=0.5u l=200u $ 104 kOhm, 5 uA at typical; no zero-current state, so no start-up device
-xd1 d1 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow diode, high density
-xm3 pg d1 s3 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 32x the diode's width, 40 uA at typical
-xr s3 vss vss rppd w=1u l=12u $ 3.1 kOhm takes the VGS difference
-xp2 pg pg vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ reference pmos diode
+* PTAT core, delta-VBE of 8:1 HBTs over r1
+* The HBTs run with self-heating off: at 5 uA their rise is below 0.1 K, and the thermal node stalls the solver at zero current and at -40 C.
+xp1 d1 pgp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA into q1; L = 1 um holds the 1:1 ratio while its drain sits at one VBE
+xp2 pgp pgp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode of the core, as xp1
+xq1 d1 d1 vss vss npn13G2 Nx=1 selft=0 $ unit emitter
+xq2a pgp d1 e2 vss npn13G2 Nx=1 selft=0 $ eight units, delta-VBE = VT ln 8, 54 mV at 27 C
+xq2b pgp d1 e2 vss npn13G2 Nx=1 selft=0
+xq2c pgp d1 e2 vss npn13G2 Nx=1 selft=0
+xq2d pgp d1 e2 vss npn13G2 Nx=1 selft=0
+xq2e pgp d1 e2 vss npn13G2 Nx=1 selft=0
+xq2f pgp d1 e2 vss npn13G2 Nx=1 selft=0
+xq2g pgp d1 e2 vss npn13G2 Nx=1 selft=0
+xq2h pgp d1 e2 vss npn13G2 Nx=1 selft=0
+xr1 e2 vss vss rppd w=1u l=44.2u $ 11.5 kOhm, 4.7 uA at typical
 
-* sink line
-xp1 n1 pg vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 1:1 mirror
-xm1 n1 n1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ nmos diode for the sinks
+* start-up, off once the nmos master n1 carries its current
+xpu su vss vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, well under 1 uA
+xmk su n1 vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, low threshold: holds su near vss once the mirrors run; watching n1, not d1, also breaks the state where a starved line master leaves q3 saturated and q1 starved
+xms pgp su vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls the core's pmos gates down while su is high
+
+* PTAT part of the sum, a copy of q2 and r1
+xq3a pg d1 e3 vss npn13G2 Nx=1 selft=0 $ the HBT collector does not follow pg, so the sum keeps its ratio
+xq3b pg d1 e3 vss npn13G2 Nx=1 selft=0
+xq3c pg d1 e3 vss npn13G2 Nx=1 selft=0
+xq3d pg d1 e3 vss npn13G2 Nx=1 selft=0
+xq3e pg d1 e3 vss npn13G2 Nx=1 selft=0
+xq3f pg d1 e3 vss npn13G2 Nx=1 selft=0
+xq3g pg d1 e3 vss npn13G2 Nx=1 selft=0
+xq3h pg d1 e3 vss npn13G2 Nx=1 selft=0
+xr1c e3 vss vss rppd w=1u l=44.2u $ as r1
+
+* CTAT part of the sum, one nmos VGS over r3
+* The follower xm4 holds vgs at xm3's gate voltage for the PTAT current from xpc, so xm4 sinks VGS/r3 from pg. The nmos
+* threshold makes this part rise at the slow corners, against the rppd's rise there.
+xpc fg pgp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4.7 uA, as xp1
+xm3 fg vgs vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ long and wide: 0.32 V of VGS at slow_cold leaves the stack room
+xm4 pg fg vgs vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ follower, its drain current is VGS/r3 whatever pg is
+xr3 vgs vss vss rppd w=0.5u l=67.4u $ 35 kOhm: 7.1 uA, 60% of the sum, flattens the temperature slope
+
+* pmos cascode bias, replica of a mirror output
+* The bottom devices of every pmos mirror sit at the same drain voltage, about the drop of rv, so each ratio holds
+* whatever the supply and the line voltage are.
+xpv mr rp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ two units of the mirror
+xpvk rp vcp mr vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ two cascode units
+xrv rp vcp vss rppd w=0.5u l=38u $ 20 kOhm, 55 to 110 mV across the bottom devices
+xq4 vcp d1 vss vss npn13G2 Nx=1 selft=0 $ a copy of q1's current, with no start-up of its own
+
+* line master, the sum of xq3 and xm4
+xpg mpg pg vdd vdd sg13_lv_pmos w=6u l=0.26u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u $ six units of 1 um, 2 uA each at typical
+xpgk pg vcp mpg vdd sg13_lv_pmos w=6u l=0.5u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u $ cascode units, 1 um by 0.5 um
+
+* nmos master, cascode biased by its own resistor
+xpn1 mpn1 pg vdd vdd sg13_lv_pmos w=6u l=0.26u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u $ 12 uA, six units
+xpn1k vcn vcp mpn1 vdd sg13_lv_pmos w=6u l=0.5u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+xrn1 vcn n1 vss rppd w=1u l=32u $ 8.3 kOhm, 0.1 V above n1 for the nmos cascodes
+xcn1 n1 vcn nb vss sg13_lv_nmos w=6u l=0.5u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u $ cascode units, 1 um by 0.5 um
+xdn1 nb n1 vss vss sg13_lv_nmos w=6u l=0.26u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u $ six units of 1 um, 2 uA each
+
+* buffer master
+* The buffer mirrors have their own master so that pg carries only the lines' gates.
+xnb0 mbn n1 vss vss sg13_lv_nmos w=10u l=0.26u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u $ 20 uA, ten units
+xkb0 pgb vcn mbn vss sg13_lv_nmos w=10u l=0.5u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+xpgb mgb pgb vdd vdd sg13_lv_pmos w=10u l=0.26u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u $ ten units, 1:4.9 to each buffer
+xpgbk pgb vcp mgb vdd sg13_lv_pmos w=10u l=0.5u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 
 * input stage nmos gate line
-xpin bin pg vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=2 as=1.122p ad=0.627p ps=7.96u pd=4.06u $ 30 uA
+xpin mpin pg vdd vdd sg13_lv_pmos w=15u l=0.26u ng=15 as=3p ad=3p ps=22u pd=22u $ 15 units: 30 uA
+xpink bin vcp mpin vdd sg13_lv_pmos w=15u l=0.5u ng=15 as=3p ad=3p ps=22u pd=22u
 xdin bin bin vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirrored 10:1 into each input nmos
-xcin bin vss cap_cmim w=10u l=10u $ 150 fF, 1 ns with the diode
+xcin bin vss cap_cmim w=10u l=10u $ 150 fF, 0.6 ns with the diode
 
 * link A lines
-xpna bna pg vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ 10 uA
+xpna mpna pg vdd vdd sg13_lv_pmos w=5u l=0.26u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u $ 5 units: 10 uA
+xpnak bna vcp mpna vdd sg13_lv_pmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
 xdna bna bna vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 33 uA/um, the link nmos density
-xcna bna vss cap_cmim w=10u l=10u $ 150 fF
-xpfa fba pg vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=2 as=0.884p ad=0.494p ps=6.56u pd=3.36u $ 24 uA
-xdfa fba fba vss vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u $ 126 uA/um: footers at about 11x the rest current; tighter ones starve slow_cold
+xcna bna vss cap_cmim w=8.5u l=8.5u $ 108 fF, 1.6 ns at slow_hot
+xpfa mpfa pg vdd vdd sg13_lv_pmos w=12u l=0.26u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u $ 12 units: 24 uA
+xpfak fba vcp mpfa vdd sg13_lv_pmos w=12u l=0.5u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u $ fba sits at 0.9 V at slow_cold: 0.18 V left for this pair
+xdfa fba fba vss vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u $ 126 uA/um: footers at about 11x the rest current
 xcfa fba vss cap_cmim w=10u l=10u $ 150 fF against footer kick-back
-xnpa pba n1 vss vss sg13_lv_nmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u $ 24 uA
+xnpa mpa n1 vss vss sg13_lv_nmos w=12u l=0.26u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u $ 12 units: 24 uA
+xkpa pba vcn mpa vss sg13_lv_nmos w=12u l=0.5u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u $ pba sits at 0.2 V at slow_cold
 xdpa pba pba vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 48 uA/um: headers at 1.2x the footers
 xcpa pba vdd cap_cmim w=10u l=10u $ 150 fF against header kick-back
 
 * link B lines
-xpnb bnb pg vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ 10 uA
+xpnb mpnb pg vdd vdd sg13_lv_pmos w=5u l=0.26u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u $ 5 units: 10 uA
+xpnbk bnb vcp mpnb vdd sg13_lv_pmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
 xdnb bnb bnb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 33 uA/um
-xcnb bnb vss cap_cmim w=10u l=10u $ 150 fF
-xpfb fbb pg vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=2 as=0.884p ad=0.494p ps=6.56u pd=3.36u $ 24 uA
+xcnb bnb vss cap_cmim w=8.5u l=8.5u $ 108 fF
+xpfb mpfb pg vdd vdd sg13_lv_pmos w=12u l=0.26u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u $ 12 units: 24 uA
+xpfbk fbb vcp mpfb vdd sg13_lv_pmos w=12u l=0.5u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
 xdfb fbb fbb vss vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u $ 126 uA/um, as link A
 xcfb fbb vss cap_cmim w=10u l=10u $ 150 fF
-xnpb pbb n1 vss vss sg13_lv_nmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u $ 24 uA
-xdpb pbb pbb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 48 uA/um: headers at 1.2x the footers
+xnpb mpb n1 vss vss sg13_lv_nmos w=12u l=0.26u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u $ 12 units: 24 uA
+xkpb pbb vcn mpb vss sg13_lv_nmos w=12u l=0.5u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
+xdpb pbb pbb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 48 uA/um
 xcpb pbb vdd cap_cmim w=10u l=10u $ 150 fF
 
 * damping lines
-xpnd bnd pg vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ 10 uA: damping at 0.13 to 0.16 of the link's gm at rest
+xpnd mpnd pg vdd vdd sg13_lv_pmos w=5u l=0.26u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u $ 5 units: 10 uA
+xpndk bnd vcp mpnd vdd sg13_lv_pmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
 xdnd bnd bnd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 33 uA/um
-xcnd bnd vss cap_cmim w=10u l=10u $ 150 fF
-xnpd bpd n1 vss vss sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u $ 10 uA, damping pmos line
+xcnd bnd vss cap_cmim w=8.5u l=8.5u $ 108 fF
+xnpd mpd n1 vss vss sg13_lv_nmos w=5u l=0.26u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u $ 5 units: 10 uA
+xkpd bpd vcn mpd vss sg13_lv_nmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
 xdpd bpd bpd vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 17 uA/um
-xcpd bpd vdd cap_cmim w=10u l=10u $ 150 fF
+xcpd bpd vdd cap_cmim w=8u l=8u $ 96 fF, 1.6 ns at slow_hot
 
-* buffer currents, one per buffer, sunk by the buffers' diodes; kq_top joins the four outputs and
-* the four buffers on one bias line, so their draws move the four paths alike
-xpb0 ib_buf0 pg vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u $ 98 uA at typical, 56 at slow_cold, 72 at slow_hot, 127 at fast_cold; twice the former 5.5 um, for a low-ohmic buffer bias node
-xpb1 ib_buf1 pg vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u $ 98 uA
-xpb2 ib_buf2 pg vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u $ 98 uA
-xpb3 ib_buf3 pg vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u $ 98 uA
+* buffer currents, joined on ib_buf in kq_top
+xpb0 mpb0 pgb vdd vdd sg13_lv_pmos w=49u l=0.26u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u $ 49 units: 98 uA
+xpb0k ib_buf0 vcp mpb0 vdd sg13_lv_pmos w=49u l=0.5u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u
+xpb1 mpb1 pgb vdd vdd sg13_lv_pmos w=49u l=0.26u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u $ 98 uA
+xpb1k ib_buf1 vcp mpb1 vdd sg13_lv_pmos w=49u l=0.5u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u
+xpb2 mpb2 pgb vdd vdd sg13_lv_pmos w=49u l=0.26u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u $ 98 uA
+xpb2k ib_buf2 vcp mpb2 vdd sg13_lv_pmos w=49u l=0.5u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u
+xpb3 mpb3 pgb vdd vdd sg13_lv_pmos w=49u l=0.26u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u $ 98 uA
+xpb3k ib_buf3 vcp mpb3 vdd sg13_lv_pmos w=49u l=0.5u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u
 .ends kq_bias
