@@ -1,28 +1,31 @@
-Output buffer delay at one amplitude
-* amp_vpp is the amplitude at the link node, in front of the buffer
+Output buffer delay at one node amplitude
+* The link node model of buffer_sine.sp at one node amplitude amp_vpp. The control block finds
+* the source amplitude that gives it with the buffer attached. ibias stands in for the kq_bias
+* line at its typical value; the buffer's own diode draws therefore move this path, which the
+* shared line of kq_top moves on all four paths alike.
 .param amp_vpp=0.5
+.param vsrc_vpp=0.85
+.param ib=50u
 .param period={1e-9/freq_ghz}
 .csparam freq = {freq_ghz*1e9}
-.csparam tstart = {100*period}
-.csparam tstop = {110*period}
+.csparam aim = {amp_vpp}
+.csparam tcal = {24*period}
+.csparam tcal0 = {16*period}
+.csparam tstart = {56*period}
+.csparam tstop = {64*period}
+.csparam tstep = {period/400}
 
 * drive the link node
-* The node is a 1.5 kOhm source with 40 fF of link capacitor and drains, and the source is
-* raised by that divider, so that the node carries about amp_vpp with the buffer on it.
-.param rnode=1.5k cnode=40f cin_est=20f
-.param wrc={6.2832*freq_ghz*1e9*rnode*(cnode+cin_est)}
-vsource source 0 dc {vdd/2} sin({vdd/2} {sqrt(1+wrc*wrc)*amp_vpp/2} {freq_ghz*1e9} 0 0 0)
-rsource source node {rnode}
-cnode node 0 {cnode}
-vsense node in 0
+vsource source 0 dc 0 sin(0 {vsrc_vpp/2} {freq_ghz*1e9} 0 0 0)
+vmid mid 0 {vdd/2}
+clink source node 100f
+cnode node 0 50f
+rnode node mid 20k
 
 * bias and supply
-* ibias stands in for the kq_bias mirror output, which gives 51.5, 29.7, 37.8 and 67 uA
-* at typ, slow_cold, slow_hot and fast_cold; pass the corner's value with --at ib=...
-.param ib=51.5u
 ibias vdd_buf ibias {ib}
 vbuf vdd_buf 0 {vdd}
-xbuf in out ibias vdd_buf 0 kq_buffer
+xbuf node out ibias vdd_buf 0 kq_buffer
 
 * load with switch gate and wire
 xswitch 0 out 0 0 sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=6.08p ps=48.84u pd=43.04u
@@ -30,24 +33,41 @@ cwire out 0 20f
 
 .options method=gear reltol=1e-4
 .control
-save v(in) v(out)
-tran 0.25p $&tstop $&tstart 0.5p
-
-* take fundamentals over whole cycles
-linearize v(in) v(out)
 let w = 2*pi*freq
-let cosine = cos(w*time)
-let sine = sin(w*time)
-let out_ph = mean(v(out)*cosine) - j(mean(v(out)*sine))
-let in_ph = mean(v(in)*cosine) - j(mean(v(in)*sine))
 
-* time the delay modulo one period
-let lag = ph(in_ph) - ph(out_ph)
-let lag = lag - 2*pi*floor(lag/(2*pi))
+* find the source amplitude that gives the aimed node amplitude
+save v(source) v(node)
+tran $&tstep $&tcal 0 $&tstep
+linearize v(source) v(node)
+let win = time ge (tcal0 - tstep/2)
+let share = mean(win)
+let node_cal = 2*mag(mean(v(node)*cos(w*time)*win) - j(mean(v(node)*sin(w*time)*win)))/share
+let src_cal = 2*mag(mean(v(source)*cos(w*time)*win) - j(mean(v(source)*sin(w*time)*win)))/share
+let vsrc_new = src_cal*aim/node_cal
+echo "source amplitude $&vsrc_new V for $&aim Vpp on the node"
+alterparam vsrc_vpp = $&vsrc_new
+reset
+
+* run with the corrected source
+save v(node) v(out)
+tran $&tstep $&tstop 0 $&tstep
+linearize v(node) v(out)
+let win = time ge (tstart - tstep/2)
+let share = mean(win)
+let cosine = cos(w*time)*win
+let sine = sin(w*time)*win
+let fnode = mean(v(node)*cosine) - j(mean(v(node)*sine))
+let fout = mean(v(out)*cosine) - j(mean(v(out)*sine))
+
+* time the delay modulo one period, within half a period of zero
+let lag = ph(fnode) - ph(fout)
+let lag = lag - 2*pi*floor(lag/(2*pi) + 0.5)
 let delay_ps = lag/w*1e12
-let in_vpp = 4*mag(in_ph)
-let swing_vpp = vecmax(v(out)) - vecmin(v(out))
-let duty_pct = mean(v(out) gt (vecmax(v(out)) + vecmin(v(out)))/2)*100
+let in_vpp = 4*mag(fnode)/share
+let high = vecmax(v(out)*win + vecmin(v(out))*(1 - win))
+let low = vecmin(v(out)*win + vecmax(v(out))*(1 - win))
+let swing_vpp = high - low
+let duty_pct = mean((v(out) gt (high + low)/2)*win)/share*100
 echo "in_vpp = $&in_vpp"
 echo "delay_ps = $&delay_ps"
 echo "swing_vpp = $&swing_vpp"

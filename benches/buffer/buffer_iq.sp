@@ -1,53 +1,60 @@
-Four output buffers on kq_bias, I/Q error from mismatch
-* Four link nodes in quadrature, each a 1.5 kOhm source with 40 fF, drive the four buffers,
-* biased as in kq_top, each from its own kq_bias output unless shared=1. amp_vpp is the
-* aimed node amplitude; the source of buffer_delay.sp gives about 0.30 Vpp on the node for
-* 0.35 (link B carries about 0.37 Vpp at typ and 5.4 GHz). buffer_iq_deg is the I/Q error
-* that the buffers add: the signed error of (I+ - I-) against (Q+ - Q-) at the outputs, less
-* the same at the nodes.
-.param amp_vpp=0.35
-.param shared=0
+Four output buffers on one bias line, I/Q error
+* Each link B node is driven from a sine through 100 fF, with 50 fF to ground (the link
+* inverter's drain and wire) and 20 kOhm to half supply. The four sines lag by 90 degrees and
+* the buffers are wired to the nodes as in kq_top. amp_vpp is the aimed node amplitude; the
+* control block finds the source amplitude that gives it with the buffers attached.
+* bias=1 feeds the line from kq_bias: two of its buffer mirrors (2 x 98 uA at typical) go to
+* the line and two to a dummy diode, which gives the 4 x 49 uA that the buffers ask for.
+* bias=0 is a design experiment: an ideal 4 x ib into the line at every corner.
+.param amp_vpp=0.5
+.param bias=1
+.param ib=50u
+.param vsrc_vpp=0.85
 .param period={1e-9/freq_ghz}
 .csparam freq = {freq_ghz*1e9}
 .csparam vsupply = {vdd}
-.csparam bias_shared = {shared}
-.csparam tstart = {100*period}
-.csparam tstop = {108*period}
+.csparam aim = {amp_vpp}
+.csparam bias_from_kq = {bias}
+.csparam tcal = {24*period}
+.csparam tcal0 = {16*period}
+.csparam tstart = {56*period}
+.csparam tstop = {64*period}
+.csparam tstep = {period/400}
 
 * drive the four link nodes, each lagging the one before by 90 degrees
-.param rnode=1.5k cnode=40f cin_est=20f
-.param wrc={6.2832*freq_ghz*1e9*rnode*(cnode+cin_est)}
-.param vpk={sqrt(1+wrc*wrc)*amp_vpp/2}
-vs0 src0 0 dc {vdd/2} sin({vdd/2} {vpk} {freq_ghz*1e9} 0 0 0)
-vs1 src1 0 dc {vdd/2} sin({vdd/2} {vpk} {freq_ghz*1e9} 0 0 -90)
-vs2 src2 0 dc {vdd/2} sin({vdd/2} {vpk} {freq_ghz*1e9} 0 0 -180)
-vs3 src3 0 dc {vdd/2} sin({vdd/2} {vpk} {freq_ghz*1e9} 0 0 -270)
-rs0 src0 b0 {rnode}
-rs1 src1 b1 {rnode}
-rs2 src2 b2 {rnode}
-rs3 src3 b3 {rnode}
-cb0 b0 0 {cnode}
-cb1 b1 0 {cnode}
-cb2 b2 0 {cnode}
-cb3 b3 0 {cnode}
+vs0 src0 0 dc 0 sin(0 {vsrc_vpp/2} {freq_ghz*1e9} 0 0 0)
+vs1 src1 0 dc 0 sin(0 {vsrc_vpp/2} {freq_ghz*1e9} 0 0 -90)
+vs2 src2 0 dc 0 sin(0 {vsrc_vpp/2} {freq_ghz*1e9} 0 0 -180)
+vs3 src3 0 dc 0 sin(0 {vsrc_vpp/2} {freq_ghz*1e9} 0 0 -270)
+vmid mid 0 {vdd/2}
+cl0 src0 b0 100f
+cl1 src1 b1 100f
+cl2 src2 b2 100f
+cl3 src3 b3 100f
+cn0 b0 0 50f
+cn1 b1 0 50f
+cn2 b2 0 50f
+cn3 b3 0 50f
+rn0 b0 mid 20k
+rn1 b1 mid 20k
+rn2 b2 mid 20k
+rn3 b3 mid 20k
 
-* bias and buffers, wired as in kq_top
-* The other lines of kq_bias reach only gates in kq_top, so they are left open here.
+* bias line, shared as in kq_top
 vvdd vdd 0 {vdd}
 vbuf vdd_buf 0 {vdd}
-xbias bin bna fba pba bnb fbb pbb bnd bpd ib_buf0 ib_buf1 ib_buf2 ib_buf3 vdd 0 kq_bias
-xbi_p b2 out_i_p ib_buf0 vdd_buf 0 kq_buffer
-xbq_p b3 out_q_p ib_buf1 vdd_buf 0 kq_buffer
-xbi_n b0 out_i_n ib_buf2 vdd_buf 0 kq_buffer
-xbq_n b1 out_q_n ib_buf3 vdd_buf 0 kq_buffer
-
-* join the four bias lines with short straps (shared=1), the shared-bias variant of kq_top
-.if (shared == 1)
-xsb0 ib_buf0 ib_buf 0 rsil w=1u l=1u
-xsb1 ib_buf1 ib_buf 0 rsil w=1u l=1u
-xsb2 ib_buf2 ib_buf 0 rsil w=1u l=1u
-xsb3 ib_buf3 ib_buf 0 rsil w=1u l=1u
+.if (bias == 1)
+xbias bin bna fba pba bnb fbb pbb bnd bpd ib_buf ib_buf ib_dump ib_dump vdd 0 kq_bias
+xdump ib_dump ib_dump 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+.else
+ibias vdd ib_buf {4*ib}
 .endif
+
+* four buffers, wired as in kq_top
+xbi_p b2 out_i_p ib_buf vdd_buf 0 kq_buffer
+xbq_p b3 out_q_p ib_buf vdd_buf 0 kq_buffer
+xbi_n b0 out_i_n ib_buf vdd_buf 0 kq_buffer
+xbq_n b1 out_q_n ib_buf vdd_buf 0 kq_buffer
 
 * switch gates and wire
 xli_p 0 out_i_p 0 0 sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=6.08p ps=48.84u pd=43.04u
@@ -61,33 +68,94 @@ cwq_n out_q_n 0 20f
 
 .options method=gear reltol=1e-4
 .control
-save v(b0) v(b1) v(b2) v(b3) v(out_i_p) v(out_q_p) v(out_i_n) v(out_q_n) i(vbuf)
-tran 0.25p $&tstop $&tstart 0.5p
+let failures = 0
+let w = 2*pi*freq
+
+* find the source amplitude that gives the aimed node amplitude
+save v(src0) v(b0) v(b1) v(b2) v(b3)
+tran $&tstep $&tcal 0 $&tstep
+linearize v(src0) v(b0) v(b1) v(b2) v(b3)
+let win = time ge (tcal0 - tstep/2)
+let share = mean(win)
+let cosine = cos(w*time)*win
+let sine = sin(w*time)*win
+let node_sum = 0
+foreach node b0 b1 b2 b3
+  let node_sum = node_sum + 2*mag(mean(v($node)*cosine) - j(mean(v($node)*sine)))/share
+end
+let node_cal = node_sum/4
+let src_cal = 2*mag(mean(v(src0)*cosine) - j(mean(v(src0)*sine)))/share
+let vsrc_new = src_cal*aim/node_cal
+echo "source amplitude $&vsrc_new V for $&aim Vpp on the nodes"
+alterparam vsrc_vpp = $&vsrc_new
+reset
+
+* run with the corrected source
+save v(b0) v(b1) v(b2) v(b3) v(out_i_p) v(out_q_p) v(out_i_n) v(out_q_n) i(vbuf) v(ib_buf)
+tran $&tstep $&tstop 0 $&tstep
 meas tran ibuf avg i(vbuf) from=$&tstart to=$&tstop
+meas tran line_v avg v(ib_buf) from=$&tstart to=$&tstop
 let power_buf_mw = -ibuf*vsupply*1e3
+echo "bias line at $&line_v V"
 echo "power_buf_mw = $&power_buf_mw"
 
 * take fundamentals over whole cycles
 linearize v(b0) v(b1) v(b2) v(b3) v(out_i_p) v(out_q_p) v(out_i_n) v(out_q_n)
-let w = 2*pi*freq
-let cosine = cos(w*time)
-let sine = sin(w*time)
-let fi = mean((v(out_i_p) - v(out_i_n))*cosine) - j(mean((v(out_i_p) - v(out_i_n))*sine))
-let fq = mean((v(out_q_p) - v(out_q_n))*cosine) - j(mean((v(out_q_p) - v(out_q_n))*sine))
-let ni = mean((v(b0) - v(b2))*cosine) - j(mean((v(b0) - v(b2))*sine))
-let nq = mean((v(b1) - v(b3))*cosine) - j(mean((v(b1) - v(b3))*sine))
+let win = time ge (tstart - tstep/2)
+let share = mean(win)
+let cosine = cos(w*time)*win
+let sine = sin(w*time)*win
+let fb0 = mean(v(b0)*cosine) - j(mean(v(b0)*sine))
+let fb1 = mean(v(b1)*cosine) - j(mean(v(b1)*sine))
+let fb2 = mean(v(b2)*cosine) - j(mean(v(b2)*sine))
+let fb3 = mean(v(b3)*cosine) - j(mean(v(b3)*sine))
+let fip = mean(v(out_i_p)*cosine) - j(mean(v(out_i_p)*sine))
+let fqp = mean(v(out_q_p)*cosine) - j(mean(v(out_q_p)*sine))
+let fin = mean(v(out_i_n)*cosine) - j(mean(v(out_i_n)*sine))
+let fqn = mean(v(out_q_n)*cosine) - j(mean(v(out_q_n)*sine))
+let node_vpp = 4*(mag(fb0) + mag(fb1) + mag(fb2) + mag(fb3))/4/share
+
+* time each path's delay modulo one period, within half a period of zero
+let lag_ip = ph(fb2) - ph(fip)
+let lag_qp = ph(fb3) - ph(fqp)
+let lag_in = ph(fb0) - ph(fin)
+let lag_qn = ph(fb1) - ph(fqn)
+let lag_ip = lag_ip - 2*pi*floor(lag_ip/(2*pi) + 0.5)
+let lag_qp = lag_ip + ((lag_qp - lag_ip) - 2*pi*floor((lag_qp - lag_ip)/(2*pi) + 0.5))
+let lag_in = lag_ip + ((lag_in - lag_ip) - 2*pi*floor((lag_in - lag_ip)/(2*pi) + 0.5))
+let lag_qn = lag_ip + ((lag_qn - lag_ip) - 2*pi*floor((lag_qn - lag_ip)/(2*pi) + 0.5))
+let delay_ps = lag_ip/w*1e12
+let lag_mean = (lag_ip + lag_qp + lag_in + lag_qn)/4
+let path_rel_ps = (lag_ip - lag_mean)/w*1e12
 
 * signed I/Q errors, wrapped to +-180 degrees
+let fi = fip - fin
+let fq = fqp - fqn
+let ni = fb2 - fb0
+let nq = fb3 - fb1
 let out_iq = ph(fi) - ph(fq) - pi/2
 let out_iq = (out_iq - 2*pi*floor((out_iq + pi)/(2*pi)))*180/pi
 let node_iq = ph(ni) - ph(nq) - pi/2
 let node_iq = (node_iq - 2*pi*floor((node_iq + pi)/(2*pi)))*180/pi
 let buffer_iq_deg = out_iq - node_iq
-let swing_vpp = vecmax(v(out_i_p)) - vecmin(v(out_i_p))
-echo "bias_shared = $&bias_shared"
+
+* find the smallest output swing
+let swing_vpp = 10
+foreach node out_i_p out_q_p out_i_n out_q_n
+  let high = vecmax(v($node)*win + vecmin(v($node))*(1 - win))
+  let low = vecmin(v($node)*win + vecmax(v($node))*(1 - win))
+  if high - low < swing_vpp
+    let swing_vpp = high - low
+  end
+end
+
+echo "bias_from_kq_bias = $&bias_from_kq"
+echo "node_vpp = $&node_vpp"
 echo "node_iq_deg = $&node_iq"
 echo "out_iq_deg = $&out_iq"
 echo "buffer_iq_deg = $&buffer_iq_deg"
+echo "delay_ps = $&delay_ps"
+echo "path_rel_ps = $&path_rel_ps"
 echo "swing_vpp = $&swing_vpp"
 .endc
 .end

@@ -1,28 +1,33 @@
-Output buffer driven by a sine at the link node
-.param amp_vpp=0.5
+Output buffer driven from a model of link B's node
+* The node is driven from a sine through 100 fF (link B's link capacitor), with 50 fF to ground
+* (the link inverter's drain and wire) and 20 kOhm to half supply. For each node amplitude the
+* control block finds the source amplitude that gives it with the buffer attached, then runs
+* 150 LO periods. ibias stands in for the buffers' kq_bias line at its typical value.
+.param vsrc_vpp=0.85
+.param ib=50u
+.param rnode=20k
 .param period={1e-9/freq_ghz}
 .csparam freq = {freq_ghz*1e9}
 .csparam vsup = {vdd}
-.csparam t1 = {80*period}
-.csparam t2 = {90*period}
-.csparam t3 = {100*period}
-.csparam tstop = {110*period}
+.csparam tcal = {24*period}
+.csparam tcal0 = {16*period}
+.csparam tearly = {46*period}
+.csparam tmid0 = {96*period}
+.csparam tlate0 = {146*period}
+.csparam tlast = {142*period}
+.csparam tstop = {150*period}
 .csparam tstep = {period/400}
+.csparam per = {period}
 
 * drive the link node
-* The node is a 1.5 kOhm source with 40 fF of link capacitor and drains. The source is raised by
-* that divider, so that the node itself carries about amp_vpp with the buffer on it.
-.param rnode=1.5k cnode=40f cin_est=20f
-.param wrc={6.2832*freq_ghz*1e9*rnode*(cnode+cin_est)}
-vsource source 0 dc {vdd/2} sin({vdd/2} {sqrt(1+wrc*wrc)*amp_vpp/2} {freq_ghz*1e9} 0 0 0)
-rsource source node {rnode}
-cnode node 0 {cnode}
+vsource source 0 dc 0 sin(0 {vsrc_vpp/2} {freq_ghz*1e9} 0 0 0)
+vmid mid 0 {vdd/2}
+clink source node 100f
+cnode node 0 50f
+rnode node mid {rnode}
 vsense node in 0
 
 * bias and supply
-* ibias stands in for the kq_bias mirror output, which gives 51.5, 29.7, 37.8 and 67 uA
-* at typ, slow_cold, slow_hot and fast_cold; pass the corner's value with --at ib=...
-.param ib=51.5u
 ibias vdd_buf ibias {ib}
 vbuf vdd_buf 0 {vdd}
 xbuf in out ibias vdd_buf 0 kq_buffer
@@ -36,15 +41,15 @@ cwire out 0 20f
 let failures = 0
 let goal = 0.85
 let amplitudes = vector(7)
-let amplitudes[0] = 0.3
-let amplitudes[1] = 0.4
-let amplitudes[2] = 0.5
-let amplitudes[3] = 0.65
+let amplitudes[0] = 0.4
+let amplitudes[1] = 0.5
+let amplitudes[2] = 0.6
+let amplitudes[3] = 0.7
 let amplitudes[4] = 0.8
-let amplitudes[5] = 0.95
-let amplitudes[6] = 1.1
+let amplitudes[5] = 0.9
+let amplitudes[6] = 1.0
 let count = length(amplitudes)
-let first = 2
+let first = 1
 let in_vpp = vector(count)
 let swing = vector(count)
 let delay = vector(count)
@@ -53,82 +58,48 @@ let edge = vector(count)
 let duty = vector(count)
 let cin = vector(count)
 let settle = vector(count)
+let ratio = vector(count)
+let w = 2*pi*freq
+let source_vpp = 0.85
+let aim = 0
+let high = 0
+let low = 0
+let rise_ps = 0
+let fall_ps = 0
 let index = 0
 while index < count
-  let amp = amplitudes[index]
-  alterparam amp_vpp = $&amp
+  let aim = amplitudes[index]
+
+  * find the source amplitude that gives the aimed node amplitude
+  alterparam vsrc_vpp = $&source_vpp
   reset
-  save v(in) v(out) i(vbuf) i(vsense)
-  tran $&tstep $&tstop $&t1 $&tstep
+  save v(in)
+  tran $&tstep $&tcal 0 $&tstep
+  linearize v(in)
+  let win = time ge (tcal0 - tstep/2)
+  let share = mean(win)
+  let node_cal = 4*mag(mean(v(in)*cos(w*time)*win) - j(mean(v(in)*sin(w*time)*win)))/share
+  let source_vpp = source_vpp*aim/node_cal
+  alterparam vsrc_vpp = $&source_vpp
+  reset
 
-  * take fundamentals over whole cycles in three windows
-  linearize v(in) v(out) i(vbuf) i(vsense)
-  let w = 2*pi*freq
-  let cosine = cos(w*time)
-  let sine = sin(w*time)
-  let edge1 = t2 - tstep/2
-  let edge2 = t3 - tstep/2
-  let win1 = time lt edge1
-  let win2 = (time ge edge1)*(time lt edge2)
-  let edge3 = tstop - tstep/2
-  let win3 = (time ge edge2)*(time lt edge3)
-  let in1 = mean(v(in)*cosine*win1) - j(mean(v(in)*sine*win1))
-  let out1 = mean(v(out)*cosine*win1) - j(mean(v(out)*sine*win1))
-  let in2 = mean(v(in)*cosine*win2) - j(mean(v(in)*sine*win2))
-  let out2 = mean(v(out)*cosine*win2) - j(mean(v(out)*sine*win2))
-  let in3 = mean(v(in)*cosine*win3) - j(mean(v(in)*sine*win3))
-  let out3 = mean(v(out)*cosine*win3) - j(mean(v(out)*sine*win3))
-  let cur3 = mean(i(vsense)*cosine*win3) - j(mean(i(vsense)*sine*win3))
-  let share = mean(win3)
+  save v(in) v(out) i(vbuf) i(vsense) v(xbuf.s1) v(xbuf.s2) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.g3)
+  tran $&tstep $&tstop 0 $&tstep
 
-  * time the delay modulo one period
-  let lag1 = ph(in1) - ph(out1)
-  let lag2 = ph(in2) - ph(out2)
-  let lag3 = ph(in3) - ph(out3)
-  let lag3 = lag3 - 2*pi*floor(lag3/(2*pi))
-  let lag2 = lag3 + ((lag2 - lag3) - 2*pi*floor((lag2 - lag3)/(2*pi) + 0.5))
-  let lag1 = lag3 + ((lag1 - lag3) - 2*pi*floor((lag1 - lag3)/(2*pi) + 0.5))
-  let delay[index] = lag3/w*1e12
-
-  * estimate what the bias loops still have to move
-  let step_late = (lag3 - lag2)*180/pi
-  let step_early = (lag2 - lag1)*180/pi
-  * Steps below the resolution of the windows count as settled.
-  let resolution = 0.005
-  let remaining = abs(step_late)
-  if abs(step_late) > resolution
-    if abs(step_early) > abs(step_late)
-      let ratio = step_late/step_early
-      let remaining = abs(step_late*ratio/(1 - ratio))
-    else
-      echo "delay does not settle at amp $&amp (steps $&step_early, $&step_late deg)"
-      let failures = failures + 1
-    end
-  end
-  let settle[index] = remaining
-
-  * find node amplitude and input capacitance
-  let in_vpp[index] = 4*mag(in3)/share
-  let cin[index] = im(cur3/in3)/w*1e15
-
-  * measure swing, duty and power in the last window
-  let high = vecmax(v(out)*win3 + vecmin(v(out))*(1 - win3))
-  let low = vecmin(v(out)*win3 + vecmax(v(out))*(1 - win3))
+  * measure swing, duty, power and edges over the last 8 periods
+  let win = time ge (tlast - tstep/2)
+  let high = vecmax(v(out)*win + vecmin(v(out))*(1 - win))
+  let low = vecmin(v(out)*win + vecmax(v(out))*(1 - win))
   let swing[index] = high - low
-  let middle = (high + low)/2
-  let duty[index] = mean((v(out) gt middle)*win3)/share*100
-  let power[index] = -mean(i(vbuf)*win3)/share*vsup*1e3
-
-  * time the edges from 10 to 90 percent
   let level10 = low + 0.1*(high - low)
   let level90 = low + 0.9*(high - low)
   let start10 = -1
   let end90 = -1
   let start90 = -1
   let end10 = -1
-  meas tran start10 when v(out)=$&level10 rise=1 from=$&t3
+  meas tran start10 when v(out)=$&level10 rise=1 from=$&tlast
   meas tran end90 when v(out)=$&level90 rise=1 td=$&start10
-  meas tran start90 when v(out)=$&level90 fall=1 from=$&t3
+  meas tran start90 when v(out)=$&level90 fall=1 from=$&tlast
   meas tran end10 when v(out)=$&level10 fall=1 td=$&start90
   let rise_ps = -1
   let fall_ps = -1
@@ -153,25 +124,81 @@ while index < count
     let edge[index] = -1
   end
 
+  * take fundamentals over whole cycles in three windows
+  linearize v(in) v(out) i(vbuf) i(vsense) v(xbuf.s1) v(xbuf.s2) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.g3)
+  let cosine = cos(w*time)
+  let sine = sin(w*time)
+  let win1 = (time ge (tearly - tstep/2))*(time lt (tearly + 4*per - tstep/2))
+  let win2 = (time ge (tmid0 - tstep/2))*(time lt (tmid0 + 4*per - tstep/2))
+  let win3 = (time ge (tlate0 - tstep/2))*(time lt (tstop - tstep/2))
+  let win4 = time ge (tlast - tstep/2)
+  let share = mean(win4)
+  let in1 = mean(v(in)*cosine*win1) - j(mean(v(in)*sine*win1))
+  let out1 = mean(v(out)*cosine*win1) - j(mean(v(out)*sine*win1))
+  let in2 = mean(v(in)*cosine*win2) - j(mean(v(in)*sine*win2))
+  let out2 = mean(v(out)*cosine*win2) - j(mean(v(out)*sine*win2))
+  let in3 = mean(v(in)*cosine*win3) - j(mean(v(in)*sine*win3))
+  let out3 = mean(v(out)*cosine*win3) - j(mean(v(out)*sine*win3))
+  let in4 = mean(v(in)*cosine*win4) - j(mean(v(in)*sine*win4))
+  let cur4 = mean(i(vsense)*cosine*win4) - j(mean(i(vsense)*sine*win4))
+  let duty[index] = mean((v(out) gt (high + low)/2)*win4)/share*100
+  let power[index] = -mean(i(vbuf)*win4)/share*vsup*1e3
+  let in_vpp[index] = 4*mag(in4)/share
+  let cin[index] = im(cur4/in4)/w*1e15
+
+  * compare each coupling capacitor's drop with its gate
+  let fs1 = mean(v(xbuf.s1)*cosine*win4) - j(mean(v(xbuf.s1)*sine*win4))
+  let fs2 = mean(v(xbuf.s2)*cosine*win4) - j(mean(v(xbuf.s2)*sine*win4))
+  let fgn1 = mean(v(xbuf.gn1)*cosine*win4) - j(mean(v(xbuf.gn1)*sine*win4))
+  let fgp1 = mean(v(xbuf.gp1)*cosine*win4) - j(mean(v(xbuf.gp1)*sine*win4))
+  let fgn2 = mean(v(xbuf.gn2)*cosine*win4) - j(mean(v(xbuf.gn2)*sine*win4))
+  let fgp2 = mean(v(xbuf.gp2)*cosine*win4) - j(mean(v(xbuf.gp2)*sine*win4))
+  let fg3 = mean(v(xbuf.g3)*cosine*win4) - j(mean(v(xbuf.g3)*sine*win4))
+  let ratio_n1 = mag(fgn1)/mag(in4 - fgn1)
+  let ratio_p1 = mag(fgp1)/mag(in4 - fgp1)
+  let ratio_n2 = mag(fgn2)/mag(fs1 - fgn2)
+  let ratio_p2 = mag(fgp2)/mag(fs1 - fgp2)
+  let ratio_3 = mag(fg3)/mag(fs2 - fg3)
+  let ratio[index] = min(min(min(ratio_n1, ratio_p1), min(ratio_n2, ratio_p2)), ratio_3)
+  let s1_vpp = 4*mag(fs1)/share
+  let s2_vpp = 4*mag(fs2)/share
+  let g3_vpp = 4*mag(fg3)/share
+  echo "stages aim $&aim s1_vpp $&s1_vpp s2_vpp $&s2_vpp g3_vpp $&g3_vpp coupling $&ratio_n1 $&ratio_p1 $&ratio_n2 $&ratio_p2 $&ratio_3"
+
+  * time the delay modulo one period
+  let lag1 = ph(in1) - ph(out1)
+  let lag2 = ph(in2) - ph(out2)
+  let lag3 = ph(in3) - ph(out3)
+  let lag3 = lag3 - 2*pi*floor(lag3/(2*pi))
+  let lag2 = lag3 + ((lag2 - lag3) - 2*pi*floor((lag2 - lag3)/(2*pi) + 0.5))
+  let lag1 = lag3 + ((lag1 - lag3) - 2*pi*floor((lag1 - lag3)/(2*pi) + 0.5))
+  let delay[index] = lag3/w*1e12
+
+  * compare the phase at 50 periods with the final one
+  let settle[index] = abs(lag1 - lag3)*180/pi
+  let drift = abs(lag2 - lag3)*180/pi
+  if drift > 0.003
+    echo "error: phase still moves by $&drift deg from 100 to 150 periods at $&aim Vpp"
+    let failures = failures + 1
+  end
+
   let node_vpp = in_vpp[index]
   let out_vpp = swing[index]
   let delay_ps = delay[index]
-  let edge_ps = edge[index]
   let duty_pct = duty[index]
   let power_mw = power[index]
   let cin_ff = cin[index]
-  echo "point amp_vpp $&amp node_vpp $&node_vpp swing_vpp $&out_vpp delay_ps $&delay_ps rise_ps $&rise_ps fall_ps $&fall_ps duty_pct $&duty_pct power_mw $&power_mw cin_ff $&cin_ff settle_deg $&remaining"
+  let settle_deg = settle[index]
+  echo "point aim $&aim node_vpp $&node_vpp source_vpp $&source_vpp swing_vpp $&out_vpp delay_ps $&delay_ps rise_ps $&rise_ps fall_ps $&fall_ps duty_pct $&duty_pct power_mw $&power_mw cin_ff $&cin_ff settle_deg $&settle_deg drift_deg $&drift"
   let index = index + 1
 end
 
-* keep the worst over the link node's range
+* keep the worst over 0.5 to 1.0 Vpp
 let swing_min = 1e3
 let edge_max = 0
 let edges_ok = 1
 let duty_low = 100
 let duty_high = 0
-let power_max = 0
-let cin_max = 0
 let settle_max = 0
 let index = first
 while index < count
@@ -195,15 +222,11 @@ while index < count
   if duty[index] > duty_high
     let duty_high = duty[index]
   end
-  if power[index] > power_max
-    let power_max = power[index]
-  end
   if settle[index] > settle_max
     let settle_max = settle[index]
   end
   let index = index + 1
 end
-let cin_max = vecmax(cin)
 if edges_ok = 0
   let failures = failures + 1
 end
@@ -223,46 +246,33 @@ while index < count
 end
 let ampm = (delay[first] - delay[count-1])*1e-12*freq*360
 let ampm = ampm - 360*floor(ampm/360 + 0.5)
-
-* find the node amplitude that gives the swing goal
-let index = 1
-let found = 0
-if swing[0] ge goal
-  let found = 1
-  let in_goal = in_vpp[0]
-end
-while index < count
-  if found = 0
-    if swing[index] ge goal
-      let fraction = (goal - swing[index-1])/(swing[index] - swing[index-1])
-      let in_goal = in_vpp[index-1] + fraction*(in_vpp[index] - in_vpp[index-1])
-      let found = 1
-    end
-  end
-  let index = index + 1
-end
+let ampm_mean = ampm/(20*log10(in_vpp[count-1]/in_vpp[first]))
 
 * print the figures
 let node_design = in_vpp[first]
 let swing_design = swing[first]
+let node_low = in_vpp[0]
+let swing_low = swing[0]
 let power_design = power[first]
+let cin_design = cin[first]
+let cin_max = vecmax(cin)
+let ratio_min = vecmin(ratio)
 echo "node_design_vpp = $&node_design"
 echo "swing_design_vpp = $&swing_design"
+echo "node_low_vpp = $&node_low"
+echo "swing_low_vpp = $&swing_low"
 echo "swing_min_vpp = $&swing_min"
-if found = 1
-  echo "node_for_goal_vpp = $&in_goal"
-else
-  echo "no node amplitude up to 1.1 Vpp gives the swing goal"
-end
 if edges_ok = 1
   echo "edge_max_ps = $&edge_max"
 end
 echo "duty_min_pct = $&duty_low"
 echo "duty_max_pct = $&duty_high"
 echo "power_design_mw = $&power_design"
-echo "power_max_mw = $&power_max"
+echo "cin_design_ff = $&cin_design"
 echo "cin_max_ff = $&cin_max"
+echo "coupling_min = $&ratio_min"
 echo "ampm_deg = $&ampm"
+echo "ampm_mean_deg_per_db = $&ampm_mean"
 echo "ampm_slope_deg_per_db = $&slope_max"
 echo "settle_deg = $&settle_max"
 echo "failures = $&failures"

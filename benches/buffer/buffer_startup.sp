@@ -1,19 +1,19 @@
 Output buffer start-up after a supply ramp
-.param ramp=1u
-.param settle=20n
-.param ib=51.5u
+* vdd_buf, the half-supply level of the link node and the bias current ramp together over
+* rise_time, link node at rest. ibias stands in for the kq_bias line at its typical value.
+.param ib=50u
 .param rise_time=1u
-.csparam tmeasure = {ramp+settle}
-.csparam tquiet = {60n}
+.csparam tramp = {1u}
+.csparam tmeasure = {1u + 20n}
+.csparam tquiet = {200n}
 
-* ramp the supply and the bias current, link node at rest
-* ibias stands in for the kq_bias mirror output, which follows the supply and gives 51.5, 29.7,
-* 37.8 and 67 uA at typ, slow_cold, slow_hot and fast_cold; pass the corner's value with --at ib=...
+* ramp the supply, the link node's level and the bias current
 vbuf vdd_buf 0 dc {vdd} pwl(0 0 {rise_time} {vdd})
+vmid mid 0 dc {vdd/2} pwl(0 0 {rise_time} {vdd/2})
 ibias vdd_buf ibias dc {ib} pwl(0 0 {rise_time} {ib})
-vsource source 0 dc {vdd/2} pwl(0 0 {rise_time} {vdd/2})
-rsource source node 1.5k
-cnode node 0 40f
+clink 0 node 100f
+cnode node 0 50f
+rnode node mid 20k
 xbuf node out ibias vdd_buf 0 kq_buffer
 
 * load with switch gate and wire
@@ -23,17 +23,19 @@ cwire out 0 20f
 .options method=gear reltol=1e-4
 .control
 let failures = 0
-let count = 17
+let count = 9
 let nominal = vector(count)
 let settled = vector(count)
+let level = 0
+let rest_ma = 0
 
 * take the DC point from a transient at full supply
 alterparam rise_time = 1p
 reset
-save v(ibias) v(xbuf.ibf) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gna) v(xbuf.gpa) v(xbuf.sa) v(xbuf.gnb) v(xbuf.gpb) v(xbuf.sb) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.s2) v(xbuf.gn3) v(xbuf.gp3) v(out) i(vbuf)
+save v(ibias) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.s2) v(xbuf.g3) v(out) i(vbuf)
 tran 0.1n $&tquiet 0 0.1n
 let k = 0
-foreach node ibias xbuf.ibf xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gna xbuf.gpa xbuf.sa xbuf.gnb xbuf.gpb xbuf.sb xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.gn3 xbuf.gp3 out
+foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.g3 out
   let level = -10
   meas tran level find v($node) at=$&tquiet
   if level < -5
@@ -44,16 +46,15 @@ foreach node ibias xbuf.ibf xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gna xbuf.gpa xbuf.sa 
   let k = k + 1
 end
 let rest_ma = -i(vbuf)[length(time)-1]*1e3
-echo "rest current $&rest_ma mA"
-set dcplot = $curplot
+echo "rest current $&rest_ma mA from vdd_buf, bias current included"
 
 * ramp and wait
 alterparam rise_time = 1u
 reset
-save v(ibias) v(xbuf.ibf) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gna) v(xbuf.gpa) v(xbuf.sa) v(xbuf.gnb) v(xbuf.gpb) v(xbuf.sb) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.s2) v(xbuf.gn3) v(xbuf.gp3) v(out)
+save v(ibias) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.s2) v(xbuf.g3) v(out)
 tran 0.5n $&tmeasure 0 0.5n uic
 let k = 0
-foreach node ibias xbuf.ibf xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gna xbuf.gpa xbuf.sa xbuf.gnb xbuf.gpb xbuf.sb xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.gn3 xbuf.gp3 out
+foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.g3 out
   let level = -10
   meas tran level find v($node) at=$&tmeasure
   if level < -5
@@ -65,10 +66,10 @@ foreach node ibias xbuf.ibf xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gna xbuf.gpa xbuf.sa 
 end
 
 * compare with the DC point
-let error_mv = abs(settled - {$dcplot}.nominal)*1e3
+let error_mv = abs(settled - nominal)*1e3
 let k = 0
-foreach node ibias xbuf.ibf xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gna xbuf.gpa xbuf.sa xbuf.gnb xbuf.gpb xbuf.sb xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.gn3 xbuf.gp3 out
-  let dc_v = {$dcplot}.nominal[k]
+foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.g3 out
+  let dc_v = nominal[k]
   let now_v = settled[k]
   let node_error = error_mv[k]
   echo "node $node dc $&dc_v V, at ramp end + 20 ns $&now_v V, off by $&node_error mV"
