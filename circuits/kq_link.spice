@@ -25,9 +25,8 @@ xi1 in2 out1 bn fb pb f1 f2 f3 f4 f5 f6 f7 h1 h2 h3 h4 h5 h6 h7 vdd vss kq_link_
 xi2 in3 out2 bn fb pb f1 f2 f3 f4 f5 f6 f7 h1 h2 h3 h4 h5 h6 h7 vdd vss kq_link_inverter
 xi3 in0 out3 bn fb pb f1 f2 f3 f4 f5 f6 f7 h1 h2 h3 h4 h5 h6 h7 vdd vss kq_link_inverter
 
-* common-mode damping
-xd02 out0 out2 bnd bpd vdd vss kq_damping
-xd13 out1 out3 bnd bpd vdd vss kq_damping
+* The ports bnd and bpd are left unconnected: the links are stable without damping at every
+* corner and test frequency, and the ports go when kq_bias drops its damping lines.
 
 * band switches of the limit lines
 xsw1 fb pb f1 h1 en1 en_b1 vdd vss kq_band_switch
