@@ -1,5 +1,5 @@
 * kq_bias: reference current flat over the corners
-.subckt kq_bias bin bna fba pba bnb fbb pbb bnd bpd ib_buf0 ib_buf1 ib_buf2 ib_buf3 vdd vss
+.subckt kq_bias bin bna fba pba bnb fbb pbb ib_buf0 ib_buf1 ib_buf2 ib_buf3 vdd vss
 
 * PTAT core, delta-VBE of 8:1 HBTs over r1
 * The HBTs run with self-heating off: at 5 uA their rise is below 0.1 K, and the thermal node stalls the solver at zero current and at -40 C.
@@ -63,19 +63,19 @@ xdn1 nb n1 vss vss sg13_lv_nmos w=6u l=0.26u ng=6 as=1.44p ad=1.14p ps=10.88u pd
 * The buffer mirrors have their own master so that pg carries only the lines' gates.
 xnb0 mbn n1 vss vss sg13_lv_nmos w=10u l=0.26u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u $ 20 uA, ten units
 xkb0 pgb vcn mbn vss sg13_lv_nmos w=10u l=0.5u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
-xpgb mgb pgb vdd vdd sg13_lv_pmos w=10u l=0.26u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u $ ten units, 1:4.9 to each buffer
+xpgb mgb pgb vdd vdd sg13_lv_pmos w=10u l=0.26u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u $ ten units, 1:2.5 to each buffer
 xpgbk pgb vcp mgb vdd sg13_lv_pmos w=10u l=0.5u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 
 * input stage nmos gate line
-xpin mpin pg vdd vdd sg13_lv_pmos w=15u l=0.26u ng=15 as=3p ad=3p ps=22u pd=22u $ 15 units: 30 uA
-xpink bin vcp mpin vdd sg13_lv_pmos w=15u l=0.5u ng=15 as=3p ad=3p ps=22u pd=22u
-xdin bin bin vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirrored 10:1 into each input nmos
+xpin mpin pg vdd vdd sg13_lv_pmos w=22u l=0.26u ng=22 as=4.4p ad=4.4p ps=32.2u pd=32.2u $ 22 units: 44 uA
+xpink bin vcp mpin vdd sg13_lv_pmos w=22u l=0.5u ng=22 as=4.4p ad=4.4p ps=32.2u pd=32.2u
+xdin bin bin vss vss sg13_lv_nmos w=1.47u l=0.13u as=0.5p ad=0.5p ps=3.62u pd=3.62u $ 30 uA/um, mirrored 24:1 into each input nmos
 xcin bin vss cap_cmim w=10u l=10u $ 150 fF, 0.6 ns with the diode
 
 * link A lines
-xpna mpna pg vdd vdd sg13_lv_pmos w=5u l=0.26u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u $ 5 units: 10 uA
-xpnak bna vcp mpna vdd sg13_lv_pmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
-xdna bna bna vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 33 uA/um, the link nmos density
+xpna mpna pg vdd vdd sg13_lv_pmos w=10u l=0.26u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u $ 10 units: 20 uA
+xpnak bna vcp mpna vdd sg13_lv_pmos w=10u l=0.5u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+xdna bna bna vss vss sg13_lv_nmos w=0.48u l=0.13u as=0.163p ad=0.163p ps=1.64u pd=1.64u $ 41.7 uA/um, the link A nmos density
 xcna bna vss cap_cmim w=8.5u l=8.5u $ 108 fF, 1.6 ns at slow_hot
 xpfa mpfa pg vdd vdd sg13_lv_pmos w=12u l=0.26u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u $ 12 units: 24 uA
 xpfak fba vcp mpfa vdd sg13_lv_pmos w=12u l=0.5u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u $ fba sits at 0.9 V at slow_cold: 0.18 V left for this pair
@@ -87,9 +87,9 @@ xdpa pba pba vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 xcpa pba vdd cap_cmim w=10u l=10u $ 150 fF against header kick-back
 
 * link B lines
-xpnb mpnb pg vdd vdd sg13_lv_pmos w=5u l=0.26u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u $ 5 units: 10 uA
-xpnbk bnb vcp mpnb vdd sg13_lv_pmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
-xdnb bnb bnb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 33 uA/um
+xpnb mpnb pg vdd vdd sg13_lv_pmos w=10u l=0.26u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u $ 10 units: 20 uA
+xpnbk bnb vcp mpnb vdd sg13_lv_pmos w=10u l=0.5u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+xdnb bnb bnb vss vss sg13_lv_nmos w=0.44u l=0.13u as=0.150p ad=0.150p ps=1.56u pd=1.56u $ 45.5 uA/um, the link B nmos density
 xcnb bnb vss cap_cmim w=8.5u l=8.5u $ 108 fF
 xpfb mpfb pg vdd vdd sg13_lv_pmos w=12u l=0.26u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u $ 12 units: 24 uA
 xpfbk fbb vcp mpfb vdd sg13_lv_pmos w=12u l=0.5u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
@@ -100,23 +100,13 @@ xkpb pbb vcn mpb vss sg13_lv_nmos w=12u l=0.5u ng=12 as=2.58p ad=2.28p ps=19.16u
 xdpb pbb pbb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 48 uA/um
 xcpb pbb vdd cap_cmim w=10u l=10u $ 150 fF
 
-* damping lines
-xpnd mpnd pg vdd vdd sg13_lv_pmos w=5u l=0.26u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u $ 5 units: 10 uA
-xpndk bnd vcp mpnd vdd sg13_lv_pmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
-xdnd bnd bnd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 33 uA/um
-xcnd bnd vss cap_cmim w=8.5u l=8.5u $ 108 fF
-xnpd mpd n1 vss vss sg13_lv_nmos w=5u l=0.26u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u $ 5 units: 10 uA
-xkpd bpd vcn mpd vss sg13_lv_nmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
-xdpd bpd bpd vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 17 uA/um
-xcpd bpd vdd cap_cmim w=8u l=8u $ 96 fF, 1.6 ns at slow_hot
-
 * buffer currents, joined on ib_buf in kq_top
-xpb0 mpb0 pgb vdd vdd sg13_lv_pmos w=49u l=0.26u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u $ 49 units: 98 uA
-xpb0k ib_buf0 vcp mpb0 vdd sg13_lv_pmos w=49u l=0.5u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u
-xpb1 mpb1 pgb vdd vdd sg13_lv_pmos w=49u l=0.26u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u $ 98 uA
-xpb1k ib_buf1 vcp mpb1 vdd sg13_lv_pmos w=49u l=0.5u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u
-xpb2 mpb2 pgb vdd vdd sg13_lv_pmos w=49u l=0.26u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u $ 98 uA
-xpb2k ib_buf2 vcp mpb2 vdd sg13_lv_pmos w=49u l=0.5u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u
-xpb3 mpb3 pgb vdd vdd sg13_lv_pmos w=49u l=0.26u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u $ 98 uA
-xpb3k ib_buf3 vcp mpb3 vdd sg13_lv_pmos w=49u l=0.5u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u
+xpb0 mpb0 pgb vdd vdd sg13_lv_pmos w=25u l=0.26u ng=25 as=5.0p ad=5.0p ps=36.5u pd=36.5u $ 25 units: 50 uA
+xpb0k ib_buf0 vcp mpb0 vdd sg13_lv_pmos w=25u l=0.5u ng=25 as=5.0p ad=5.0p ps=36.5u pd=36.5u
+xpb1 mpb1 pgb vdd vdd sg13_lv_pmos w=25u l=0.26u ng=25 as=5.0p ad=5.0p ps=36.5u pd=36.5u $ 50 uA
+xpb1k ib_buf1 vcp mpb1 vdd sg13_lv_pmos w=25u l=0.5u ng=25 as=5.0p ad=5.0p ps=36.5u pd=36.5u
+xpb2 mpb2 pgb vdd vdd sg13_lv_pmos w=25u l=0.26u ng=25 as=5.0p ad=5.0p ps=36.5u pd=36.5u $ 50 uA
+xpb2k ib_buf2 vcp mpb2 vdd sg13_lv_pmos w=25u l=0.5u ng=25 as=5.0p ad=5.0p ps=36.5u pd=36.5u
+xpb3 mpb3 pgb vdd vdd sg13_lv_pmos w=25u l=0.26u ng=25 as=5.0p ad=5.0p ps=36.5u pd=36.5u $ 50 uA
+xpb3k ib_buf3 vcp mpb3 vdd sg13_lv_pmos w=25u l=0.5u ng=25 as=5.0p ad=5.0p ps=36.5u pd=36.5u
 .ends kq_bias

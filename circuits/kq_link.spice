@@ -1,5 +1,5 @@
 * kq_link: one InC link of the polyphase filter
-.subckt kq_link in0 in1 in2 in3 out0 out1 out2 out3 en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 bn fb pb bnd bpd vdd vss params: cw=4u
+.subckt kq_link in0 in1 in2 in3 out0 out1 out2 out3 en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 bn fb pb vdd vss params: cw=4u
 * link capacitors, output k from input k
 * Each is four unit cells of half the side, as drawn in the common-centroid array.
 xc0u0 in0 out0 cap_cmim w={cw/2} l={cw/2}
@@ -24,9 +24,6 @@ xi0 in1 out0 bn fb pb f1 f2 f3 f4 f5 f6 f7 h1 h2 h3 h4 h5 h6 h7 vdd vss kq_link_
 xi1 in2 out1 bn fb pb f1 f2 f3 f4 f5 f6 f7 h1 h2 h3 h4 h5 h6 h7 vdd vss kq_link_inverter
 xi2 in3 out2 bn fb pb f1 f2 f3 f4 f5 f6 f7 h1 h2 h3 h4 h5 h6 h7 vdd vss kq_link_inverter
 xi3 in0 out3 bn fb pb f1 f2 f3 f4 f5 f6 f7 h1 h2 h3 h4 h5 h6 h7 vdd vss kq_link_inverter
-
-* The ports bnd and bpd are left unconnected: the links are stable without damping at every
-* corner and test frequency, and the ports go when kq_bias drops its damping lines.
 
 * band switches of the limit lines
 xsw1 fb pb f1 h1 en1 en_b1 vdd vss kq_band_switch

@@ -44,7 +44,7 @@ rn3 b3 mid 20k
 vvdd vdd 0 {vdd}
 vbuf vdd_buf 0 {vdd}
 .if (bias == 1)
-xbias bin bna fba pba bnb fbb pbb bnd bpd ib_buf ib_buf ib_dump ib_dump vdd 0 kq_bias
+xbias bin bna fba pba bnb fbb pbb ib_buf ib_buf ib_dump ib_dump vdd 0 kq_bias
 xdump ib_dump ib_dump 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
 .else
 ibias vdd ib_buf {4*ib}

@@ -17,7 +17,7 @@ vvin vdd_in 0 {vdd}
 vvss vss 0 0
 
 * bias line bin from kq_bias
-xbias bin bna fba pba bnb fbb pbb bnd bpd ib0 ib1 ib2 ib3 vdd vss kq_bias
+xbias bin bna fba pba bnb fbb pbb ib0 ib1 ib2 ib3 vdd vss kq_bias
 rib0 ib0 vss 1k
 rib1 ib1 vss 1k
 rib2 ib2 vss 1k

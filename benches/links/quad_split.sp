@@ -12,11 +12,11 @@ quad_split: whole circuit with one supply per block
 
 * kq_top with split supplies
 .subckt kq_top_split lo_p lo_n band0 band1 band2 out_i_p out_q_p out_i_n out_q_n vdd_bias vdd_in vdd_la vdd_lb vdd_dec vdd_buf vss
-xbias bin bna fba pba bnb fbb pbb bnd bpd ib_buf ib_buf ib_buf ib_buf vdd_bias vss kq_bias
+xbias bin bna fba pba bnb fbb pbb ib_buf ib_buf ib_buf ib_buf vdd_bias vss kq_bias
 xin lo_p lo_n p n bin vdd_in vss kq_input
 xdec band0 band1 band2 en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 vdd_dec vss kq_band_decoder
-xa p p n n a0 a1 a2 a3 en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 bna fba pba bnd bpd vdd_la vss kq_link cw={kq_cw_a}
-xb a0 a1 a2 a3 b0 b1 b2 b3 en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 bnb fbb pbb bnd bpd vdd_lb vss kq_link cw={kq_cw_b}
+xa p p n n a0 a1 a2 a3 en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 bna fba pba vdd_la vss kq_link cw={kq_cw_a}
+xb a0 a1 a2 a3 b0 b1 b2 b3 en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 bnb fbb pbb vdd_lb vss kq_link cw={kq_cw_b}
 xwires p n a0 a1 a2 a3 b0 b1 b2 b3 vss kq_wires
 xbi_p b2 out_i_p ib_buf vdd_buf vss kq_buffer
 xbq_p b3 out_q_p ib_buf vdd_buf vss kq_buffer
