@@ -4,16 +4,15 @@
 # capacitor sides and resistor width and lengths (rbp_l: the link inverter's
 # pmos gate bias), all in um
 array set size {
-    inv_n_w 1.8   inv_n_nf 2
-    inv_p_w 1.8   inv_p_nf 4
-    inv_f_w 2.55  inv_f_nf 4
-    inv_h_w 2.7   inv_h_nf 12
-    ccn_side 5.5  ccp_side 7.5
-    seg_n_w 0.24  seg_p_w 0.48  seg_f_w 0.24  seg_h_w 0.77
+    inv_n_w 3.15  inv_n_nf 2
+    inv_p_w 3.15  inv_p_nf 4
+    inv_f_w 2.965 inv_f_nf 6
+    inv_h_w 3.15  inv_h_nf 18
+    ccn_side 7.6  ccp_side 9.6
+    seg_n_w 0.27  seg_p_w 0.54  seg_f_w 0.27  seg_h_w 0.86
     sw_w 0.5
-    damp_n_w 0.3  damp_p_w 0.6  dcn_side 3.0  dcp_side 4.0
-    rb_w 0.5      rb_l 60       rbp_l 30
-    cw_a 4.8      cw_b 5.8
+    rb_w 0.5      rb_l 30       rbp_l 18.5
+    cw_a 6.8      cw_b 7.6
 }
 
 # row geometry (um)
@@ -446,12 +445,12 @@ proc block {name devices ports resistors caps {spitch 0.6}} {
 
 # link row frame: buses and track counts shared by every cell of a link row
 array set frame {
-    bot {bn bnd bpd}  nbot 19
+    bot {bn}  nbot 19
     midlo {fb f1 f2 f3 f4 f5 f6 f7}
     midhi {pb h1 h2 h3 h4 h5 h6 h7}  nmid 30
     top {}  ntop 16
-    nh 3.2  ph 3.4
-    near {out a b}
+    nh 3.9  ph 3.9
+    near {out}
 }
 
 # link inverter with its band bank, gate coupling and gate bias
@@ -486,28 +485,12 @@ proc link_inverter {name {dummy 0}} {
         [list [list xccp in gp $size(ccp_side)] [list xccn in gn $size(ccn_side)]] 1.2]
 }
 
-# common-mode damping of one opposite-phase pair
-proc damping {name} {
-    global size
-    set n $size(damp_n_w)
-    set p $size(damp_p_w)
-    set devs [list \
-        [list xna n $n 1 a gna vss] [list xnab n $n 1 b gna vss] \
-        [list xnb n $n 1 b gnb vss] [list xnba n $n 1 a gnb vss] \
-        [list xpa p $p 1 a gpa vdd] [list xpab p $p 1 b gpa vdd] \
-        [list xpb p $p 1 b gpb vdd] [list xpba p $p 1 a gpb vdd]]
-    return [block $name $devs {a - vss - b - gna gnb gpa gpb} \
-        {{xrna bnd gna} {xrpa bpd gpa} {xrnb bnd gnb} {xrpb bpd gpb}} \
-        [list [list xcpa a gpa $size(dcp_side)] [list xcna a gna $size(dcn_side)] \
-              [list xcpb b gpb $size(dcp_side)] [list xcnb b gnb $size(dcn_side)]] 1.2]
-}
-
 # the seven band switches of one link
 proc band_bank {name} {
     global size
     set w $size(sw_w)
     set devs {}
-    set ports {fb pb bnd bpd}
+    set ports {fb pb}
     foreach k {1 2 3 4 5 6 7} {
         lappend devs [list xpn$k n $w 1 fb en$k f$k] [list xpd$k n $w 1 f$k en_b$k vss] \
             [list xqn$k n $w 1 pb en$k h$k] [list xpp$k p $w 1 fb en_b$k f$k] \
@@ -655,18 +638,17 @@ proc core {} {
     global size frame boxes
     set inv [link_inverter kq_link_inverter]
     set dum [link_inverter kq_inverter_dummy 1]
-    set damp [damping kq_damping]
     set bank [band_bank kq_band_bank]
     set capa [cap_array kq_caps_a [expr {$size(cw_a) / 2.0}] {{p a0} {p a1} {n a2} {n a3}} 1]
     set capb [cap_array kq_caps_b [expr {$size(cw_b) / 2.0}] {{a0 b0} {a1 b1} {a2 b2} {a3 b3}}]
-    foreach cell {kq_link_inverter kq_inverter_dummy kq_damping kq_band_bank kq_caps_a kq_caps_b} {record $cell}
+    foreach cell {kq_link_inverter kq_inverter_dummy kq_band_bank kq_caps_a kq_caps_b} {record $cell}
     load kq_core
     box values 0 0 0 0
 
-    # row order: band bank, dummy, the four inverters in phase order, dummy, damping
+    # row order: band bank, dummy, the four inverters in phase order, dummy
     set cells [list bank kq_band_bank $bank dummyl kq_inverter_dummy $dum \
         i0 kq_link_inverter $inv i1 kq_link_inverter $inv i2 kq_link_inverter $inv i3 kq_link_inverter $inv \
-        dummyr kq_inverter_dummy $dum d02 kq_damping $damp d13 kq_damping $damp]
+        dummyr kq_inverter_dummy $dum]
     set rowh 0
     set x 0
     set xs {}
@@ -724,12 +706,6 @@ proc core {} {
             lappend risers [list $tag $out [expr {$x + [dict get [dict get $r spine] out]}] [expr {$y0 + $sign * [dict get $r top]}] 4]
             lassign [dict get [dict get $r pins] in] px py
             lappend risers [list $tag $in [expr {$x + $px}] [expr {$y0 + $sign * $py}] 4]
-        }
-        foreach {cname a b} {d02 0 2 d13 1 3} {
-            lassign $tops($link,$cname) x y0 sign r
-            foreach port {a b} k [list $a $b] {
-                lappend risers [list $tag [lindex $outputs($link) $k] [expr {$x + [dict get [dict get $r spine] $port]}] [expr {$y0 + $sign * [dict get $r top]}] 4]
-            }
         }
     }
 
@@ -818,10 +794,10 @@ proc core {} {
     pin vss $vssx [expr {$ystack - 2.0}] metal4
     pin vdd $vddx [expr {$ystack - 2.0}] metal4
 
-    # band lines and damping bias shared by both links, joined across the lines
+    # band lines shared by both links, joined across the lines
     set bs [dict get $bank spine]
     set top [dict get $bank top]
-    foreach net {en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 bnd bpd} {
+    foreach net {en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7} {
         set sx [dict get $bs $net]
         rect metal4 [expr {$sx - 0.12}] [expr {$top - 0.5}] [expr {$sx + 0.12}] [expr {$yb - $top + 0.5}]
         pin $net $sx [expr {($top + $yb - $top) / 2}] metal4
