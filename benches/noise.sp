@@ -14,8 +14,8 @@ noise: added phase-noise floor, an estimate from .noise
 .param f={freq_ghz*1e9}
 .csparam freq_ghz={freq_ghz}
 .csparam fnoise={f+10e6}
-.csparam tstart_n={56/f}
-.csparam tstop_n={64/f}
+.csparam tstart_n={32/f}
+.csparam tstop_n={40/f}
 .csparam tstep_n={1/(64*f)}
 
 vvdd vdd 0 {vdd}
@@ -65,7 +65,7 @@ let rppd_noise_ratio = ($s_rppd_v2/$r_test_ohm)/(s_ideal/30e3)
 echo "rppd_ohm = $r_test_ohm"
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
 
-* carrier amplitude at b0, half its peak-to-peak over periods 56 to 64
+* carrier amplitude at b0, half its peak-to-peak over periods 32 to 40
 tran $&tstep_n $&tstop_n $&tstart_n $&tstep_n
 meas tran b0_pp pp v(xdut.b0) from=$&tstart_n to=$&tstop_n
 let carrier = b0_pp/2

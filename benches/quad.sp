@@ -6,12 +6,14 @@ quad: four-phase output of the whole generator
 * of 8 periods: the figures come from the last window, and the change from window to
 * window shows what is still left to settle.
 .param freq_ghz=5.4
+.param periods=108
 .include $ROOT/data/kq_band_table.spice
 .include $ROOT/benches/kq_band_pins.spice
 .include $ROOT/circuits/kq_top.spice
 .param f={freq_ghz*1e9}
 .csparam freq_ghz={freq_ghz}
 .csparam vsupply={vdd}
+.csparam periods={periods}
 
 vvdd vdd 0 {vdd}
 vvdd_buf vdd_buf 0 {vdd}
@@ -36,9 +38,9 @@ end
 echo "band_code = $&band_code"
 option method=gear
 let period = 1/(freq_ghz*1e9)
-let tsave = 83*period
-let tstart = 100*period
-let tstop = 108*period
+let tsave = (periods - 25)*period
+let tstart = (periods - 8)*period
+let tstop = periods*period
 let tstep = period/104
 tran $&tstep $&tstop $&tsave $&tstep
 meas tran ivdd avg i(vvdd) from=$&tstart to=$&tstop
