@@ -3,7 +3,7 @@ Output buffer delay at one node amplitude
 * the source amplitude that gives it with the buffer attached. ibias stands in for the kq_bias
 * line at its typical value; the buffer's own diode draws therefore move this path, which the
 * shared line of kq_top moves on all four paths alike.
-.param amp_vpp=0.5
+.param amp_vpp=0.45
 .param vsrc_vpp=0.85
 .param ib=50u
 .param period={1e-9/freq_ghz}
@@ -18,9 +18,9 @@ Output buffer delay at one node amplitude
 * drive the link node
 vsource source 0 dc 0 sin(0 {vsrc_vpp/2} {freq_ghz*1e9} 0 0 0)
 vmid mid 0 {vdd/2}
-clink source node 100f
-cnode node 0 50f
-rnode node mid 20k
+clink source node 48f
+cnode node 0 14f
+rnode node mid 2k
 
 * bias and supply
 ibias vdd_buf ibias {ib}

@@ -1,12 +1,11 @@
 Four output buffers on one bias line, I/Q error
-* Each link B node is driven from a sine through 100 fF, with 50 fF to ground (the link
-* inverter's drain and wire) and 20 kOhm to half supply. The four sines lag by 90 degrees and
-* the buffers are wired to the nodes as in kq_top. amp_vpp is the aimed node amplitude; the
-* control block finds the source amplitude that gives it with the buffers attached.
-* bias=1 feeds the line from kq_bias: two of its buffer mirrors (2 x 98 uA at typical) go to
-* the line and two to a dummy diode, which gives the 4 x 49 uA that the buffers ask for.
-* bias=0 is a design experiment: an ideal 4 x ib into the line at every corner.
-.param amp_vpp=0.5
+* Each link B node is driven from a sine through 48 fF, with 14 fF to ground and 2 kOhm to half
+* supply (the node model of buffer_sine.sp). The four sines lag by 90 degrees. The buffers do not
+* invert, so they are wired as kq_top must wire them, I+ from b0. amp_vpp is the aimed node
+* amplitude; the control block finds the source amplitude that gives it with the buffers attached.
+* bias=1 feeds the line from kq_bias's four buffer mirrors (4 x 50 uA at typical), joined as in
+* kq_top. bias=0 is a design experiment: an ideal 4 x ib into the line at every corner.
+.param amp_vpp=0.45
 .param bias=1
 .param ib=50u
 .param vsrc_vpp=0.85
@@ -27,34 +26,33 @@ vs1 src1 0 dc 0 sin(0 {vsrc_vpp/2} {freq_ghz*1e9} 0 0 -90)
 vs2 src2 0 dc 0 sin(0 {vsrc_vpp/2} {freq_ghz*1e9} 0 0 -180)
 vs3 src3 0 dc 0 sin(0 {vsrc_vpp/2} {freq_ghz*1e9} 0 0 -270)
 vmid mid 0 {vdd/2}
-cl0 src0 b0 100f
-cl1 src1 b1 100f
-cl2 src2 b2 100f
-cl3 src3 b3 100f
-cn0 b0 0 50f
-cn1 b1 0 50f
-cn2 b2 0 50f
-cn3 b3 0 50f
-rn0 b0 mid 20k
-rn1 b1 mid 20k
-rn2 b2 mid 20k
-rn3 b3 mid 20k
+cl0 src0 b0 48f
+cl1 src1 b1 48f
+cl2 src2 b2 48f
+cl3 src3 b3 48f
+cn0 b0 0 14f
+cn1 b1 0 14f
+cn2 b2 0 14f
+cn3 b3 0 14f
+rn0 b0 mid 2k
+rn1 b1 mid 2k
+rn2 b2 mid 2k
+rn3 b3 mid 2k
 
 * bias line, shared as in kq_top
 vvdd vdd 0 {vdd}
 vbuf vdd_buf 0 {vdd}
 .if (bias == 1)
-xbias bin bna fba pba bnb fbb pbb ib_buf ib_buf ib_dump ib_dump vdd 0 kq_bias
-xdump ib_dump ib_dump 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+xbias bin bna fba pba bnb fbb pbb ib_buf ib_buf ib_buf ib_buf vdd 0 kq_bias
 .else
 ibias vdd ib_buf {4*ib}
 .endif
 
-* four buffers, wired as in kq_top
-xbi_p b2 out_i_p ib_buf vdd_buf 0 kq_buffer
-xbq_p b3 out_q_p ib_buf vdd_buf 0 kq_buffer
-xbi_n b0 out_i_n ib_buf vdd_buf 0 kq_buffer
-xbq_n b1 out_q_n ib_buf vdd_buf 0 kq_buffer
+* four buffers, non-inverting: I+ from b0
+xbi_p b0 out_i_p ib_buf vdd_buf 0 kq_buffer
+xbq_p b1 out_q_p ib_buf vdd_buf 0 kq_buffer
+xbi_n b2 out_i_n ib_buf vdd_buf 0 kq_buffer
+xbq_n b3 out_q_n ib_buf vdd_buf 0 kq_buffer
 
 * switch gates and wire
 xli_p 0 out_i_p 0 0 sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=6.08p ps=48.84u pd=43.04u
@@ -116,10 +114,10 @@ let fqn = mean(v(out_q_n)*cosine) - j(mean(v(out_q_n)*sine))
 let node_vpp = 4*(mag(fb0) + mag(fb1) + mag(fb2) + mag(fb3))/4/share
 
 * time each path's delay modulo one period, within half a period of zero
-let lag_ip = ph(fb2) - ph(fip)
-let lag_qp = ph(fb3) - ph(fqp)
-let lag_in = ph(fb0) - ph(fin)
-let lag_qn = ph(fb1) - ph(fqn)
+let lag_ip = ph(fb0) - ph(fip)
+let lag_qp = ph(fb1) - ph(fqp)
+let lag_in = ph(fb2) - ph(fin)
+let lag_qn = ph(fb3) - ph(fqn)
 let lag_ip = lag_ip - 2*pi*floor(lag_ip/(2*pi) + 0.5)
 let lag_qp = lag_ip + ((lag_qp - lag_ip) - 2*pi*floor((lag_qp - lag_ip)/(2*pi) + 0.5))
 let lag_in = lag_ip + ((lag_in - lag_ip) - 2*pi*floor((lag_in - lag_ip)/(2*pi) + 0.5))
@@ -131,8 +129,8 @@ let path_rel_ps = (lag_ip - lag_mean)/w*1e12
 * signed I/Q errors, wrapped to +-180 degrees
 let fi = fip - fin
 let fq = fqp - fqn
-let ni = fb2 - fb0
-let nq = fb3 - fb1
+let ni = fb0 - fb2
+let nq = fb1 - fb3
 let out_iq = ph(fi) - ph(fq) - pi/2
 let out_iq = (out_iq - 2*pi*floor((out_iq + pi)/(2*pi)))*180/pi
 let node_iq = ph(ni) - ph(nq) - pi/2

@@ -1,11 +1,14 @@
 Output buffer driven from a model of link B's node
-* The node is driven from a sine through 100 fF (link B's link capacitor), with 50 fF to ground
-* (the link inverter's drain and wire) and 20 kOhm to half supply. For each node amplitude the
+* The node is driven from a sine through 48 fF, with 14 fF to ground and 2 kOhm to half supply:
+* a node that loses amplitude to the buffer's input capacitance as link B's node does in the
+* whole circuit, and whose DC level settles within a nanosecond, as the link inverter's
+* self-biased pmos holds link B's node (about 0.5 kOhm at DC). For each node amplitude the
 * control block finds the source amplitude that gives it with the buffer attached, then runs
-* 150 LO periods. ibias stands in for the buffers' kq_bias line at its typical value.
+* 150 LO periods. ibias stands in for the buffers' kq_bias line at its typical value, from a
+* supply of its own, so power is that of vdd_buf alone.
 .param vsrc_vpp=0.85
 .param ib=50u
-.param rnode=20k
+.param rnode=2k
 .param period={1e-9/freq_ghz}
 .csparam freq = {freq_ghz*1e9}
 .csparam vsup = {vdd}
@@ -22,13 +25,14 @@ Output buffer driven from a model of link B's node
 * drive the link node
 vsource source 0 dc 0 sin(0 {vsrc_vpp/2} {freq_ghz*1e9} 0 0 0)
 vmid mid 0 {vdd/2}
-clink source node 100f
-cnode node 0 50f
+clink source node 48f
+cnode node 0 14f
 rnode node mid {rnode}
 vsense node in 0
 
 * bias and supply
-ibias vdd_buf ibias {ib}
+vbias vdd_bias 0 {vdd}
+ibias vdd_bias ibias {ib}
 vbuf vdd_buf 0 {vdd}
 xbuf in out ibias vdd_buf 0 kq_buffer
 
@@ -42,11 +46,11 @@ let failures = 0
 let goal = 0.85
 let amplitudes = vector(7)
 let amplitudes[0] = 0.4
-let amplitudes[1] = 0.5
-let amplitudes[2] = 0.6
-let amplitudes[3] = 0.7
-let amplitudes[4] = 0.8
-let amplitudes[5] = 0.9
+let amplitudes[1] = 0.45
+let amplitudes[2] = 0.5
+let amplitudes[3] = 0.6
+let amplitudes[4] = 0.7
+let amplitudes[5] = 0.8
 let amplitudes[6] = 1.0
 let count = length(amplitudes)
 let first = 1
@@ -83,7 +87,7 @@ while index < count
   alterparam vsrc_vpp = $&source_vpp
   reset
 
-  save v(in) v(out) i(vbuf) i(vsense) v(xbuf.s1) v(xbuf.s2) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.g3)
+  save v(in) v(out) i(vbuf) i(vsense) v(xbuf.s1) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.gn2) v(xbuf.gp2)
   tran $&tstep $&tstop 0 $&tstep
 
   * measure swing, duty, power and edges over the last 8 periods
@@ -125,7 +129,7 @@ while index < count
   end
 
   * take fundamentals over whole cycles in three windows
-  linearize v(in) v(out) i(vbuf) i(vsense) v(xbuf.s1) v(xbuf.s2) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.g3)
+  linearize v(in) v(out) i(vbuf) i(vsense) v(xbuf.s1) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.gn2) v(xbuf.gp2)
   let cosine = cos(w*time)
   let sine = sin(w*time)
   let win1 = (time ge (tearly - tstep/2))*(time lt (tearly + 4*per - tstep/2))
@@ -148,22 +152,19 @@ while index < count
 
   * compare each coupling capacitor's drop with its gate
   let fs1 = mean(v(xbuf.s1)*cosine*win4) - j(mean(v(xbuf.s1)*sine*win4))
-  let fs2 = mean(v(xbuf.s2)*cosine*win4) - j(mean(v(xbuf.s2)*sine*win4))
   let fgn1 = mean(v(xbuf.gn1)*cosine*win4) - j(mean(v(xbuf.gn1)*sine*win4))
   let fgp1 = mean(v(xbuf.gp1)*cosine*win4) - j(mean(v(xbuf.gp1)*sine*win4))
   let fgn2 = mean(v(xbuf.gn2)*cosine*win4) - j(mean(v(xbuf.gn2)*sine*win4))
   let fgp2 = mean(v(xbuf.gp2)*cosine*win4) - j(mean(v(xbuf.gp2)*sine*win4))
-  let fg3 = mean(v(xbuf.g3)*cosine*win4) - j(mean(v(xbuf.g3)*sine*win4))
   let ratio_n1 = mag(fgn1)/mag(in4 - fgn1)
   let ratio_p1 = mag(fgp1)/mag(in4 - fgp1)
   let ratio_n2 = mag(fgn2)/mag(fs1 - fgn2)
   let ratio_p2 = mag(fgp2)/mag(fs1 - fgp2)
-  let ratio_3 = mag(fg3)/mag(fs2 - fg3)
-  let ratio[index] = min(min(min(ratio_n1, ratio_p1), min(ratio_n2, ratio_p2)), ratio_3)
+  let ratio[index] = min(min(ratio_n1, ratio_p1), min(ratio_n2, ratio_p2))
   let s1_vpp = 4*mag(fs1)/share
-  let s2_vpp = 4*mag(fs2)/share
-  let g3_vpp = 4*mag(fg3)/share
-  echo "stages aim $&aim s1_vpp $&s1_vpp s2_vpp $&s2_vpp g3_vpp $&g3_vpp coupling $&ratio_n1 $&ratio_p1 $&ratio_n2 $&ratio_p2 $&ratio_3"
+  let gn2_vpp = 4*mag(fgn2)/share
+  let gp2_vpp = 4*mag(fgp2)/share
+  echo "stages aim $&aim s1_vpp $&s1_vpp gn2_vpp $&gn2_vpp gp2_vpp $&gp2_vpp coupling $&ratio_n1 $&ratio_p1 $&ratio_n2 $&ratio_p2"
 
   * time the delay modulo one period
   let lag1 = ph(in1) - ph(out1)
@@ -193,7 +194,7 @@ while index < count
   let index = index + 1
 end
 
-* keep the worst over 0.5 to 1.0 Vpp
+* keep the worst over 0.45 to 1.0 Vpp
 let swing_min = 1e3
 let edge_max = 0
 let edges_ok = 1

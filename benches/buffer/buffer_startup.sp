@@ -11,9 +11,9 @@ Output buffer start-up after a supply ramp
 vbuf vdd_buf 0 dc {vdd} pwl(0 0 {rise_time} {vdd})
 vmid mid 0 dc {vdd/2} pwl(0 0 {rise_time} {vdd/2})
 ibias vdd_buf ibias dc {ib} pwl(0 0 {rise_time} {ib})
-clink 0 node 100f
-cnode node 0 50f
-rnode node mid 20k
+clink 0 node 48f
+cnode node 0 14f
+rnode node mid 2k
 xbuf node out ibias vdd_buf 0 kq_buffer
 
 * load with switch gate and wire
@@ -23,7 +23,7 @@ cwire out 0 20f
 .options method=gear reltol=1e-4
 .control
 let failures = 0
-let count = 9
+let count = 7
 let nominal = vector(count)
 let settled = vector(count)
 let level = 0
@@ -32,10 +32,10 @@ let rest_ma = 0
 * take the DC point from a transient at full supply
 alterparam rise_time = 1p
 reset
-save v(ibias) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.s2) v(xbuf.g3) v(out) i(vbuf)
+save v(ibias) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gn2) v(xbuf.gp2) v(out) i(vbuf)
 tran 0.1n $&tquiet 0 0.1n
 let k = 0
-foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.g3 out
+foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 out
   let level = -10
   meas tran level find v($node) at=$&tquiet
   if level < -5
@@ -51,10 +51,10 @@ echo "rest current $&rest_ma mA from vdd_buf, bias current included"
 * ramp and wait
 alterparam rise_time = 1u
 reset
-save v(ibias) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gn2) v(xbuf.gp2) v(xbuf.s2) v(xbuf.g3) v(out)
+save v(ibias) v(xbuf.gn1) v(xbuf.gp1) v(xbuf.s1) v(xbuf.gn2) v(xbuf.gp2) v(out)
 tran 0.5n $&tmeasure 0 0.5n uic
 let k = 0
-foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.g3 out
+foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 out
   let level = -10
   meas tran level find v($node) at=$&tmeasure
   if level < -5
@@ -68,7 +68,7 @@ end
 * compare with the DC point
 let error_mv = abs(settled - nominal)*1e3
 let k = 0
-foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 xbuf.s2 xbuf.g3 out
+foreach node ibias xbuf.gn1 xbuf.gp1 xbuf.s1 xbuf.gn2 xbuf.gp2 out
   let dc_v = nominal[k]
   let now_v = settled[k]
   let node_error = error_mv[k]
