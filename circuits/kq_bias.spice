@@ -16,20 +16,34 @@ xq2g pgp d1 e2 vss npn13G2 Nx=1 selft=0
 xq2h pgp d1 e2 vss npn13G2 Nx=1 selft=0
 xr1 e2 vss vss rppd w=1u l=44.2u $ 11.5 kOhm, 4.7 uA at typical
 
-* start-up, off once the nmos master n1 carries its current
-xpu su vss vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, well under 1 uA
-xmk su n1 vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, low threshold: holds su near vss once the mirrors run; watching n1, not d1, also breaks the state where a starved line master leaves q3 saturated and q1 starved
-xms pgp su vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls the core's pmos gates down while su is high
+* start-up, off once both the core and the nmos master n1 carry their current
+* su falls only through xmk and xmkk in series. On the solver's gmin path the node shunts starve the core while
+* the CTAT part still sinks pg and runs n1, so xmk alone let go there and the core later jumped on, where gmin
+* stepping stopped. xmkk follows an HBT on d1 itself, which no shunt on a pmos diode can stand in for.
+xpu su vss vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 2.9 to 10 uA: holds su high against the solver's node shunts while the core is off
+xmk su n1 sk vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.4p ad=2.72p ps=21.36u pd=17.36u $ a low n1 keeps the start-up on, which also breaks a rest with pg near vss and q3 saturated; wide for n1 of 0.32 V at ff and cold
+xqk kd d1 vss vss npn13G2 Nx=1 selft=0 $ a unit copy of q1, its collector held out of saturation by xpkd as q2's is by xp2
+xpkd kd kd vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xp2
+xpk2 kg kd vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 copy into kg
+xnkd kg kg vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmkk sk kg vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.7p ad=1.36p ps=10.7u pd=8.68u $ 4x xnkd: sinks up to 19 uA once q1 runs, under 2.2 uA from a shunt on kd at 1 uS
+xms pgp su vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls the core's pmos gates down while su is high, off at su of 20 to 100 mV
+
+* replica of q1 for the HBT copies
+* The copies hang from their own diode d3, never from d1. Their collectors sit up to 0.34 V below their bases at
+* the cold corners, and on d1 they tied the core to the pg and vcp loops while the solver searched.
+xp5 d3 pgp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xp1, its drain also at one VBE
+xq5 d3 d3 vss vss npn13G2 Nx=1 selft=0 $ unit emitter, as q1
 
 * PTAT part of the sum, a copy of q2 and r1
-xq3a pg d1 e3 vss npn13G2 Nx=1 selft=0 $ the HBT collector does not follow pg, so the sum keeps its ratio
-xq3b pg d1 e3 vss npn13G2 Nx=1 selft=0
-xq3c pg d1 e3 vss npn13G2 Nx=1 selft=0
-xq3d pg d1 e3 vss npn13G2 Nx=1 selft=0
-xq3e pg d1 e3 vss npn13G2 Nx=1 selft=0
-xq3f pg d1 e3 vss npn13G2 Nx=1 selft=0
-xq3g pg d1 e3 vss npn13G2 Nx=1 selft=0
-xq3h pg d1 e3 vss npn13G2 Nx=1 selft=0
+xq3a pg d3 e3 vss npn13G2 Nx=1 selft=0 $ the HBT collector does not follow pg, so the sum keeps its ratio
+xq3b pg d3 e3 vss npn13G2 Nx=1 selft=0
+xq3c pg d3 e3 vss npn13G2 Nx=1 selft=0
+xq3d pg d3 e3 vss npn13G2 Nx=1 selft=0
+xq3e pg d3 e3 vss npn13G2 Nx=1 selft=0
+xq3f pg d3 e3 vss npn13G2 Nx=1 selft=0
+xq3g pg d3 e3 vss npn13G2 Nx=1 selft=0
+xq3h pg d3 e3 vss npn13G2 Nx=1 selft=0
 xr1c e3 vss vss rppd w=1u l=44.2u $ as r1
 
 * CTAT part of the sum, one nmos VGS over r3
@@ -46,7 +60,7 @@ xr3 vgs vss vss rppd w=0.5u l=67.4u $ 35 kOhm: 7.1 uA, 60% of the sum, flattens 
 xpv mr rp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ two units of the mirror
 xpvk rp vcp mr vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ two cascode units
 xrv rp vcp vss rppd w=0.5u l=38u $ 20 kOhm, 55 to 110 mV across the bottom devices
-xq4 vcp d1 vss vss npn13G2 Nx=1 selft=0 $ a copy of q1's current, with no start-up of its own
+xq4 vcp d3 vss vss npn13G2 Nx=1 selft=0 $ a copy of q1's current, with no start-up of its own
 
 * line master, the sum of xq3 and xm4
 xpg mpg pg vdd vdd sg13_lv_pmos w=6u l=0.26u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u $ six units of 1 um, 2 uA each at typical

@@ -11,7 +11,7 @@ kq_bias line currents, voltages, time constants and power
 .csparam with_loads={loads}
 
 * replica sizes, the same as the line diodes in kq_bias
-.param w_bin=1u w_bna=0.3u w_fba=0.19u w_pba=0.5u w_bnd=0.3u w_bpd=0.6u
+.param w_bin=1.47u w_bna=0.48u w_bnb=0.44u w_fba=0.19u w_pba=0.5u
 .param t_ramp=1u t_step=1.3u
 
 * supply ramp, the block's own supply through an ammeter
@@ -19,11 +19,11 @@ vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 vvss vss 0 0
 vbias vdd vdd_bias 0
 
-xdut bin bna fba pba bnb fbb pbb bnd bpd ib0 ib1 ib2 ib3 vdd_bias vss kq_bias
+xdut bin bna fba pba bnb fbb pbb ib0 ib1 ib2 ib3 vdd_bias vss kq_bias
 
 * stage gates on the lines
 .if (loads == 1)
-xloads bin bna fba pba bnb fbb pbb bnd bpd vdd vss kq_bias_loads
+xloads bin bna fba pba bnb fbb pbb vdd vss kq_bias_loads
 .endif
 
 * buffer line, four ports joined and four buffers at rest as in kq_top
@@ -52,22 +52,19 @@ cout3 out3 0 20f
 * replicas of the nmos line diodes, drains held at the line
 ebin rbin 0 bin 0 1
 vrbin rbin dbin 0
-xrbin dbin bin vss vss sg13_lv_nmos w={w_bin} l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrbin dbin bin vss vss sg13_lv_nmos w={w_bin} l=0.13u as=0.5p ad=0.5p ps=3.62u pd=3.62u
 ebna rbna 0 bna 0 1
 vrbna rbna dbna 0
-xrbna dbna bna vss vss sg13_lv_nmos w={w_bna} l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrbna dbna bna vss vss sg13_lv_nmos w={w_bna} l=0.13u as=0.163p ad=0.163p ps=1.64u pd=1.64u
 ebnb rbnb 0 bnb 0 1
 vrbnb rbnb dbnb 0
-xrbnb dbnb bnb vss vss sg13_lv_nmos w={w_bna} l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrbnb dbnb bnb vss vss sg13_lv_nmos w={w_bnb} l=0.13u as=0.150p ad=0.150p ps=1.56u pd=1.56u
 efba rfba 0 fba 0 1
 vrfba rfba dfba 0
 xrfba dfba fba vss vss sg13_lv_nmos w={w_fba} l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
 efbb rfbb 0 fbb 0 1
 vrfbb rfbb dfbb 0
 xrfbb dfbb fbb vss vss sg13_lv_nmos w={w_fba} l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
-ebnd rbnd 0 bnd 0 1
-vrbnd rbnd dbnd 0
-xrbnd dbnd bnd vss vss sg13_lv_nmos w={w_bnd} l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * replicas of the pmos line diodes
 epba rpba 0 pba 0 1
@@ -78,26 +75,20 @@ epbb rpbb 0 pbb 0 1
 vrpbb vdd spbb 0
 vdpbb rpbb dpbb 0
 xrpbb dpbb pbb spbb vdd sg13_lv_pmos w={w_pba} l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-ebpd rbpd 0 bpd 0 1
-vrbpd vdd sbpd 0
-vdbpd rbpd dbpd 0
-xrbpd dbpd bpd sbpd vdd sg13_lv_pmos w={w_bpd} l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * steps of 2% of each line's current at typical
-istin 0 bin pwl(0 0 {t_step} 0 {t_step+10p} 0.6u)
-istna 0 bna pwl(0 0 {t_step} 0 {t_step+10p} 0.2u)
-istnb 0 bnb pwl(0 0 {t_step} 0 {t_step+10p} 0.2u)
+istin 0 bin pwl(0 0 {t_step} 0 {t_step+10p} 0.88u)
+istna 0 bna pwl(0 0 {t_step} 0 {t_step+10p} 0.4u)
+istnb 0 bnb pwl(0 0 {t_step} 0 {t_step+10p} 0.4u)
 istfa 0 fba pwl(0 0 {t_step} 0 {t_step+10p} 0.48u)
 istfb 0 fbb pwl(0 0 {t_step} 0 {t_step+10p} 0.48u)
-istnd 0 bnd pwl(0 0 {t_step} 0 {t_step+10p} 0.2u)
 istpa pba 0 pwl(0 0 {t_step} 0 {t_step+10p} 0.48u)
 istpb pbb 0 pwl(0 0 {t_step} 0 {t_step+10p} 0.48u)
-istpd bpd 0 pwl(0 0 {t_step} 0 {t_step+10p} 0.2u)
-istbuf 0 ib_buf pwl(0 0 {t_step} 0 {t_step+10p} 7.8u)
+istbuf 0 ib_buf pwl(0 0 {t_step} 0 {t_step+10p} 4u)
 
 .options method=gear reltol=1e-4
 .control
-save v(bin) v(bna) v(bnb) v(fba) v(fbb) v(bnd) v(pba) v(pbb) v(bpd) v(ib_buf) i(vrbin) i(vrbna) i(vrbnb) i(vrfba) i(vrfbb) i(vrbnd) i(vrpba) i(vrpbb) i(vrbpd) i(vib0) i(vib1) i(vib2) i(vib3) i(vbias)
+save v(bin) v(bna) v(bnb) v(fba) v(fbb) v(pba) v(pbb) v(ib_buf) i(vrbin) i(vrbna) i(vrbnb) i(vrfba) i(vrfbb) i(vrpba) i(vrpbb) i(vib0) i(vib1) i(vib2) i(vib3) i(vbias)
 tran 50p 1.33u 0 0.2n
 let failures = 0
 echo "loads = $&with_loads"
@@ -144,14 +135,6 @@ end
 let i_fbb_ua = probe*1e6
 echo "i_fbb_ua = $&i_fbb_ua"
 let probe = -1
-meas tran probe find i(vrbnd) at=1.29u
-if probe < 0
-  echo "error: no current in bnd"
-  let failures = failures + 1
-end
-let i_bnd_ua = probe*1e6
-echo "i_bnd_ua = $&i_bnd_ua"
-let probe = -1
 meas tran probe find i(vrpba) at=1.29u
 if probe < 0
   echo "error: no current in pba"
@@ -167,14 +150,6 @@ if probe < 0
 end
 let i_pbb_ua = probe*1e6
 echo "i_pbb_ua = $&i_pbb_ua"
-let probe = -1
-meas tran probe find i(vrbpd) at=1.29u
-if probe < 0
-  echo "error: no current in bpd"
-  let failures = failures + 1
-end
-let i_bpd_ua = probe*1e6
-echo "i_bpd_ua = $&i_bpd_ua"
 let probe = -1
 meas tran probe find i(vib0) at=1.29u
 if probe < 0
@@ -222,18 +197,12 @@ echo "v_fba = $&v_fba"
 meas tran probe find v(fbb) at=1.29u
 let v_fbb = probe
 echo "v_fbb = $&v_fbb"
-meas tran probe find v(bnd) at=1.29u
-let v_bnd = probe
-echo "v_bnd = $&v_bnd"
 meas tran probe find v(pba) at=1.29u
 let v_pba = probe
 echo "v_pba = $&v_pba"
 meas tran probe find v(pbb) at=1.29u
 let v_pbb = probe
 echo "v_pbb = $&v_pbb"
-meas tran probe find v(bpd) at=1.29u
-let v_bpd = probe
-echo "v_bpd = $&v_bpd"
 meas tran probe find v(ib_buf) at=1.29u
 let v_ib_buf = probe
 echo "v_ib_buf = $&v_ib_buf"
@@ -315,20 +284,6 @@ echo "tau_fbb_ns = $&tau_fbb_ns"
 if tau_fbb_ns > tau_worst
   let tau_worst = tau_fbb_ns
 end
-meas tran before find v(bnd) at=1.2999u
-meas tran after find v(bnd) at=1.33u
-let target = before + 0.632*(after - before)
-let t63 = -1
-meas tran t63 when v(bnd)=$&target cross=1 from=1.3u
-if t63 < 0
-  echo "error: no time constant on bnd"
-  let failures = failures + 1
-end
-let tau_bnd_ns = (t63 - 1.3u)*1e9
-echo "tau_bnd_ns = $&tau_bnd_ns"
-if tau_bnd_ns > tau_worst
-  let tau_worst = tau_bnd_ns
-end
 meas tran before find v(pba) at=1.2999u
 meas tran after find v(pba) at=1.33u
 let target = before + 0.632*(after - before)
@@ -356,20 +311,6 @@ let tau_pbb_ns = (t63 - 1.3u)*1e9
 echo "tau_pbb_ns = $&tau_pbb_ns"
 if tau_pbb_ns > tau_worst
   let tau_worst = tau_pbb_ns
-end
-meas tran before find v(bpd) at=1.2999u
-meas tran after find v(bpd) at=1.33u
-let target = before + 0.632*(after - before)
-let t63 = -1
-meas tran t63 when v(bpd)=$&target cross=1 from=1.3u
-if t63 < 0
-  echo "error: no time constant on bpd"
-  let failures = failures + 1
-end
-let tau_bpd_ns = (t63 - 1.3u)*1e9
-echo "tau_bpd_ns = $&tau_bpd_ns"
-if tau_bpd_ns > tau_worst
-  let tau_worst = tau_bpd_ns
 end
 meas tran before find v(ib_buf) at=1.2999u
 meas tran after find v(ib_buf) at=1.33u

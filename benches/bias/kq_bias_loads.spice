@@ -1,13 +1,13 @@
 * kq_bias_loads: the stages' gates on each bias line
-.subckt kq_bias_loads bin bna fba pba bnb fbb pbb bnd bpd vdd vss
+.subckt kq_bias_loads bin bna fba pba bnb fbb pbb vdd vss
 
 * input stage nmos gates through their bias resistors
-xrin0 bin gin0 vss rppd w=0.5u l=30u
-xgin0 vss gin0 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
-xcin0 gin0 vss cap_cmim w=10u l=10u
-xrin1 bin gin1 vss rppd w=0.5u l=30u
-xgin1 vss gin1 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
-xcin1 gin1 vss cap_cmim w=10u l=10u
+xrin0 bin gin0 vss rppd w=0.5u l=5.96u
+xgin0 vss gin0 vss vss sg13_lv_nmos w=36u l=0.13u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
+xcin0 gin0 vss cap_cmim w=17.5u l=17.5u
+xrin1 bin gin1 vss rppd w=0.5u l=5.96u
+xgin1 vss gin1 vss vss sg13_lv_nmos w=36u l=0.13u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
+xcin1 gin1 vss cap_cmim w=17.5u l=17.5u
 
 * link inverter nmos gates, four a link
 xla bna vss kq_bias_gate_rc
@@ -19,49 +19,36 @@ xlf bnb vss kq_bias_gate_rc
 xlg bnb vss kq_bias_gate_rc
 xlh bnb vss kq_bias_gate_rc
 
-* footers and headers with all segments on
-xfa vss fba vss vss sg13_lv_nmos w=47.5u l=0.13u ng=16 as=9.9156p ad=9.025p ps=60.1175u pd=53.58u
-xfb vss fbb vss vss sg13_lv_nmos w=47.5u l=0.13u ng=16 as=9.9156p ad=9.025p ps=60.1175u pd=53.58u
-xha vdd pba vdd vdd sg13_lv_pmos w=151u l=0.13u ng=40 as=29.8225p ad=28.69p ps=174.35u pd=166.2u
-xhb vdd pbb vdd vdd sg13_lv_pmos w=151u l=0.13u ng=40 as=29.8225p ad=28.69p ps=174.35u pd=166.2u
-
-* damping gates, two a cell and four cells
-xdn0 bnd vss kq_bias_damp_rc
-xdn1 bnd vss kq_bias_damp_rc
-xdn2 bnd vss kq_bias_damp_rc
-xdn3 bnd vss kq_bias_damp_rc
-xdn4 bnd vss kq_bias_damp_rc
-xdn5 bnd vss kq_bias_damp_rc
-xdn6 bnd vss kq_bias_damp_rc
-xdn7 bnd vss kq_bias_damp_rc
-xdp0 bpd vdd vss kq_bias_damp_rc_p
-xdp1 bpd vdd vss kq_bias_damp_rc_p
-xdp2 bpd vdd vss kq_bias_damp_rc_p
-xdp3 bpd vdd vss kq_bias_damp_rc_p
-xdp4 bpd vdd vss kq_bias_damp_rc_p
-xdp5 bpd vdd vss kq_bias_damp_rc_p
-xdp6 bpd vdd vss kq_bias_damp_rc_p
-xdp7 bpd vdd vss kq_bias_damp_rc_p
+* footers and headers of four inverters a link, all segments on
+xfa vss fba vss vss kq_bias_footers
+xfb vss fbb vss vss kq_bias_footers
+xha vdd pba vdd vdd kq_bias_headers
+xhb vdd pbb vdd vdd kq_bias_headers
 
 .ends kq_bias_loads
 
 * one link inverter nmos gate: bias resistor, coupling capacitor, base and segment gates
 .subckt kq_bias_gate_rc line vss
-xr line g vss rppd w=0.5u l=60u
-xg vss g vss vss sg13_lv_nmos w=5.28u l=0.13u ng=2 as=1.7952p ad=1.0032p ps=11.92u pd=6.04u
-xc g vss cap_cmim w=5.5u l=5.5u
+xr line g vss rppd w=0.5u l=30u
+xg vss g vss vss sg13_lv_nmos w=6.3u l=0.13u ng=2 as=2.142p ad=1.197p ps=13.96u pd=7.06u
+xs vss g vss vss sg13_lv_nmos w=1.89u l=0.13u ng=7 as=0.6426p ad=0.6426p ps=8.54u pd=8.54u
+xc g vss cap_cmim w=7.6u l=7.6u
 .ends kq_bias_gate_rc
 
-* one damping nmos gate pair
-.subckt kq_bias_damp_rc line vss
-xr line g vss rppd w=0.5u l=60u
-xg vss g vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xc g vss cap_cmim w=3u l=3u
-.ends kq_bias_damp_rc
+* the footer gates of one link: four bases and 28 segments
+.subckt kq_bias_footers d g s b
+xf0 d g s b sg13_lv_nmos w=17.8u l=0.13u ng=6 as=4.272p ad=3.382p ps=26.61u pd=20.08u
+xf1 d g s b sg13_lv_nmos w=17.8u l=0.13u ng=6 as=4.272p ad=3.382p ps=26.61u pd=20.08u
+xf2 d g s b sg13_lv_nmos w=17.8u l=0.13u ng=6 as=4.272p ad=3.382p ps=26.61u pd=20.08u
+xf3 d g s b sg13_lv_nmos w=17.8u l=0.13u ng=6 as=4.272p ad=3.382p ps=26.61u pd=20.08u
+xfs d g s b sg13_lv_nmos w=7.56u l=0.13u ng=28 as=2.5704p ad=2.5704p ps=34.16u pd=34.16u
+.ends kq_bias_footers
 
-* one damping pmos gate pair
-.subckt kq_bias_damp_rc_p line vdd vss
-xr line g vss rppd w=0.5u l=60u
-xg vdd g vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xc g vss cap_cmim w=4u l=4u
-.ends kq_bias_damp_rc_p
+* the header gates of one link: four bases and 28 segments
+.subckt kq_bias_headers d g s b
+xh0 d g s b sg13_lv_pmos w=56.7u l=0.13u ng=18 as=11.72p ad=10.77p ps=70.44u pd=63.54u
+xh1 d g s b sg13_lv_pmos w=56.7u l=0.13u ng=18 as=11.72p ad=10.77p ps=70.44u pd=63.54u
+xh2 d g s b sg13_lv_pmos w=56.7u l=0.13u ng=18 as=11.72p ad=10.77p ps=70.44u pd=63.54u
+xh3 d g s b sg13_lv_pmos w=56.7u l=0.13u ng=18 as=11.72p ad=10.77p ps=70.44u pd=63.54u
+xhs d g s b sg13_lv_pmos w=24.08u l=0.13u ng=28 as=8.1872p ad=8.1872p ps=67.2u pd=67.2u
+.ends kq_bias_headers
