@@ -21,13 +21,13 @@ xr1 e2 vss vss rppd w=1u l=44.2u $ 11.5 kOhm, 4.7 uA at typical
 * the CTAT part still sinks pg and runs n1, so xmk alone let go there and the core later jumped on, where gmin
 * stepping stopped. xmkk follows an HBT on d1 itself, which no shunt on a pmos diode can stand in for.
 xpu su vss vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 2.9 to 10 uA: holds su high against the solver's node shunts while the core is off
-xmk su n1 sk vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.4p ad=2.72p ps=21.36u pd=17.36u $ a low n1 keeps the start-up on, which also breaks a rest with pg near vss and q3 saturated; wide for n1 of 0.32 V at ff and cold
+xmk su n1 sk vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.4p ad=2.72p ps=21.36u pd=17.36u $ a low n1 keeps the start-up on, which also breaks a rest with pg near vss and q3 saturated; wide for n1 down to 0.29 V at ff_low_hot
 xqk kd d1 vss vss npn13G2 Nx=1 selft=0 $ a unit copy of q1, its collector held out of saturation by xpkd as q2's is by xp2
 xpkd kd kd vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xp2
 xpk2 kg kd vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 copy into kg
 xnkd kg kg vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmkk sk kg vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.7p ad=1.36p ps=10.7u pd=8.68u $ 4x xnkd: sinks up to 19 uA once q1 runs, under 2.2 uA from a shunt on kd at 1 uS
-xms pgp su vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls the core's pmos gates down while su is high, off at su of 20 to 100 mV
+xmkk sk kg vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.7p ad=1.36p ps=10.7u pd=8.68u $ four times xnkd, up to 19 uA once q1 runs; eight times failed gmin stepping at slow_cold
+xms pgp su vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls the core's pmos gates down while su is high, off at su of 16 to 98 mV
 
 * replica of q1 for the HBT copies
 * The copies hang from their own diode d3, never from d1. Their collectors sit up to 0.34 V below their bases at

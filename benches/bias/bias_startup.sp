@@ -32,7 +32,7 @@ cout3 out3 0 20f
 
 .options method=gear reltol=1e-4
 .control
-save v(bin) v(bna) v(bnb) v(fba) v(fbb) v(pba) v(pbb) v(ib_buf) v(xdut.d1) v(xdut.d3) v(xdut.pgp) v(xdut.e2) v(xdut.e3) v(xdut.su) v(xdut.fg) v(xdut.vgs) v(xdut.pg) v(xdut.rp) v(xdut.vcp) v(xdut.n1) v(xdut.vcn) v(xdut.pgb)
+save v(bin) v(bna) v(bnb) v(fba) v(fbb) v(pba) v(pbb) v(ib_buf) v(xdut.d1) v(xdut.d3) v(xdut.pgp) v(xdut.e2) v(xdut.e3) v(xdut.su) v(xdut.sk) v(xdut.kd) v(xdut.kg) v(xdut.fg) v(xdut.vgs) v(xdut.pg) v(xdut.rp) v(xdut.vcp) v(xdut.n1) v(xdut.vcn) v(xdut.pgb)
 * steps of at most 0.5 ns, a quarter of the shortest line time constant
 tran 50p 1.221u 0 0.5n uic
 let failures = 0
@@ -40,7 +40,7 @@ let worst = 0
 let drift = 0
 
 * every line and every self-biased node of kq_bias
-foreach node bin bna bnb fba fbb pba pbb ib_buf xdut.d1 xdut.d3 xdut.pgp xdut.e2 xdut.e3 xdut.su xdut.fg xdut.vgs xdut.pg xdut.rp xdut.vcp xdut.n1 xdut.vcn xdut.pgb
+foreach node bin bna bnb fba fbb pba pbb ib_buf xdut.d1 xdut.d3 xdut.pgp xdut.e2 xdut.e3 xdut.su xdut.sk xdut.kd xdut.kg xdut.fg xdut.vgs xdut.pg xdut.rp xdut.vcp xdut.n1 xdut.vcn xdut.pgb
   let check = -10
   let near = -10
   let settled = -10
