@@ -94,7 +94,7 @@ without this fix.
 
 ### What failed
 
-With the cell of the first round, the whole circuit's operating point at fast_cold 5.9 GHz failed
+With the previous cell (HBT copies on d1, start-up released by n1 alone), the whole circuit's operating point at fast_cold 5.9 GHz failed
 by every method (quad deck, 15 s to the error, "Timestep too small; initial timepoint: trouble
 with xdut.xbias.xq1"). The cause was found in design runs of kq_bias alone: a DC supply, each line
 on its diode, the four buffer outputs on one nmos diode of 2.6 um, `op` with the kit's corner
@@ -103,12 +103,12 @@ of the four corners too.
 
 | cell | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| first round | source stepping | transient op only | source stepping | source stepping |
+| previous cell | source stepping | transient op only | source stepping | source stepping |
 | the core alone (xp1, xp2, xq1, xq2, xr1) | Newton | Newton | | Newton |
-| first round, xq3 and xq4 replaced by ideal 4.8 uA sinks | gmin stepping | gmin stepping | gmin stepping | gmin stepping |
-| first round, the copies on their own diode d3 | gmin stepping | gmin stepping | gmin stepping | gmin stepping |
+| previous cell, xq3 and xq4 replaced by ideal 4.8 uA sinks | gmin stepping | gmin stepping | gmin stepping | gmin stepping |
+| previous cell, the copies on their own diode d3 | gmin stepping | gmin stepping | gmin stepping | gmin stepping |
 
-With ngspice's debug output, dynamic gmin stepping of the first round's cell stalled at
+With ngspice's debug output, dynamic gmin stepping of the previous cell stalled at
 1.06e-7 S at typical, with NaN at d1 in the failed steps. A gmin path made by hand shows why. A
 conductance g from every node of the cell to vss, swept from 1 mS down to 1 pS in a DC sweep,
 makes d1 jump by 0.148 V at g = 0.93 uS at slow_cold. Just above that point the shunts starve the
@@ -174,7 +174,7 @@ to typical:
 | pba, pbb | 1.052 | 0.951 | 1.030 | 0.992 | 1.160 | 0.834 | 0.902 | 1.120 |
 | ib_buf0 to 3 | 1.048 | 0.955 | 1.040 | 0.981 | 1.104 | 0.835 | 0.902 | 1.119 |
 
-Against the first round's cell on the same deck and loads, the fix moves every line by +0.01 to
+Against the previous cell on the same deck and loads, the fix moves every line by +0.01 to
 +0.11%. fba, fbb and the buffer lines lose most at the slow corners. fba sits at 0.90 V at
 slow_cold, which leaves 0.18 V for its mirror pair, and the buffer current passes three mirrors
 (pg to n1 to pgb to the output), so ib_buf is 0.914 of typical at slow_cold.
@@ -270,7 +270,7 @@ as ports, in the lines deck's loads and buffers, with a step of 2% of each node'
 | pgb | 1.83 | 2.75 | 1.77 | 2.03 |
 | vcp | 10.7 | 15.1 | 15.3 | 10.4 |
 
-pgb, with half the first round's fingers on it, is within 2 ns at typ and slow_hot but not at
+pgb, with half the previous buffer mirrors' fingers on it, is within 2 ns at typ and slow_hot but not at
 slow_cold (2.75 ns) and fast_cold (2.03 ns). pg and vcp are slower than 2 ns everywhere.
 
 ### Do these nodes move under the LO?
@@ -302,7 +302,7 @@ cutting vcp to 2 ns would take five to eight times the replica's current, 20 to 
 
 The block's own branches (reference, masters and line diodes, the four buffer outputs left out),
 lines deck: 0.316 mW at typical, 0.260 to 0.355 mW over the corners and crossings. The fix adds
-23 uW at typical to the first round's 0.293 mW: the pull-up xpu (5.6 uA), the copies' diode d3
+23 uW at typical to the previous cell's 0.293 mW: the pull-up xpu (5.6 uA), the copies' diode d3
 (4.7 uA) and the kill copy (twice 4.7 uA).
 
 ## Whole-circuit checks
