@@ -36,7 +36,7 @@ tran 50p 1.221u 0 0.5n uic
 * every self-biased node, bias lines included
 let worst = 0
 let drift = 0
-foreach node xdut.xbias.d1 xdut.xbias.pgp xdut.xbias.e2 xdut.xbias.e3 xdut.xbias.su xdut.xbias.fg xdut.xbias.vgs xdut.xbias.pg xdut.xbias.rp xdut.xbias.vcp xdut.xbias.n1 xdut.xbias.vcn xdut.xbias.pgb xdut.ib_buf xdut.bin xdut.bna xdut.fba xdut.pba xdut.bnb xdut.fbb xdut.pbb xdut.xin.gnp xdut.xin.gpp xdut.xin.gnn xdut.xin.gpn xdut.p xdut.n xdut.a0 xdut.a1 xdut.a2 xdut.a3 xdut.b0 xdut.b1 xdut.b2 xdut.b3 xdut.xcore.xa.xi0.gn xdut.xcore.xa.xi0.gp xdut.xcore.xa.xi1.gn xdut.xcore.xa.xi1.gp xdut.xcore.xa.xi2.gn xdut.xcore.xa.xi2.gp xdut.xcore.xa.xi3.gn xdut.xcore.xa.xi3.gp xdut.xcore.xb.xi0.gn xdut.xcore.xb.xi0.gp xdut.xcore.xb.xi1.gn xdut.xcore.xb.xi1.gp xdut.xcore.xb.xi2.gn xdut.xcore.xb.xi2.gp xdut.xcore.xb.xi3.gn xdut.xcore.xb.xi3.gp xdut.xbi_p.gn1 xdut.xbi_p.gp1 xdut.xbi_p.s1 xdut.xbi_p.gn2 xdut.xbi_p.gp2 xdut.xbq_p.gn1 xdut.xbq_p.gp1 xdut.xbq_p.s1 xdut.xbq_p.gn2 xdut.xbq_p.gp2 xdut.xbi_n.gn1 xdut.xbi_n.gp1 xdut.xbi_n.s1 xdut.xbi_n.gn2 xdut.xbi_n.gp2 xdut.xbq_n.gn1 xdut.xbq_n.gp1 xdut.xbq_n.s1 xdut.xbq_n.gn2 xdut.xbq_n.gp2 out_i_p out_q_p out_i_n out_q_n
+foreach node xdut.xbias.d1 xdut.xbias.pgp xdut.xbias.e2 xdut.xbias.e3 xdut.xbias.su xdut.xbias.fg xdut.xbias.vgs xdut.xbias.pg xdut.xbias.rp xdut.xbias.vcp xdut.xbias.n1 xdut.xbias.vcn xdut.xbias.pgb xdut.xbias.d3 xdut.xbias.sk xdut.xbias.kd xdut.xbias.kg xdut.ib_buf xdut.bin xdut.bna xdut.fba xdut.pba xdut.bnb xdut.fbb xdut.pbb xdut.xin.gnp xdut.xin.gpp xdut.xin.gnn xdut.xin.gpn xdut.p xdut.n xdut.a0 xdut.a1 xdut.a2 xdut.a3 xdut.b0 xdut.b1 xdut.b2 xdut.b3 xdut.xcore.xa.xi0.gn xdut.xcore.xa.xi0.gp xdut.xcore.xa.xi1.gn xdut.xcore.xa.xi1.gp xdut.xcore.xa.xi2.gn xdut.xcore.xa.xi2.gp xdut.xcore.xa.xi3.gn xdut.xcore.xa.xi3.gp xdut.xcore.xb.xi0.gn xdut.xcore.xb.xi0.gp xdut.xcore.xb.xi1.gn xdut.xcore.xb.xi1.gp xdut.xcore.xb.xi2.gn xdut.xcore.xb.xi2.gp xdut.xcore.xb.xi3.gn xdut.xcore.xb.xi3.gp xdut.xbi_p.gn1 xdut.xbi_p.gp1 xdut.xbi_p.s1 xdut.xbi_p.gn2 xdut.xbi_p.gp2 xdut.xbq_p.gn1 xdut.xbq_p.gp1 xdut.xbq_p.s1 xdut.xbq_p.gn2 xdut.xbq_p.gp2 xdut.xbi_n.gn1 xdut.xbi_n.gp1 xdut.xbi_n.s1 xdut.xbi_n.gn2 xdut.xbi_n.gp2 xdut.xbq_n.gn1 xdut.xbq_n.gp1 xdut.xbq_n.s1 xdut.xbq_n.gn2 xdut.xbq_n.gp2 out_i_p out_q_p out_i_n out_q_n
   meas tran v_check find v($node) at=1.02u
   meas tran v_near find v($node) at=1.21u
   meas tran v_settled find v($node) at=1.22u
