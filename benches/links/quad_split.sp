@@ -18,10 +18,10 @@ xdec band0 band1 band2 en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5
 xa p p n n a0 a1 a2 a3 en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 bna fba pba vdd_la vss kq_link cw={kq_cw_a}
 xb a0 a1 a2 a3 b0 b1 b2 b3 en1 en2 en3 en4 en5 en6 en7 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 bnb fbb pbb vdd_lb vss kq_link cw={kq_cw_b}
 xwires p n a0 a1 a2 a3 b0 b1 b2 b3 vss kq_wires
-xbi_p b2 out_i_p ib_buf vdd_buf vss kq_buffer
-xbq_p b3 out_q_p ib_buf vdd_buf vss kq_buffer
-xbi_n b0 out_i_n ib_buf vdd_buf vss kq_buffer
-xbq_n b1 out_q_n ib_buf vdd_buf vss kq_buffer
+xbi_p b0 out_i_p ib_buf vdd_buf vss kq_buffer
+xbq_p b1 out_q_p ib_buf vdd_buf vss kq_buffer
+xbi_n b2 out_i_n ib_buf vdd_buf vss kq_buffer
+xbq_n b3 out_q_n ib_buf vdd_buf vss kq_buffer
 .ends kq_top_split
 
 vvbias vdd_bias 0 {vdd}

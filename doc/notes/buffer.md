@@ -8,9 +8,10 @@ stage is self-biased from a divider of the output (0.55 of it), so the output re
 VDD − Vsg and the pull-up, the weaker side, gets the headroom. kq_top uses four copies, one per phase,
 on one shared bias line.
 
-Two stages do not invert. kq_top must therefore take I+ from the core's I+ net b0 (Q+ from b1, I− from
-b2, Q− from b3). Until it does, the outputs are the right four phases in the right order but each is the
-opposite phase of its name, and quad's figures are the same either way (section "Whole circuit").
+Two stages do not invert, so kq_top takes I+ from the core's I+ net b0 (Q+ from b1, I− from b2, Q− from
+b3). The runs of the section "Whole circuit" were made before that change, with I+ from b2: the outputs
+were then the right four phases in the right order, each the opposite phase of its name, and quad's
+figures are the same either way (its "Polarity" paragraph).
 
 ## Why two split-gate stages
 

@@ -9,8 +9,8 @@ the buffers, over whole LO periods; the sign of a step is that of the first step
 with three runs of these notes, and at times three more of other work, sharing the machine.
 
 The sections "Version 3" to "Design failures of version 3" record the third sizing of the input
-stage and the links. The section "kq_bias" and the "Second cut record" at the end are the second
-cut's and were not rerun.
+stage and the links; "The integrated circuit" gives the same blocks on the new kq_bias and the new
+buffer. The "Second cut record" at the end is the second cut's and was not rerun.
 
 ## Version 3
 
@@ -339,7 +339,9 @@ with its Miller part at typical, and 4.8 times at fast_cold 4.9 GHz with 16.5 um
 - kq_damping.spice and the ports bnd and bpd are unused; the idle and startup benches still probe
   the damping cells and fail on the committed tree until their damping nodes are removed.
 
-## What changed from the first cut
+## What changed from the first cut to the second
+
+The second cut's changes, for the record; version 3's are in the table of the section "Version 3".
 
 | block | first cut | now |
 |---|---|---|
@@ -356,90 +358,12 @@ the schematic (layout notes).
 
 ## kq_bias
 
-### Reference comparison
-
-The reference must fit one gate voltage plus one saturation voltage at ss, 1.08 V, -40 C, and
-should not rise at the fast corner, where the link's gamma is already highest. Four cells were
-simulated alone (each mirrored by a 4 um pmos into a 0.5 V source; 1 us supply ramp, read 290 ns
-after it):
-
-| cell | slow_cold | typ | slow_hot | fast_cold | note |
-|---|---|---|---|---|---|
-| constant-gm, K = 4, 2 um / 8 um, 3.1 kOhm | 18.4 uA | 36.5 | 25.7 | 49.1 | start-up device needed |
-| constant-gm, K = 4, 8 um / 32 um | 11.3 | 26.0 | 18.1 | 35.0 | |
-| weak-inversion PTAT, K = 8 | 9.8 | 19.4 | 14.5 | 24.7 | meant to be 0.78 : 1 : 1.19 : 0.86 |
-| delta-VGS from a supply-fraction diode (chosen) | 24.6 | 40.3 | 29.8 | 52.4 | no zero-current state |
-
-At L = 0.13 um none of them holds its textbook trend: drain-induced barrier lowering of the
-wide device (its drain sits at vdd minus a pmos VSG, the diode's at one VGS) and the short
-channel's output conductance make every cell follow the supply (constant-gm at typical: 29.7,
-36.5 and 43.5 uA at 1.08, 1.2 and 1.32 V), and the two corners that matter pair low supply with
-slow devices and high supply with fast ones.
-
-Both references were run in the whole circuit (first core sizes: link capacitor sides 4 and
-4.8 um, footers at the first cut's ratio), core figures after 100 LO periods:
-
-| reference | run | slow_cold 4.9 GHz | typ 5.4 GHz | slow_hot 5.9 GHz | fast_cold 5.9 GHz |
-|---|---|---|---|---|---|
-| constant-gm | qd | -3.92 deg (149 s) | +1.00 deg (121 s) | not run | -1.32 deg (136 s) |
-| delta-VGS | qd | -1.27 deg (122 s) | +0.83 deg (122 s) | +0.37 deg (108 s) | -1.74 deg (110 s) |
-
-The constant-gm cell was not rerun on the final sizes.
-
-The delta-VGS cell was kept: it loses less at slow_cold, needs no start-up device, and its
-current follows the supply fraction, about 0.6 : 1 : 0.75 : 1.3 over slow_cold, typ, slow_hot,
-fast_cold.
-
-### Sensitivity of the core to the reference
-
-Scaling the constant-gm reference alone (rppd 7 um for 1.7x, 20 um for 0.6x) moved link A's
-first step from -18.3 to -3.9 deg at slow_cold 4.9 GHz and from +16.5 to +6.8 deg at fast_cold
-5.9 GHz: the links' gamma follows the reference about as I^0.4. The chain is not current-limited
-at the amplitudes it runs at, so the common reference does not cancel in gamma; what narrows
-the spread is the current trend and the limits' setting (below).
-
-### Buffer currents
-
-Each `ib_buf` net gets a pmos mirror output of the reference; the buffer sinks it in its own
-diode. kq_bias alone, each net into an nmos diode of 2 um, 290 ns after a 1 us ramp:
-
-| corner | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| ib_buf, uA | 51.5 | 29.7 | 37.8 | 67.0 |
-
-The trend is the reference's:
-it falls at the slow corners, where the buffers would want more.
-
-**Doubled for the five-stage buffer.** The four `ib_buf` mirrors are now 11 um (four fingers)
-in place of 5.5 um, and each buffer sinks the current in a 1.9 um diode, so that its shared
-bias node has half the resistance (see the buffer's notes, "Five stages for the whole circuit").
-kq_bias alone, each net into a 1.9 um nmos diode, 290 ns after a 1 us ramp (a small design deck,
-a few seconds a run):
-
-| corner | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| ib_buf, uA | 97.7 | 55.8 | 71.5 | 127.2 |
-| ib_buf pin, V | 0.714 | 0.731 | 0.710 | 0.718 |
-
-The trend is still the reference's (0.57 : 1 : 0.73 : 1.30). The stages' currents follow the
-ratio of their widths to the diode's, so they are about 15% lower than before at every corner; the
-typical power with the four buffers is 13.73 mW (quad, typ, 5.4 GHz, 134 s). pg now carries 44 um
-of buffer-mirror gate instead of 22 um. A buffer current that rises at the slow corners was not
-built.
-
-### Start-up and time constants
-
-The delta-VGS cell has no zero-current state: the diode xd1 is fed through an rppd from vdd,
-so the cell conducts as soon as the supply exceeds one threshold. Each line's diode and its
-150 fF capacitor give 0.2 to 1.5 ns; the slowest loops are the link inverters' pmos self-bias
-(15.6 kOhm with about 99 fF, 1.5 ns) and the input stage's gate bias (2.6 ns).
-
-The startup bench's node list now holds every bias line of kq_bias (its internal nodes pg, d1
-and n1 too), the input stage's gates and outputs, every link inverter's two gates, every
-damping gate, the link nodes, and the buffers' gates and stage outputs as the buffer now names
-them. startup, slow_cold, 4.9 GHz: settle_err_mv 3.73 on the first sizes (187 s), 0.36 on the
-committed sizes (worst node: link B inverter 0's pmos gate; 205 s). signoff takes 0.36 mV for a
-figure printed in the wrong unit unless the startup bench is given `as_printed`.
+The second cut's delta-VGS cell, whose current followed the supply (0.57 : 1 : 0.73 : 1.30 over
+slow_cold, typ, slow_hot and fast_cold), is replaced in version 3 by a flat reference: an HBT
+delta-VBE plus an nmos VGS over an rppd, with cascoded unit-finger mirrors and a start-up. Its
+record, the line currents at every corner and crossing, its time constants and its design
+failures are in the kq_bias notes (`doc/notes/bias.md`). The second cut's comparison of four
+reference cells is kept in the project's history and was not rerun.
 
 ## Second cut record
 
