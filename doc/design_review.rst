@@ -6,7 +6,9 @@ limits, the reference paper and the kit's files; nothing was simulated then. A s
 plan and the specification added three more cases. The first cut was then reviewed by rerunning its
 quad bench with the core's phase nets read before the buffers (findings C1 to C6), and the second
 version of the plan was reviewed with an ideal eight-node solution of both links (R2-1 to R2-5). The
-drawn core was then reviewed by its extraction and by design runs on it (D1, D2). The table keeps each failing case, its severity,
+drawn core was then reviewed by its extraction and by design runs on it (D1, D2), the second cut by
+its sign-off run and design experiments (S1 to S7), and version 3 of the plan by a third reading worked
+by hand (T3-1 to T3-5). The table keeps each failing case, its severity,
 the fix or the reason for none, and the test or run that covers it, with the figure that run gave.
 Figures name their runs; "open" means the case is on the list that CI prints (``signoff/pending``).
 
@@ -300,3 +302,132 @@ running the whole generator on it (design runs, recorded in the layout notes and
      - Design run of ``benches/kq_extracted.toml``, twelve points: only fast_cold meets the corner rows
        (at most 1.29°); the typical and slow points do not settle, with 0.024 to 0.041 Vpp at b0 to b3.
        Open (``extracted_rows``).
+
+
+Findings of the review of the second cut
+----------------------------------------
+
+Held on the second cut by its sign-off run, a reading of its netlists and notes, a quad run of its
+extracted core and three design experiments on its buffers (recorded in the plan). The third cut is the
+circuit of version 3 of the plan on the schematic, with estimated wire loads at the drawn core's budget
+in kq_top (20 fF on each of a0 to b3, 30 fF on p and n, 2 fF between neighbouring phases). "Sign-off
+run" below is ``signoff run signoff/kudu_quad.toml`` on a clean clone of 99dc89b, the third cut's circuits (25 Dec 05:20, SIGNOFF PASS);
+"design run" is ``signoff sim`` by hand, recorded in the notes it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - S1
+     - The filter's impedance was set by the schematic: link capacitors of 35 and 51.5 fF against 59 fF
+       of cells and 37 fF of wiring on each a net, so the extracted core passed a tenth of its swing.
+     - critical
+     - Link capacitors of 71.5 and 89 fF at typical, at least three times the 20 fF budget at bcs (64.6
+       and 80.4 fF), link inverters of 6.3/12.6 µm, an input stage of 36/72 µm, sized against the
+       estimated wire loads in kq_top (core notes, "Version 3").
+     - Sign-off run: every corner row met at all twelve points with the wire loads (phase error at most 1.162°,
+       imbalance at most 0.095 dB, swing at least 0.879 V).
+       quad prints the amplitude at p, n, a0 and b0: link B's narrowest node 0.428 to 0.774 Vpp, p 0.567
+       to 0.857 Vpp (sign-off run), below the plan's 0.5 and 0.8 Vpp at the slow corners
+       (open, ``link_b_amplitude``). On the drawn core: open until the core is redrawn to the budget
+       (``extracted_rows``).
+   * - S2
+     - The power split was inverted: the buffers took 10.07 of 13.68 mW in five class-A stages.
+     - critical
+     - Two split-gate stages a path, 1.37 mW a buffer at typical 5.4 GHz (buffer notes).
+     - Sign-off run: supply_power 13.29 mW (vdd 7.78, vdd_buf 5.50) against 14. Design experiment quad_split (one supply a block, 25 Dec
+       04:14): buffers 5.50 mW with 0.25 mW of mirrors against 6.3, link A 1.94 against 2.0, link B 1.84
+       against 1.7, input stage 3.44 against 2.5 (open, ``power_split``).
+   * - S3
+     - The buffers' mismatch did not follow their input amplitude, and neither amplitude nor splitting
+       fingers cured five stages.
+     - high
+     - Two stages; the per-stage cause found class by class and device by device; stage 1's nmos at
+       0.18 µm and every pmos as six two-finger instances (buffer notes, "Mismatch").
+     - Sign-off run: phase_mismatch 0.645° against 0.7° (core 0.200°, buffers 0.590°). Buffers-alone deck, four buffers on kq_bias, 30
+       seeds: 0.637° (buffer notes).
+   * - S4
+     - Every row was judged on the schematic, while the specification's main rows are on the extracted
+       layout, and the extracted core must carry the mismatch samples too.
+     - high
+     - Estimated wire loads at the budget in kq_top until the core is redrawn; then kq_core's layout key.
+     - Open until the core is redrawn to the budget: the present drawing carries 95.6 fF on each a net
+       and 56 to 58 fF on each b net (sign-off run of kq_core) and was not simulated on this cut
+       (``extracted_rows``, ``quad_netlists``).
+   * - S5
+     - Two points did not settle within 108 periods: five AC-coupled stages rang on link B's start-up.
+     - high
+     - Two stages, no damping cells, link and input bias at 1.5 to 1.6 ns.
+     - Sign-off run: quad settles at all twelve points within 108 periods (at most 0.0016° still
+       to come on any step, slow_hot 5.9 GHz). Not within 60 periods (three points at 5.9 GHz) nor 84 (slow_hot 5.9 GHz) (design
+       runs of 25 Dec 03:56 and 04:00; open, ``settling_window``).
+   * - S6
+     - A quad run on the extracted core cost twice a schematic run, which breaks the CPU budget once the
+       extracted core joins the sign-off.
+     - medium
+     - The plan's levers, to be applied to the redrawn core.
+     - Open until the core is redrawn: the timed extracted run is the first step there. Schematic sign-off
+       run: 156.2 CPU-minutes against 150 (open, ``cpu_budget``).
+   * - S7
+     - The damping cells were not needed by the second cut's links but put 11 fF on every phase net.
+     - medium
+     - The idle bench without the cells at all twelve points; the cells, their lines in kq_bias, their
+       ports and their planted fault taken out.
+     - Design runs of the idle bench without the cells (core notes, "Damping"): at most 0.136 mVpp
+       against 10 mVpp. Sign-off run: stability_idle at most 0.011 mV.
+
+Findings of the third review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - T3-1
+     - The filter's power split could not carry the amplitude that the impedance budget asked for.
+     - critical
+     - Wiring at most 20 fF (30 fF on p and n) with C at least three times it at bcs; a flat reference
+       (kq_bias notes); the split taken from the class-B floors (core notes, "Power and class-B floors").
+     - Reference: every line within 0.914 to 1.035 of typical at the four corners (kq_bias notes, lines
+       deck). Amplitudes and split: as S1 and S2; p reaches 0.8 Vpp only at fast_cold 4.9 GHz, since
+       the input stage runs class A at about twice its floor (open, ``link_b_amplitude``,
+       ``power_split``).
+   * - T3-2
+     - A 5.0 mW buffer line was below what the output stages alone need.
+     - critical
+     - Buffers 6.3 mW with their mirrors; the output stage sized for 60 ps edges at slow_hot 5.9 GHz.
+     - quad_split: 5.50 mW on vdd_buf and 0.25 mW of mirrors at typical 5.4 GHz. Buffer alone: edges
+       52.5 ps at slow_hot 5.9 GHz, 59.6 ps at slow_hot 4.9 GHz (buffer notes).
+   * - T3-3
+     - The buffers' mismatch share could not close.
+     - high
+     - The classes of the kit's draws turned on one at a time, then device by device; two stages.
+     - Buffer notes, "Mismatch": the second cut's class record and this buffer's device record (threshold
+       of the two nmos, length of the pmos); buffers-alone 0.637°, delay σ 0.33 ps a path against 0.31
+       (open, ``buffer_budgets``); sign-off run: phase_mismatch 0.645°.
+   * - T3-4
+     - A plain DC-coupled last stage could not hold its trip point.
+     - high
+     - No stage is DC-coupled. The plan's plain AC-coupled self-biased output stage was built and gave
+       0.53 against 0.70 Vpp at slow_hot at the same power, since it rests in weak inversion there; the
+       output stage is split-gate on the bias line, its pmos gate from a divider of its output (buffer
+       notes, design failures 1 and 4).
+     - Sign-off run: output_swing at least 0.879 V (slow_hot 5.9 GHz) against 0.85 V. The split-gate output stage stands against the plan's
+       topology (open, ``buffer_budgets``).
+   * - T3-5
+     - The CPU table did not hold with every quad row on the extracted core.
+     - high
+     - The plan's levers, on the redrawn core.
+     - Open until the core is redrawn: the first settled extracted quad at slow_cold 5.9 GHz is timed
+       there. On this cut's schematic the sign-off run took 156.2 CPU-minutes against 150 (open, ``cpu_budget``; design notes,
+       "CPU").

@@ -110,7 +110,7 @@ proc main {arguments} {
         set png [file join $outDir $name.png]
         draw "set terminal pngcairo size 640,420 font 'sans,10' noenhanced
 set output '$png'
-set title '$title, schematic, every corner (sign-off run)'
+set title '$title, schematic with wire loads, every corner (sign-off run)'
 set xlabel 'LO frequency (GHz)'
 set bmargin 5
 set label 1 '$note' at screen 0.02, screen 0.04 left
@@ -131,7 +131,7 @@ plot [join $lines ", \\\n    "]"
     set png [file join $outDir waveforms_typ_5g4.png]
     draw "set terminal pngcairo size 640,420 font 'sans,10' noenhanced
 set output '$png'
-set multiplot layout 2,1 title 'typ, 5.4 GHz, schematic: last 3 LO periods'
+set multiplot layout 2,1 title 'typ, 5.4 GHz, schematic with wire loads: last 3 LO periods'
 set grid
 set key outside right
 set ylabel 'outputs (V)'

@@ -7,90 +7,102 @@ inverter-based InC polyphase filter: the resistors of a two-link RC polyphase fi
 designed by effective transconductance, as in *A polyphase filter based on CMOS inverters* (Tillman and
 Sjöland, Sections 2 and 3).
 
-This is the second cut. One bias block, kq_bias, feeds every stage; the link inverters are limited on
-both halves; the buffer is five split-gate stages; the filter core is drawn with equal neighbours on its
-phase nets, DRC clean and LVS matched; and the band decoder goes through the stock OpenROAD flow. On the
-schematic the whole generator meets the corner rows wherever it settles within the bench's window, but
-two slow points do not settle there, the mismatch row is missed by the buffers, and the drawn core does
-not work yet at its extracted wire loads. A timed real-number model of kq_top (`model/kq_top.sv`) takes
-its parameters from the model bench's own whole-circuit runs and agrees with the transistors wherever
-they settle; a logic bench and a reset test run around it in Icarus. Every open item stands in
-`signoff/pending`, which CI prints.
+This is the third cut. One bias block, kq_bias, makes a reference flat over the corners and feeds
+every stage through cascoded mirrors; the filter runs at low impedance and high amplitude, with link
+capacitors of 71.5 and 89 fF and no damping cells; each of the four buffers is two AC-coupled
+split-gate stages, on one shared bias line; and the band decoder goes through the stock OpenROAD flow.
+Every row is judged on the schematic with estimated wire loads at the drawn core's budget
+(`circuits/kq_wires.spice` in kq_top: 20 fF on each of a0 to b3, 30 fF on p and n), because the drawn
+core is still the second cut's floorplan at the new sizes and carries far more than that budget. On that
+schematic the whole generator meets every row of the specification at all twelve points; the plan's
+budgets for link B's amplitude, the power split, the buffer, the settling window and the CPU are
+missed, and the drawn core's two balance rows too. A timed real-number model of kq_top (`model/kq_top.sv`) takes its
+parameters from the model bench's own whole-circuit runs and agrees with the transistors at every point;
+a logic bench and a reset test run around it in Icarus. Every open item stands in `signoff/pending`,
+which CI prints.
 
 ```
-            cap_cmim                       kq_core (drawn)
- lo_p ──||──►[INV]─ p ─┐    ┌───────────────┐      ┌───────────────┐      ┌─[BUF]──► out_i_p
- lo_n ──||──►[INV]─ n ─┴──► │  InC link A   │ ───► │  InC link B   │ ───► ├─[BUF]──► out_q_p
-           kq_input         │ 4 inv + 4 C   │      │ 4 inv + 4 C   │      ├─[BUF]──► out_i_n
-               ▲            │ + band bank   │      │ + band bank   │      └─[BUF]──► out_q_n
-               │            │ + damping     │      │ + damping     │     kq_buffer, 5 stages
-               │            └──▲────────▲───┘      └──▲────────▲───┘     (vdd_buf)    ▲
- kq_bias ──────┴───────────────┴─limits │   ──────────┴─limits │                      │
-    └─────────────────────────────────────────────────────────────────────────────────┘
+            cap_cmim                  kq_core (drawn)                            kq_buffer,
+ lo_p ──||──►[INV]─ p ─┐    ┌───────────────┐      ┌───────────────┐      ┌─[BUF]──► out_i_p  (b0)
+ lo_n ──||──►[INV]─ n ─┴──► │  InC link A   │ ───► │  InC link B   │ ───► ├─[BUF]──► out_q_p  (b1)
+           kq_input         │ 4 inv + 4 C   │      │ 4 inv + 4 C   │      ├─[BUF]──► out_i_n  (b2)
+               ▲            │ + band bank   │      │ + band bank   │      └─[BUF]──► out_q_n  (b3)
+               │            └──▲────────▲───┘      └──▲────────▲───┘     2 stages each,  ▲
+               │    kq_wires on p, n, a0 to a3 and b0 to b3 (estimated)             vdd_buf │
+ kq_bias ──────┴───────────────┴─limits │   ──────────┴─limits │          one bias line ─┘
  band[2:0] ──► kq_band_decoder ─────────┴── en[7:1], en_b[7:1] ┴
 ```
 
 ## Results
 
-The rows are judged on the schematic: the sign-off cannot load the extracted core for the corner rows
-and the schematic for the mismatch row in one run (`signoff/pending`, quad_netlists), and the extracted
-core does not yet do its job. The run behind every figure of the first table is the sign-off run that
-`.ci/run` makes on a clean clone (`signoff run signoff/kudu_quad.toml`, kind models, 24 December 2026;
-its tables are left in `build/signoff/kudu_quad/spec/`). The figure is the worst over the row's corners
-and frequencies where quad gave one; "core" is the same figure read at link B's nodes b0 to b3 before
-the buffers.
+Every figure below is on the schematic with the estimated wire loads of `circuits/kq_wires.spice` in
+kq_top (20 fF on each of a0 to b3, 30 fF on p and n), not on the drawn core, which is not yet redrawn to
+that budget (`signoff/pending`, extracted_rows). The run behind every figure of the first table is the
+sign-off run of 25 Dec 05:20 (`signoff run signoff/kudu_quad.toml` on a clean clone of 99dc89b, whose
+circuits, benches and configurations this commit keeps unchanged; 1296 s on 8 cores, 156.2 CPU-minutes,
+last line SIGNOFF PASS); `.ci/run` reruns it and leaves its tables in `build/signoff/kudu_quad/spec/`.
+The figure is the worst over the row's corners and frequencies; "core" is the same figure read at link
+B's nodes b0 to b3 before the buffers.
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
-| function_typ (order of the four outputs) | 1 | 1 | typ, 5.4 GHz | schematic | met |
-| function_corners | 1 | 1 at ten points; no figure at slow_cold 5.9 GHz and slow_hot 5.9 GHz (not settled within 108 periods) | | schematic | pending |
-| phase_error | ≤ 1.5° | 1.118° (core 1.53° at slow_cold 4.9 GHz); no figure at the two unsettled points | typ, 4.9 GHz | schematic | pending |
-| phase_mismatch (sigma, 30 seeds) | ≤ 0.7° | 1.53° (core 0.36°, buffers 1.50°) | typ, 5.4 GHz | schematic | missed, pending |
-| amplitude_imbalance | ≤ 0.5 dB | 0.038 dB (core 0.41 dB); no figure at the two unsettled points | slow_cold, 5.4 GHz | schematic | pending |
-| output_swing | ≥ 0.85 V | 0.974 V; no figure at the two unsettled points | slow_hot, 5.4 GHz | schematic | pending |
-| supply_power | ≤ 14 mW | 13.68 mW (vdd 3.61, vdd_buf 10.07) | typ, 5.4 GHz | schematic | met |
-| startup_settle | ≤ 60 mV | 1.05 mV | slow_cold, 5.9 GHz | schematic | met |
-| stability_idle | ≤ 10 mV | 0.048 mV | slow_cold, 5.9 GHz | schematic | met |
-| phase_error_typ (the phase_error limit at one point, a row of the project's configuration) | ≤ 1.5° | 1.07° | typ, 5.4 GHz | schematic | met |
-| model_agreement | ≤ 0.3° | 0.145° at ten points; no figure at the two unsettled points | slow_cold, 4.9 GHz | model against schematic | pending |
+| function_typ (order of the four outputs) | 1 | 1 | typ, 5.4 GHz | schematic with wire loads | met |
+| function_corners | 1 | 1 at all twelve points | | schematic with wire loads | met |
+| phase_error | ≤ 1.5° | 1.162° (core at most 0.469°) | slow_cold, 4.9 GHz | schematic with wire loads | met |
+| phase_mismatch (sigma, 30 seeds) | ≤ 0.7° | 0.645° (core 0.200°, buffers 0.590°) | typ, 5.4 GHz | schematic with wire loads | met |
+| amplitude_imbalance | ≤ 0.5 dB | 0.095 dB (core at most 0.185 dB) | slow_hot, 5.9 GHz | schematic with wire loads | met |
+| output_swing | ≥ 0.85 V | 0.879 V | slow_hot, 5.9 GHz | schematic with wire loads | met |
+| supply_power | ≤ 14 mW | 13.29 mW (vdd 7.78, vdd_buf 5.50) | typ, 5.4 GHz | schematic with wire loads | met |
+| startup_settle | ≤ 60 mV | 3.12 mV | slow_hot, 4.9 GHz | schematic with wire loads | met |
+| stability_idle | ≤ 10 mV | 0.011 mV | slow_cold, 5.9 GHz | schematic with wire loads | met |
+| phase_error_typ (the phase_error limit at one point, a row of the project's configuration) | ≤ 1.5° | 0.478° | typ, 5.4 GHz | schematic with wire loads | met |
+| model_agreement | ≤ 0.3° | 0.048° | slow_hot, 5.9 GHz | model against schematic with wire loads | met |
 | logic_bench | 0 | 0 failed of 46 checks, RTL and gate netlist of the decoder | typ | model in Icarus | met |
 | logic_reset | 0 | 0 unknown outputs | typ | model in Icarus | met |
 | flow_setup_slack | ≥ 0 ns | 1.307 ns | slow corner of the flow (slow 1.08 V 125 °C, fast 1.32 V −40 °C, 5% derate) | routed decoder | met |
 | flow_hold_slack | ≥ 0 ns | 3.136 ns | fast corner of the flow | routed decoder | met |
 | flow_route | 0 | 0 violations | | routed decoder | met |
-| phase_noise_floor (stretch, estimate from .noise) | ≤ -150 dBc/Hz | -153.7 dBc/Hz | slow_hot, 5.9 GHz | schematic | met |
-| reverse_isolation (stretch) | ≥ 30 dB | 89.2 dB | fast_cold, 4.9 GHz | schematic | met |
+| phase_noise_floor (stretch, estimate from .noise) | ≤ −150 dBc/Hz | −160.3 dBc/Hz | slow_hot, 4.9 GHz | schematic with wire loads | met |
+| reverse_isolation (stretch) | ≥ 30 dB | 75.7 dB | typ, 5.9 GHz | schematic with wire loads | met |
+| the same rows on the extracted core | as above | not run on this cut | | | pending (extracted_rows) |
 
-The drawn core alone (`signoff run signoff/kq_core.toml`, in the same CI run): DRC 0 errors, LVS matched,
-phase_net_balance 1.95% and phase_coupling_balance 1.82% (limits 2%), 70,730 µm²; its planted fault (a
-dummy inverter tied to b3) is caught by phase_net_balance. The planted fault that leaves out the links'
-damping inverters is not caught: the links are stable without them (idle ripple at most 0.078 mV in the
-fault's run), and it stands in `signoff/pending`. The planted fault that writes one link capacitor at half
-its size is caught by phase_error_typ, and the one that writes the decoder's `>` as `>=` by the logic bench.
+Both planted faults of the whole generator are caught in the same run: one link capacitor at half its
+size takes phase_error_typ to 7.02°, and the decoder's `>` written as `>=` fails 27 of the logic bench's
+46 checks. The power at the other points is 9.41 to 17.35 mW (fast_cold at 1.32 V the most); the
+specification sets its limit at typical alone.
 
-The sign-off run of the final circuit (`.ci/run` on a clean clone of 5d41603, 24 Dec 18:16, 1756 s, 194.4 CPU-minutes for the whole generator) gave the
-figures above. The model bench's figure equals the core's at every point, since each buffer path is
-read at the model's own node amplitude (design notes, section "The real-number model", point by point).
-Over the whole band at typical, every 10 MHz, the model gives at most 1.18° (5113 MHz) and 0.089 dB of
-core imbalance (`make model-sweep`, 24 Dec 10:52, on the circuit before the buffers shared their bias
-line), a figure of the model, not of the transistors. Against the LO amplitude, −3 to +2.9 dB around
-0.4 Vpp per side at one settled point of each corner (`make model-lo-amplitude`, 24 Dec 17:01 to 17:54,
-the final circuit), the model made of sets at three LO levels agrees with the transistors within 0.124°
-at the two levels it did not read. The phase error at fast_cold 5.9 GHz rises to 1.72° at −3 dB (above
-1.5° below about −1.75 dB), while at typical it stays within 1.043 to 1.072°.
+The drawn core alone (`signoff run signoff/kq_core.toml`, the same clean clone, 25 Dec 05:20, 14 s, last
+line SIGNOFF OPEN): DRC 0 errors, LVS matched, 56,405 µm², but phase_net_balance 3.34% and
+phase_coupling_balance 2.19% against 2%, because it is the second cut's floorplan drawn at the third
+cut's sizes, with 95.6 fF of wiring on each a net against the 20 fF that the filter is sized for; its
+planted fault (a dummy inverter tied to b3) moves phase_net_balance to 60.3% but cannot be caught while
+the row fails without it. All three stand in `signoff/pending` until the core is redrawn.
 
-On the extracted core, a design run of all twelve points (`signoff sim benches/kq_extracted.toml quad
---samples 0`, 24 December 06:21, not part of CI) settles and meets the rows only at fast_cold (at most
-1.29°, 0.03 dB, 1.305 V); at typical the outputs reach 1.4 to 2.1° and 0.75 to 1.06 V without settling,
-and at the slow corners 2.5 to 4.1° and 0.23 to 0.40 V. The design notes, section "The whole generator on
-the extracted core", give every point and the reason. The crossing runs (`make crossings`, six corners at
-5.9 GHz, schematic, 24 Dec 18:56 on the final circuit) all settle and meet the rows: at most 1.23° (ss,
-1.08 V, −40 °C, fast passives).
+The plan's budgets for the blocks are missed in part, each in `signoff/pending` with its figure: p and n
+carry 0.567 to 0.857 Vpp against 0.8 and link B's narrowest node 0.428 to 0.774 Vpp against 0.5
+(link_b_amplitude); the input stage takes 3.44 mW against its 2.5 mW share (power_split); the buffer's
+output stage is split-gate and its AM-to-PM, delay σ and input capacitance miss their budgets
+(buffer_budgets); quad needs its 108 periods, not 60 (settling_window); and the sign-off took 156.2
+CPU-minutes against 150 (cpu_budget).
+
+Beside the sign-off, outside CI: the crossing runs (`make crossings`, quad and startup at 5.9 GHz at the
+six corners that the locked ones leave out, 25 Dec 04:11 on the same circuits, SIGNOFF PASS) all settle
+and meet the rows, with at most 0.834° (ff, 1.32 V, −40 °C, worst-case passives), 0.034 dB, at least
+0.979 V and at most 3.20 mV of start-up distance. The real-number model over the whole band at
+typical, every 10 MHz (`make model-sweep`, 25 Dec 05:49, on the same circuits), gives 0.326 to 0.664° of
+phase error and at most 0.026 dB of core imbalance, a figure of the model, which agreed with the
+transistors within 0.017° at its eight runs. Against the LO amplitude, −3 to +3 dB around 0.4 Vpp per
+side at one point of each corner (`make model-lo-amplitude`, 25 Dec 05:54 to 06:11), every run settles;
+the phase error at slow_cold 4.9 GHz rises from 0.63° to 1.75° and passes 1.5° at about +1.7 dB, while
+the other three points stay within 0.86°.
 
 ![phase error](doc/plots/phase_error.png)
 ![amplitude imbalance](doc/plots/amplitude_imbalance.png)
 
-The plots are drawn by `make plots` (`scripts/kq_plots.tcl`, gnuplot) from the sign-off run's records. The datasheet, `doc/datasheet.md`, is the user guide: pins, conditions, band table, every row with its run, and the curves.
+The plots are drawn by `make plots` (`scripts/kq_plots.tcl`, gnuplot) from the sign-off run's records.
+The datasheet, `doc/datasheet.md`, is the user guide: pins, conditions, band table, every row with its
+run, and the curves. The design notes, `doc/design_notes.md`, give every point and the runs behind the
+choices.
 
 ## Using it
 
@@ -99,7 +111,7 @@ The plots are drawn by `make plots` (`scripts/kq_plots.tcl`, gnuplot) from the s
 | lo_p, lo_n | signal | input | AC-coupled | AC-coupled | differential LO, 0.4 Vpp per side from a 100 ohm differential source |
 | band0, band1, band2 | digital | input | 0 V | vdd | static band code from the band table, CMOS levels |
 | out_i_p, out_q_p, out_i_n, out_q_n | signal | output | 0 V | vdd_buf | the four phases in lagging order; each drives one sg13_lv nmos gate (W 40 um, L 0.13 um) and 20 fF |
-| vdd | power | | 1.08 V | 1.32 V | input stage, links and decoder |
+| vdd | power | | 1.08 V | 1.32 V | bias, input stage, links and decoder |
 | vdd_buf | power | | 1.08 V | 1.32 V | the four output buffers, at the same voltage as vdd |
 | vss | ground | | 0 V | 0 V | |
 
@@ -116,25 +128,31 @@ mhz = round(1000 f_GHz) and the highest code whose lowest frequency is at most m
 
 The reference design runs plain self-biased inverters at 1.2 V in a 130 nm process and tunes by width
 alone. On sg13_lv at 1.08 V and -40 C, the sum of the two thresholds is close to the supply, so a plain
-self-biased inverter hardly conducts there while at ff and 1.32 V it runs class A: its gm,eff moves 3.5 : 1
-(see the design notes, section "Why the link inverter is split-gate and current-limited"). kudu-quad therefore:
+self-biased inverter hardly conducts there while at ff and 1.32 V it runs class A: the first cut, built
+that way, gave no quadrature at slow_cold and 41.7 degrees of error at slow_hot 5.9 GHz (design notes,
+"Second cut record"). kudu-quad therefore:
 
-- biases every stage from one reference, kq_bias (a delta-VGS cell with no zero-current state), mirrored
-  to the input stage, to both links, to the damping inverters and to the four buffers, so that the
-  currents track each other over the corners;
+- biases every stage from one reference, kq_bias, the sum of an HBT delta-VBE current and an nmos VGS
+  current over rppd, which holds within 0.914 to 1.035 of typical at the four corners, mirrored through
+  cascoded unit fingers to the input stage, to both links and to the four buffers;
 - splits each link inverter's gates: the nmos gate sits on a bias line, the pmos gate is self-biased from
   the output, and an nmos footer and a pmos header limit the current of both halves, so gm,eff follows
   the reference instead of the thresholds;
-- AC-couples every inverter's gates through their own cap_cmim, each with its own rppd bias, so no
-  trip-point offset passes from stage to stage;
+- AC-couples every inverter's gates through their own cap_cmim, each with its own rppd bias at 1.5 to
+  1.6 ns, so no trip-point offset passes from stage to stage;
 - tunes gm with a band bank of seven switched unit segments in every link inverter, set by a decoder of
   kit standard cells from a 3-bit code, at every corner from the same table;
-- damps the common-mode patterns of each link with Nauta's four-inverter arrangement, split-gate and
-  biased from kq_bias;
+- runs at 4.9 to 5.9 GHz with link capacitors of 71.5 and 89 fF (link A, link B), at least three times
+  the 20 fF of wiring that each phase net may carry, so that the filter keeps its amplitude when drawn:
+  link B's nodes carry 0.428 to 0.774 Vpp on the schematic with the wire loads (sign-off run of 25 Dec
+  05:20), against 0.23 to 0.36 Vpp in the second cut without them;
+- leaves out the common-mode damping: the self-biased pmos gates' resistors load each link node enough
+  to keep the links stable at every corner;
 - splits the gates of the input stage in the same way, which a plain self-biased inverter could not give
   gain at the slow corner;
-- drives each mixer switch gate (40 um) through a buffer of five AC-coupled split-gate stages biased
-  from kq_bias, from its own supply pin `vdd_buf`.
+- drives each mixer switch gate (40 um) through a buffer of two AC-coupled split-gate stages, the output
+  stage's pmos gate biased from a divider of its output, from its own supply pin `vdd_buf` and one bias
+  line shared by the four buffers, so that a draw of the bias moves the four paths alike.
 
 ## Building and testing
 
@@ -165,7 +183,7 @@ the logic bench and the reset test of the model. `make model-sweep` runs the mod
 in each band code at typical and the model every 10 MHz over the band (outside CI, about 5 minutes on 8
 cores), and draws `doc/plots/model_sweep_typ.png`. `make model-lo-amplitude` runs the model bench at
 five LO levels at one point of each corner and the model between them (outside CI, 40 whole-circuit
-runs, about 40 minutes with 4 at a time), and draws `doc/plots/model_lo_amplitude.png`. `make plots` draws the
+runs, about 17 minutes with `LO_JOBS=5`, five at a time), and draws `doc/plots/model_lo_amplitude.png`. `make plots` draws the
 datasheet's curves from the last sign-off run. `.ci/run` builds everything, runs `make test`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, each sign-off run's wall
 time and CPU-minutes, and its own time.
@@ -174,12 +192,12 @@ time and CPU-minutes, and its own time.
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file, hand-written SPICE subcircuits |
+| circuits/ | one block a file, hand-written SPICE subcircuits, and the estimated wire loads (kq_wires) |
 | layout/ | the Magic script that draws kq_core, the EXTBlock fix-up, the layout picture and the phase-net balance bench |
 | rtl/ | the band decoder, its synthesis script and netlist converter, and the band table package |
 | model/ | the real-number model of kq_top, its run in the form of the quad deck, the logic bench and the reset test |
 | flow/ | the decoder's OpenROAD configuration, constraints, flow script and slack script |
-| benches/ | plain ngspice decks: quad, startup, idle, gm_eff, noise, isolation; model/ the model bench (its deck and script); logic/ the logic bench's script; the crossing configuration; buffer/ holds the buffer's design decks and their configuration |
+| benches/ | plain ngspice decks: quad, startup, idle, gm_eff, noise, isolation; model/ the model bench (its deck and script); logic/ the logic bench's script; the crossing configuration; the design decks of each block with their configuration, in bias/, links/ and buffer/ |
 | scripts/ | measurement scripts in Tcl, the project's own rule checks, the plot script |
 | data/ | the band table |
 | signoff/ | the sign-off configurations (the whole generator, and the drawn core alone), the locked limits, the shared benches and cells in parts/, and the pending list |

@@ -2,9 +2,11 @@
 
 Quadrature LO generator for the low-IF receiver of a 5 GHz WLAN radio. IHP SG13G2, sg13_lv MOS, 1.2 V.
 
-This is the datasheet of the second cut. It is a user guide: what the block does, how to connect it, and
+This is the datasheet of the third cut. It is a user guide: what the block does, how to connect it, and
 what it has been shown to do, with the run behind every figure. Where a figure is missing or missed, it
-says so; the list of open items is `signoff/pending`.
+says so; the list of open items is `signoff/pending`. Every figure of this cut is on the schematic with
+estimated wire loads at the drawn core's budget (`circuits/kq_wires.spice` in kq_top: 20 fF on each of
+a0 to b3, 30 fF on p and n); none is yet on the extracted core.
 
 ## What it is
 
@@ -16,25 +18,25 @@ and 3). A 3-bit band code scales the inverters' transconductance with frequency.
 quadrature phase error, because the receiver's image rejection follows IRR = 4/(ε² + θ²).
 
 ```
-            cap_cmim                       kq_core (drawn)
- lo_p ──||──►[INV]─ p ─┐    ┌───────────────┐      ┌───────────────┐      ┌─[BUF]──► out_i_p
- lo_n ──||──►[INV]─ n ─┴──► │  InC link A   │ ───► │  InC link B   │ ───► ├─[BUF]──► out_q_p
-           kq_input         │ 4 inv + 4 C   │      │ 4 inv + 4 C   │      ├─[BUF]──► out_i_n
-               ▲            │ + band bank   │      │ + band bank   │      └─[BUF]──► out_q_n
-               │            │ + damping     │      │ + damping     │     kq_buffer, 5 stages
-               │            └──▲────────▲───┘      └──▲────────▲───┘     (vdd_buf)    ▲
- kq_bias ──────┴───────────────┴─limits │   ──────────┴─limits │                      │
-    └─────────────────────────────────────────────────────────────────────────────────┘
+            cap_cmim                  kq_core (drawn)                            kq_buffer,
+ lo_p ──||──►[INV]─ p ─┐    ┌───────────────┐      ┌───────────────┐      ┌─[BUF]──► out_i_p  (b0)
+ lo_n ──||──►[INV]─ n ─┴──► │  InC link A   │ ───► │  InC link B   │ ───► ├─[BUF]──► out_q_p  (b1)
+           kq_input         │ 4 inv + 4 C   │      │ 4 inv + 4 C   │      ├─[BUF]──► out_i_n  (b2)
+               ▲            │ + band bank   │      │ + band bank   │      └─[BUF]──► out_q_n  (b3)
+               │            └──▲────────▲───┘      └──▲────────▲───┘     2 stages each,  ▲
+               │    kq_wires on p, n, a0 to a3 and b0 to b3 (estimated)             vdd_buf │
+ kq_bias ──────┴───────────────┴─limits │   ──────────┴─limits │          one bias line ─┘
  band[2:0] ──► kq_band_decoder ─────────┴── en[7:1], en_b[7:1] ┴
 ```
 
 | block | function |
 |---|---|
-| kq_bias | one delta-VGS reference current, mirrored to every stage |
+| kq_bias | a reference flat over the corners (an HBT delta-VBE current and an nmos VGS current, each over rppd), mirrored by cascoded unit fingers to every stage; each line within 0.914 to 1.035 of typical at the four corners |
 | kq_input | two split-gate inverters, AC-coupled from the LO pins |
-| kq_core | InC links A and B, each four split-gate inverters with footer and header limits, seven band segments and four link capacitors, and common-mode damping inverters; drawn in Magic |
+| kq_core | InC links A and B, each four split-gate inverters with footer and header limits, seven band segments and four link capacitors (71.5 and 89.1 fF at typical); no damping cells; drawn in Magic |
 | kq_band_decoder | 3-bit band code to seven thermometer lines and their complements, kit standard cells |
-| kq_buffer | four buffers, five AC-coupled split-gate stages each, from their own supply pin |
+| kq_buffer | four buffers, two AC-coupled split-gate stages each, on one bias line, from their own supply pin |
+| kq_wires | the estimated wire loads of the phase nets, in kq_top beside kq_core, until the drawn core meets the same budget |
 
 ## Pins
 
@@ -63,45 +65,50 @@ at most mhz. A frequency outside 4900 to 5900 MHz is an error. The same code ser
 
 ## Performance
 
-"Sign-off run" is the run of `signoff run signoff/kudu_quad.toml` that `.ci/run` makes on a clean clone
-(24 Dec 18:16, on commit 5d41603); its tables are in `build/signoff/kudu_quad/spec/`. "Design run" is a run of the same
-benches made outside CI. The figure is the worst over the corners and frequencies where quad gave
-one. Every row is judged on the schematic of the core; the extracted core's figures stand beside them.
+"Sign-off run" is `signoff run signoff/kudu_quad.toml` on a clean clone of 99dc89b, 25 Dec 05:20
+(last line SIGNOFF PASS), whose circuits, benches and configurations this commit keeps; `.ci/run` reruns
+it and leaves its tables in `build/signoff/kudu_quad/spec/`. "Design run" is a run of the same benches
+made outside CI. The figure is the worst over the corners and test frequencies (4.9, 5.4 and 5.9 GHz).
+"Schematic with wire loads" is the transistor schematic with `circuits/kq_wires.spice` in kq_top.
 
 | row | limit | figure | where | from | run | status |
 |---|---|---|---|---|---|---|
-| function, typical | order I+, Q+, I−, Q− | met | typ, 5.4 GHz | schematic | sign-off run | met |
-| function, every corner | order | met at 10 of 12 points; no figure at slow_cold 5.9 GHz and slow_hot 5.9 GHz (not settled within 108 periods) | | schematic | sign-off run | open |
-| systematic phase error | ≤ 1.5° | 1.118° where settled | typ, 4.9 GHz | schematic | sign-off run | open |
-| systematic phase error, extracted core | ≤ 1.5° | 1.29° at fast_cold; 1.4 to 2.1° at typ and 2.5 to 4.1° at the slow corners, none of them settled | fast_cold, 5.9 GHz | extracted core | design run of `benches/kq_extracted.toml` | missed |
-| phase error from mismatch, sigma | ≤ 0.7° | 1.53° (core 0.36°, buffers 1.50°) | typ, 5.4 GHz, 30 seeds | schematic | sign-off run | missed |
-| amplitude imbalance | ≤ 0.5 dB | 0.038 dB where settled | slow_cold, 5.4 GHz | schematic | sign-off run | open |
-| amplitude imbalance, extracted core | ≤ 0.5 dB | 0.03 dB at fast_cold; up to 1.08 dB at the slow corners, not settled | | extracted core | design run | missed |
-| output swing | ≥ 0.85 Vpp | 0.974 V where settled | slow_hot, 5.4 GHz | schematic | sign-off run | open |
-| output swing, extracted core | ≥ 0.85 Vpp | 1.305 V at fast_cold; 0.23 to 0.40 V at the slow corners, not settled | | extracted core | design run | missed |
-| start-up, 20 ns after a 1 µs ramp | ≤ 60 mV | 1.05 mV | slow_cold, 5.9 GHz | schematic | sign-off run | met |
-| idle ripple (stability) | ≤ 10 mVpp | 0.048 mV | slow_cold, 5.9 GHz | schematic | sign-off run | met |
-| supply power | ≤ 14 mW | 13.68 mW (vdd 3.61, vdd_buf 10.07) | typ, 5.4 GHz | schematic | sign-off run | met |
-| model against transistors (largest difference of the four signed steps) | ≤ 0.3° | 0.145° at the ten points where the schematic settles; no figure at slow_cold 5.9 GHz and slow_hot 5.9 GHz | slow_cold, 4.9 GHz | model against schematic | sign-off run | open |
+| function, typical | order I+, Q+, I−, Q− | met | typ, 5.4 GHz | schematic with wire loads | sign-off run | met |
+| function, every corner | order | met at all twelve points | | schematic with wire loads | sign-off run | met |
+| systematic phase error | ≤ 1.5° | 1.162° (core at most 0.469°) | slow_cold, 4.9 GHz | schematic with wire loads | sign-off run | met |
+| phase error from mismatch, sigma | ≤ 0.7° | 0.645° (core 0.200°, buffers 0.590°) | typ, 5.4 GHz, 30 seeds | schematic with wire loads | sign-off run | met |
+| amplitude imbalance | ≤ 0.5 dB | 0.095 dB | slow_hot, 5.9 GHz | schematic with wire loads | sign-off run | met |
+| output swing | ≥ 0.85 Vpp | 0.879 V | slow_hot, 5.9 GHz | schematic with wire loads | sign-off run | met |
+| the rows above on the extracted core | as above | not run on this cut: the drawn core carries 95.6 fF on each a net against the 20 fF of the wire loads | | extracted core | | open |
+| start-up, 20 ns after a 1 µs ramp | ≤ 60 mV | 3.12 mV | slow_hot, 4.9 GHz | schematic with wire loads | sign-off run | met |
+| idle ripple (stability) | ≤ 10 mVpp | 0.011 mV | slow_cold, 5.9 GHz | schematic with wire loads | sign-off run | met |
+| supply power | ≤ 14 mW | 13.29 mW (vdd 7.78, vdd_buf 5.50) | typ, 5.4 GHz | schematic with wire loads | sign-off run | met |
+| model against transistors (largest difference of the four signed steps) | ≤ 0.3° | 0.048° | slow_hot, 5.9 GHz | model against schematic with wire loads | sign-off run | met |
 | logic bench | 0 failures | 0 of 46 checks, with the decoder's RTL and its gate netlist | typ | model in Icarus | sign-off run | met |
-| reset test | 0 unknown outputs | 0 | typ | model in Icarus | as above | met |
-| decoder flow: setup slack | ≥ 0 ns | 1.307 ns | slow Liberty, 5% derate | routed decoder | `make flow`, design run of 24 Dec; sign-off run | met |
-| decoder flow: hold slack | ≥ 0 ns | 3.136 ns | fast Liberty, 5% derate | routed decoder | as above | met |
-| decoder flow: route violations | 0 | 0 | | routed decoder | as above | met |
-| added phase-noise floor at 10 MHz (stretch) | ≤ −150 dBc/Hz | −153.7 dBc/Hz, an estimate from .noise at the operating point, not a periodic noise analysis | slow_hot, 5.9 GHz | schematic | sign-off run | met |
-| reverse isolation, output to input (stretch) | ≥ 30 dB | 89.2 dB | fast_cold, 4.9 GHz | schematic | sign-off run | met |
+| reset test | 0 unknown outputs | 0 | typ | model in Icarus | sign-off run | met |
+| decoder flow: setup slack | ≥ 0 ns | 1.307 ns | slow Liberty, 5% derate | routed decoder | sign-off run | met |
+| decoder flow: hold slack | ≥ 0 ns | 3.136 ns | fast Liberty, 5% derate | routed decoder | sign-off run | met |
+| decoder flow: route violations | 0 | 0 | | routed decoder | sign-off run | met |
+| added phase-noise floor at 10 MHz (stretch) | ≤ −150 dBc/Hz | −160.3 dBc/Hz, an estimate from .noise at the operating point, not a periodic noise analysis | slow_hot, 4.9 GHz | schematic with wire loads | sign-off run | met |
+| reverse isolation, output to input (stretch) | ≥ 30 dB | 75.7 dB | typ, 5.9 GHz | schematic with wire loads | sign-off run | met |
+
+Over the twelve points the power is 9.41 to 17.35 mW, the most at fast_cold (1.32 V); the specification
+sets its limit at typical. The drawn core alone (`signoff run signoff/kq_core.toml`, same clone and time)
+is DRC clean and matches its schematic, but its two balance rows are missed (3.34% and 2.19% against 2%):
+it is the second cut's floorplan at the third cut's sizes, to be redrawn for the phase nets.
 
 At the six crossing corners (sf and fs at 1.2 V and 27 °C; ff at 1.08 V and 85 °C with best-case
 passives; ss at 1.32 V and −40 °C with worst-case passives; ss with best-case and ff with worst-case
-passives), quad and startup at 5.9 GHz on the schematic all settle and meet the rows: phase error 0.74
-to 1.23°, imbalance at most 0.011 dB, swing at least 0.947 V, start-up at most 4.6 mV (`make crossings`,
-24 Dec 18:56 on the final circuit, design notes).
+passives), quad and startup at 5.9 GHz on the schematic with wire loads all settle and meet the rows:
+phase error 0.356 to 0.834°, imbalance at most 0.034 dB, swing at least 0.979 V, start-up at most
+3.20 mV (`make crossings`, 25 Dec 04:11 on the same circuits, design notes "Crossing runs").
 
 ## Curves
 
 Phase error and amplitude imbalance against frequency at every corner, outputs and the core's phase nets
-b0 to b3, schematic, from the sign-off run's records (`make plots`, which runs `scripts/kq_plots.tcl`
-with gnuplot). Points where quad refused the record as not settled are left out and named under the plot.
+b0 to b3, schematic with wire loads, from the sign-off run's records (`make plots`, which runs
+`scripts/kq_plots.tcl` with gnuplot). Every point settled; a point that quad refused as not settled would
+be left out and named under the plot.
 
 ![phase error](plots/phase_error.png)
 
@@ -112,26 +119,26 @@ sign-off run's 108:
 
 ![waveforms](plots/waveforms_typ_5g4.png)
 
-The drawn core, 305.8 µm × 232.1 µm, link A at the bottom, link B upside down at the top, the capacitor
-arrays and the phase lines between them (`make layout-png`, `layout/kq_render.py`):
+The drawn core as it stands, the second cut's floorplan at the third cut's sizes, 276.5 µm × 204.0 µm,
+link A at the bottom, link B upside down at the top, the capacitor arrays and the phase lines between them (`make layout-png`, `layout/kq_render.py`):
 
 ![kq_core layout](kq_core_layout.png)
 
 The real-number model over the whole band at typical, every 10 MHz, with each band code's parameters
-from a model bench run inside that code (`make model-sweep`, 24 Dec 10:52): at most 1.18° of phase error
-(5113 MHz) and 0.089 dB of core imbalance. This curve is the model's, not the transistors'; at its eight
-runs the model bench agreed with the transistors within 0.003 to 0.037°.
+from a model bench run inside that code (`make model-sweep`, 25 Dec 05:49, on the circuits of the
+sign-off run): 0.326 to 0.664° of phase error (the most at 5828 MHz), at most 0.014 dB of output
+imbalance and 0.026 dB of core imbalance. This curve is the model's, not the transistors'; at its eight
+runs the model bench agreed with the transistors within 0.016 to 0.017°.
 
 ![model sweep](plots/model_sweep_typ.png)
 
-Phase error against the LO amplitude at the pins, −3 to +2.9 dB around the 0.4 Vpp-per-side LO, at one
-settled point of each corner (`make model-lo-amplitude`, 24 Dec 17:01 to 17:54, the final circuit;
-design notes "The real-number model"). Lines: the model made of the model bench's sets at 0.28, 0.4 and 0.56 V
-per side; dots: the transistors at all five LO levels, two of which the model did not read (it agreed
-there within 0.124°). At fast_cold and 5.9 GHz the phase error rises to 1.72° at −3 dB and passes 1.5°
-below about −1.75 dB; at typical it stays within 1.043 to 1.072°, and at slow_cold 4.9 GHz it rises from
-0.52° at −3 dB to 1.20° at +2.9 dB. At slow_hot 5.4 GHz, −3 and −1.4 dB, the transistors do not settle
-within 108 periods, so those points have no figure.
+Phase error against the LO amplitude at the pins, −3 to +3 dB around the 0.4 Vpp-per-side LO, at one
+point of each corner (`make model-lo-amplitude`, 25 Dec 05:54 to 06:11, on the circuits of the sign-off
+run; design notes "The real-number model"). Lines: the model made of the model bench's sets at 0.28, 0.4
+and 0.56 V per side; dots: the transistors at all five LO levels, two of which the model did not read
+(it agreed there within 0.141°). At slow_cold and 4.9 GHz the phase error rises from 0.63° at −3.2 dB to
+1.75° at +3.0 dB and passes 1.5° at about +1.7 dB; at typical 5.4 GHz it rises from 0.16 to 0.71°; at
+fast_cold 5.9 GHz it falls from 0.85° at −3.1 dB to 0.04° at +1.6 dB. Every run settled.
 
 ![phase against LO amplitude](plots/model_lo_amplitude.png)
 
@@ -141,13 +148,17 @@ within 108 periods, so those points have no figure.
   inside and need no DC level.
 - Set band[2:0] from the band table for the LO frequency. The pins are static; the decoder is kit logic
   on vdd.
-- Give vdd_buf the same voltage as vdd. It carries about three quarters of the power (10.1 of 13.7 mW at
-  typical, 5.4 GHz).
-- Hold the LO near 0.4 Vpp per side: at the fast corner and 5.9 GHz the phase error passes 1.5° about
-  1.75 dB below it (curve above).
-- Allow 100 to 200 LO periods after the LO starts before the phases are used: on the schematic the outputs
-  settle to within 0.02° by about 100 periods at typical and fast_cold, and need up to about 200 periods
-  at slow_cold and slow_hot at 5.4 and 5.9 GHz (design runs, design notes "Settled before measured").
+- Give vdd_buf the same voltage as vdd. It carries 5.50 of the 13.29 mW at typical and 5.4 GHz (sign-off
+  run).
+- Hold the LO near 0.4 Vpp per side: the phase error grows with the LO amplitude at the slow, cold
+  corner and passes 1.5° about 1.7 dB above it there (curve above); from −3 to +1.6 dB the four points
+  run stay within 1.5°.
+- Allow about 110 LO periods after the LO starts before the phases are used: on the schematic with wire
+  loads the outputs settle to within 0.002° of their final steps by 108 periods at every corner, but not
+  by 84 at slow_hot and 5.9 GHz (design runs, design notes "Settled before measured"), because the
+  buffers' and the bias block's slowest nodes take longer than the links.
+- Route the phase nets of the core with at most 20 fF on each of a0 to b3 and 30 fF on p and n: the
+  filter is sized for that load, and the present drawing of kq_core does not yet meet it.
 
 ## The real-number model
 
@@ -177,26 +188,36 @@ alone. On sg13_lv at 1.08 V and −40 °C the sum of the two thresholds is close
 self-biased inverter hardly conducts there, while at ff and 1.32 V it runs class A: its gm,eff moves
 3.5 : 1 over the corners (design notes and core notes). kudu-quad therefore:
 
-- biases every stage from one reference, kq_bias, mirrored to the input stage, both links, the damping
-  inverters and the four buffers, so that the currents track each other over the corners;
+- biases every stage from one reference, kq_bias, the sum of an HBT delta-VBE current and an nmos VGS
+  current over rppd, flat within 0.914 to 1.035 of typical at the four corners, mirrored through
+  cascoded unit fingers to the input stage, both links and the four buffers;
 - splits each link inverter's gates: the nmos gate on a bias line, the pmos gate self-biased from the
   output, with an nmos footer and a pmos header that limit both halves, so that gm,eff follows the
   reference and not the thresholds;
-- AC-couples every inverter's gates through their own cap_cmim with their own rppd bias, so that no
-  trip-point offset passes from stage to stage;
+- AC-couples every inverter's gates through their own cap_cmim with their own rppd bias at 1.5 to
+  1.6 ns, so that no trip-point offset passes from stage to stage;
 - tunes gm with seven switched segments in every link inverter, set by a kit-cell decoder from a 3-bit
   code, from one table at every corner;
-- damps the common-mode patterns of each link with four split-gate inverters per opposite pair;
-- runs at 4.9 to 5.9 GHz rather than 10 GHz, with link capacitors of 35 and 51.5 fF (link A, link B)
-  staggered for the band;
-- drives each mixer gate through five AC-coupled split-gate stages, because link B's nodes carry 0.23 to
-  0.36 Vpp at the slow and typical corners on the schematic, against the full swing the mixer needs.
+- runs at 4.9 to 5.9 GHz rather than 10 GHz, at low impedance: link capacitors of 71.5 and 89.1 fF
+  (link A, link B), at least three times the 20 fF of wiring that each phase net may carry at best-case
+  passives, so that the filter keeps its amplitude when drawn; link B's nodes carry 0.428 to 0.774 Vpp on
+  the schematic with the wire loads, against 0.23 to 0.36 Vpp in the second cut without them;
+- leaves out the common-mode damping: the pmos self-bias resistors load each link node enough to keep
+  the links stable at every corner (idle ripple at most 0.011 mV);
+- drives each mixer gate (40 µm) through two AC-coupled split-gate stages, the output stage's pmos gate
+  biased from a divider of its output, on one bias line for the four buffers, so that the buffers take
+  5.50 mW rather than 10.07 mW and the mismatch falls from 1.53° to 0.645°.
 
 ## Limits of this cut
 
-- The drawn core does its job only at fast_cold: its wiring leaves the phase nets a tenth of their
-  schematic swing at the other corners (design notes, "The whole generator on the extracted core").
-- Mismatch is 1.53° sigma, set by the buffers.
-- Two slow points do not settle within the sign-off bench's 108 periods.
+- Every figure is on the schematic with estimated wire loads. The drawn core is the second cut's
+  floorplan at the new sizes: it carries 95.6 fF on each a net and 56 to 58 fF on each b net, and misses
+  both balance rows; it was not simulated on this cut.
+- p and n carry 0.567 to 0.857 Vpp and link B's narrowest node 0.428 to 0.774 Vpp, below the plan's 0.8
+  and 0.5 Vpp at the slow corners; the output swing at slow_hot 5.9 GHz has 3.4% to spare.
+- The input stage takes 3.44 mW against its 2.5 mW share of the power; the whole is within 14 mW at
+  typical.
+- The mismatch row is met with 8% to spare on 30 seeds.
+- quad needs 108 LO periods to settle, not the 60 planned, and the sign-off takes 156 CPU-minutes.
 - The real-number model takes its parameters at one frequency in each band code, and at one LO
-  amplitude unless sets of several are merged; it has no figure where the transistors do not settle.
+  amplitude unless sets of several are merged.

@@ -1,19 +1,494 @@
 # Design notes
 
-These notes record how the second cut of kudu-quad stands, the runs behind each choice, the attempts on
+These notes record how the third cut of kudu-quad stands, the runs behind each choice, the attempts on
 every row that is still missed, and the design failures met on the way with their cause and fix. The
-blocks have notes of their own: `doc/notes/core.md` (kq_bias, the input stage, the links and the
-damping), `doc/notes/buffer.md` (kq_buffer) and `doc/notes/layout.md` (the drawn core). The
-measurement definitions are in `doc/measurement.md`.
+blocks have notes of their own: `doc/notes/bias.md` (kq_bias), `doc/notes/core.md` (the input stage
+and the links), `doc/notes/buffer.md` (kq_buffer) and `doc/notes/layout.md` (the drawn core). The
+measurement definitions are in `doc/measurement.md`. The second cut's record and the first cut's
+failures are kept at the end.
 
-Every figure names the run that made it. "Sign-off run" is CI's `signoff run signoff/kudu_quad.toml`
-on a clean clone; its figures are the README's. "Design run" is `signoff sim CONFIG BENCH --corner C
---at freq_ghz=F --samples 0`, made by hand with the project's own decks and the kit's headers of the same
-corner, one thread a run, while other runs shared the machine; CI does not rerun design runs. "Design
-experiment" is a design run on a copy of the circuits with the change it names; no experiment is part of
-the product. Times are wall times of one ngspice thread.
+Every figure names the run that made it. "Sign-off run" is `signoff run signoff/kudu_quad.toml` on a
+clean clone; the third cut's is the sign-off run of 25 Dec 05:20, on a clean clone of 99dc89b, whose
+circuits, benches and configurations the commit of these notes keeps unchanged (1296 s on 8 cores,
+156.2 CPU-minutes, last line SIGNOFF PASS); its figures are the README's, and CI reruns it. "Design run" is `signoff sim CONFIG
+BENCH --corner C --at freq_ghz=F --samples 0`, made by hand with the project's own decks and the kit's
+headers of the same corner, one thread a run, while other runs shared the machine; CI does not rerun
+design runs. "Design experiment" is a design run on a copy of the circuits with the change it names; no
+experiment is part of the product. Times are wall times of one ngspice thread.
 
-## The second cut
+Every figure of the third cut is on the schematic with estimated wire loads: kq_top carries
+`circuits/kq_wires.spice` on the phase nets, outside kq_core, at the drawn core's budget of the plan
+(20 fF on each of a0 to b3, of which 2 fF to each neighbouring phase of its link, and 30 fF on p and
+n). The drawn core is not yet redrawn to that budget, so no figure here is on its extraction.
+
+## The third cut
+
+| block | what it is | notes |
+|---|---|---|
+| kq_bias | a reference flat over the corners: the sum of an HBT delta-VBE current and an nmos VGS current, each over an rppd, mirrored by cascoded unit fingers to the input stage, to the gate, footer and header lines of both links and to the four buffers; every line within 0.914 to 1.035 of typical at the four corners | bias notes |
+| kq_input | two split-gate inverters of 36 / 72 um, nmos gate on bin at 30 uA/um (1.08 mA at rest), pmos gate self-biased, both AC-coupled (462 / 634 fF, 1.6 ns) | core notes, "Input stage" |
+| kq_link, kq_link_inverter, kq_segment, kq_band_switch | two InC links with capacitors of 71.5 and 89.1 fF at typical (6.8 and 7.6 um squares), at least three times their net's 20 fF at best-case passives; link inverters of 6.3 / 12.6 um with split gates, a footer and a header, and seven segments of 0.27 / 0.54 um set by the band code | core notes, "Links" |
+| damping | none: the links are stable without it at every corner and test frequency | core notes, "Damping" |
+| kq_buffer | two AC-coupled split-gate stages a path (6 / 15 um and 8 / 16 um), the output stage's pmos gate from a divider of its output; the four on one bias line; non-inverting, so I+ comes from b0 | buffer notes |
+| kq_wires | the estimated wire loads above, in kq_top | |
+| kq_core (drawn) | the second cut's floorplan drawn at the third cut's sizes by `layout/kq_core.tcl`: DRC clean and LVS matched, but 95.6 fF of wiring on each a net and 56 to 58 fF on each b net, and both balance rows missed | layout notes, "At the third cut's sizes" |
+
+The power moved from the buffers to the filter: at typical 5.4 GHz the buffers take 5.50 mW on
+vdd_buf against 10.07 mW in the second cut, and p, a0 and b0 carry 0.713, 0.615 and 0.629 Vpp
+(sign-off run of 25 Dec 05:20) where the second cut's link B nodes carried 0.37 Vpp.
+
+## Method
+
+The link inverters are judged by gm,eff and ξ, the fundamental of an inverter pair's channel current
+against the fundamental of its input net, read in the whole circuit at its real load and amplitude
+(`benches/gm_eff.sp`, the last 8 of 108 LO periods). Γ = gm,eff/(ωC) uses a cap_cmim of the link's own
+size at the same corner. The core was sized on a flat reference first (the core notes' interim parts),
+with its stagger taken from settled whole-circuit runs at all twelve points, and then run on the new
+kq_bias and buffer. Each stage's power is held against its class-B floor, the half-wave average of the
+fundamental current it delivers (section "Power by block").
+
+## Settled before measured
+
+quad writes the last 25 of its LO periods and takes three 8-period windows (`doc/measurement.md`,
+section "Settling"). It prints the change of every signed step, of the imbalance and of the swing from
+window to window, for the outputs and for the core's phase nets b0 to b3, and refuses a record whose
+figures do not decay or whose remaining phase error exceeds 0.02°.
+
+The plan asked for bias time constants of 2 ns or less, so that quad settles in about 60 periods, and
+for the window to be shortened to what the settling check then allows. Design runs of quad at its
+parameter `periods` (the window's length; 108 in the sign-off):
+
+| periods | points | settled | not settled | run |
+|---|---|---|---|---|
+| 60 | typ, slow_cold, slow_hot at 5.9 GHz | none | all three: the outputs still move by up to 0.5° from one window to the next | design run, 25 Dec 03:56 |
+| 84 | all twelve | eleven | slow_hot 5.9 GHz: step 4 reads 89.593, 89.569 and 89.537° over the three windows | design run, 25 Dec 04:00 |
+| 108 | all twelve | all twelve | | sign-off run of 25 Dec 05:20: at most 0.0016° still to come on any step (slow_hot 5.9 GHz) |
+
+What settles slowly is no longer the core (its figures change by at most 0.0006° over the
+sign-off run's windows) but the buffers' 2.5 ns pmos self-bias and kq_bias's cascode gate vcp
+(10 to 15 ns) and master pg (2.4 to 3.5 ns), which the LO moves by up to 1.34 mV in the first periods
+(bias notes, "Time constants"). The window therefore stays at 108 periods (`signoff/pending`,
+settling_window).
+
+## All twelve points
+
+Sign-off run of 25 Dec 05:20: quad at the four corners and three test frequencies, the outputs and the core's
+phase nets b0 to b3, with the amplitude at p, n, a0 and b0 that quad prints beside them. "b min" is the
+narrowest of b0 to b3.
+
+| corner | GHz | code | phase error | imbalance | swing | core error | core imbalance | p, Vpp | a0, Vpp | b0, Vpp | b min, Vpp | power, mW (vdd + vdd_buf) | still to come, largest step | transient |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 4.9 | 0 | 0.416° | 0.002 dB | 1.202 V | 0.376° | 0.033 dB | 0.765 | 0.659 | 0.668 | 0.656 | 12.65 (7.53 + 5.12) | 0.0003° | 120 s |
+| typ | 5.4 | 4 | 0.478° | 0.007 dB | 1.191 V | 0.391° | 0.019 dB | 0.713 | 0.615 | 0.629 | 0.621 | 13.29 (7.78 + 5.50) | 0.0003° | 112 s |
+| typ | 5.9 | 7 | 0.564° | 0.013 dB | 1.165 V | 0.424° | 0.018 dB | 0.665 | 0.566 | 0.580 | 0.574 | 13.81 (7.94 + 5.86) | 0.0003° | 117 s |
+| slow_cold | 4.9 | 0 | 1.162° | 0.038 dB | 1.063 V | 0.467° | 0.124 dB | 0.678 | 0.572 | 0.566 | 0.543 | 9.41 (5.72 + 3.69) | 0.0002° | 121 s |
+| slow_cold | 5.4 | 4 | 1.091° | 0.047 dB | 1.042 V | 0.469° | 0.116 dB | 0.642 | 0.543 | 0.544 | 0.526 | 9.92 (5.99 + 3.93) | 0.0003° | 117 s |
+| slow_cold | 5.9 | 7 | 0.995° | 0.056 dB | 1.008 V | 0.446° | 0.118 dB | 0.609 | 0.510 | 0.513 | 0.497 | 10.34 (6.20 + 4.14) | 0.0004° | 123 s |
+| slow_hot | 4.9 | 0 | 0.594° | 0.069 dB | 1.000 V | 0.087° | 0.185 dB | 0.646 | 0.510 | 0.498 | 0.478 | 9.54 (5.71 + 3.83) | 0.0004° | 115 s |
+| slow_hot | 5.4 | 4 | 0.576° | 0.079 dB | 0.950 V | 0.126° | 0.169 dB | 0.606 | 0.480 | 0.474 | 0.458 | 9.99 (5.96 + 4.03) | 0.0006° | 119 s |
+| slow_hot | 5.9 | 7 | 0.484° | 0.095 dB | 0.879 V | 0.094° | 0.169 dB | 0.567 | 0.446 | 0.441 | 0.428 | 10.32 (6.14 + 4.18) | 0.0016° | 112 s |
+| fast_cold | 4.9 | 0 | 0.404° | 0.014 dB | 1.330 V | 0.225° | 0.036 dB | 0.857 | 0.770 | 0.781 | 0.774 | 15.90 (9.19 + 6.71) | 0.0003° | 122 s |
+| fast_cold | 5.4 | 4 | 0.382° | 0.009 dB | 1.328 V | 0.250° | 0.047 dB | 0.797 | 0.714 | 0.729 | 0.725 | 16.68 (9.43 + 7.25) | 0.0002° | 115 s |
+| fast_cold | 5.9 | 7 | 0.235° | 0.005 dB | 1.321 V | 0.175° | 0.052 dB | 0.743 | 0.656 | 0.670 | 0.668 | 17.35 (9.57 + 7.78) | 0.0001° | 114 s |
+
+Every point settles: the largest change still to come on any step is 0.0016° (slow_hot 5.9 GHz), and
+on the core 0.0006°. The outputs' phase error is at most 1.162° (slow_cold 4.9 GHz) against 1.5°, the
+imbalance at most 0.095 dB against 0.5 dB and the swing at least 0.879 V against 0.85 V (both at
+slow_hot 5.9 GHz, where the swing has 3.4% to spare, the narrowest margin of any corner row). The core's
+own error is 0.087 to 0.469°; the outputs' error lies 0.55 to 0.69° above it at slow_cold and 0.39 to
+0.51° above it at slow_hot, from the third harmonic of the nodes on which the buffers switch and from
+their AM-to-PM (buffer notes, "The buffers' share of the systematic error"). p carries 0.567 to 0.857 Vpp against the plan's 0.8 Vpp and link B's
+narrowest node 0.428 to 0.774 Vpp against 0.5 Vpp (`signoff/pending`, link_b_amplitude). The power is
+13.29 mW at typical 5.4 GHz, the specification's point, and 9.41 to 17.35 mW over the twelve points;
+fast_cold at 1.32 V takes the most.
+
+## Power by block
+
+Design experiment `quad_split` (`benches/links/quad_split.sp`, the quad deck with each block of kq_top on
+a supply of its own; typ, 1.2 V, 27 °C, 5.4 GHz, code 4; 25 Dec 04:14), against the plan's split. Each
+floor is the half-wave average of the stage's fundamental current into its load times VDD (core notes,
+"Power and class-B floors", and buffer notes, "Power by stage").
+
+| block | power, mW | plan, mW | class-B floor, mW | class-A excess, mW |
+|---|---|---|---|---|
+| kq_bias, its own branches | 0.316 | 0.3 | | |
+| kq_bias, the buffers' four mirrors | 0.245 | with the buffers | | |
+| input stage | 3.441 | 2.5 | 1.67 | 1.77 |
+| link A | 1.937 | 2.0 | 1.60 | 0.34 |
+| link B | 1.844 | 1.7 | 1.41 | 0.43 |
+| four buffers, vdd_buf | 5.504 | 6.3 with their mirrors | 2.4, the mixer gates' charge alone (0.61 mW a buffer) | 3.1 |
+| whole circuit | 13.29 | under 14 | | |
+
+The sign-off run's quad at the same point gives 13.29 mW too (vdd 7.78, vdd_buf 5.50 mW). The
+buffers and link A are within their split; the input stage takes 0.94 mW more than its share and link
+B 0.14 mW more. The input stage runs class A at twice its floor because its gates see only 0.29 to
+0.31 Vpp of LO; the swing at p follows its current as about its 0.55th power whatever its sizes, so
+the amplitude the plan asks for at p would take more, not less (core notes, design failure V3-1). In
+the buffers both stages run near class A: the output stage's rest current is about what the mixer
+gates' charge needs on average, and stage 1 (0.54 mW a buffer) was not split into floor and excess.
+
+## Mismatch by block
+
+phase_mismatch, the sign-off run of 25 Dec 05:20: quad at typ 5.4 GHz with the 30 fixed seeds of the kit's
+mismatch draws, schematic with the wire loads. Read from the same seeds at the outputs, at the core's
+phase nets b0 to b3 (core_phase_iq_deg), and as their difference seed by seed (the buffers' part):
+
+| read at | σ over 30 seeds | mean | plan's share (architecture, "Budgets") |
+|---|---|---|---|
+| outputs (phase_iq_deg), the row's figure | 0.645° | 0.497° | 0.7°, the row |
+| core, b0 to b3 | 0.200° | 0.406° | 0.25° |
+| buffers, outputs less core | 0.590° | 0.091° | 0.6° |
+
+The two parts are nearly independent (correlation 0.12 over the 30 seeds), so their squares add to
+0.62° against the outputs' 0.645°. The row is met with 8% to spare; the σ of 30 seeds is itself known
+to about ±13% (one standard error, √(1/(2·29))), so the margin is within what 30 seeds resolve. The
+same seed numbers on the circuit as the buffer notes ran it (section "Whole circuit": I+ from b2, and
+kq_bias before its present start-up devices; design run of 25 Dec) gave 0.559° (core 0.162°, buffers
+0.561°), while that circuit's nominal figures agree with the sign-off run's within 0.005° at all twelve points. The cause of the
+difference was not isolated; it is within the sampling error of 30 seeds, and the kit's draws need not
+fall alike on two netlists with different instances. The second cut gave 1.53°
+(core 0.36°, buffers 1.50°). The class-by-class record behind the buffer's two stages is in the buffer
+notes, "Mismatch"; the classes were not rerun on the two-stage buffer.
+
+## Crossing runs
+
+`make crossings` (`signoff run benches/kq_crossings.toml`, quad and startup at 5.9 GHz on the schematic
+with the wire loads, at the six corners inside the specification's ranges that the locked corners leave
+out; 25 Dec 04:11, SIGNOFF PASS, its spec rows in 222 s):
+
+| corner | phase error | imbalance | swing | b0, Vpp | startup |
+|---|---|---|---|---|---|
+| sf, 1.2 V, 27 °C | 0.356° | 0.004 dB | 1.182 V | 0.627 | 1.50 mV |
+| fs, 1.2 V, 27 °C | 0.721° | 0.025 dB | 1.141 V | 0.541 | 1.37 mV |
+| ff, 1.08 V, 85 °C, bcs passives | 0.536° | 0.008 dB | 0.979 V | 0.496 | 1.04 mV |
+| ss, 1.32 V, −40 °C, wcs passives | 0.548° | 0.011 dB | 1.328 V | 0.694 | 2.81 mV |
+| ss, 1.08 V, −40 °C, bcs passives | 0.591° | 0.002 dB | 1.003 V | 0.533 | 3.20 mV |
+| ff, 1.32 V, −40 °C, wcs passives | 0.834° | 0.034 dB | 1.307 V | 0.564 | 2.03 mV |
+
+Every crossing settles and meets the specification's rows there; none needed a mend. b0 falls below
+the plan's 0.5 Vpp at ff, 1.08 V, 85 °C, as at slow_hot.
+
+## Attempts on the rows still missed
+
+The first attempt at the specification's corner rows is the first cut, the second the second cut as
+committed at 4b0d7dc, the third the second cut's redrawn neighbours and buffer experiments (section
+"Second cut record"), and the fourth this cut, with a changed design: low impedance and high amplitude
+in the filter, a flat reference, and two buffer stages in place of five.
+
+**function_corners, phase_error, amplitude_imbalance, output_swing.** Fourth attempt: met at all twelve
+points on the schematic with the wire loads (sign-off run of 25 Dec 05:20, section "All twelve points"; at most
+1.162°, 0.095 dB and at least 0.879 V). On the drawn core they stay open (`extracted_rows`): the present
+drawing carries 95.6 fF on each a net against the 20 fF the filter is sized for, and it was not simulated
+on this cut.
+
+**phase_mismatch.** Limit 0.7° (σ, 30 seeds, typ 5.4 GHz). Attempts 1 to 3: 1.99°, 2.99° and 1.53°
+(section "Second cut record"). Fourth attempt: 0.645° in the sign-off run, with the core's phase nets
+at 0.200° and the buffers at 0.590° (section "Mismatch by block"). Met on the schematic, with 8% to spare, inside the ±13% to which 30 seeds
+know a σ; on the
+extracted core the samples do not run yet (`quad_netlists`, a fault of the sign-off tool, and
+`extracted_rows`). The class-by-class record that chose the two stages is in the buffer notes,
+"Mismatch".
+
+The plan's version 3 adds budgets for the blocks, which `signoff/pending` holds where they are missed.
+Each was met at its first attempt in part; the analysis of what is left:
+
+- **link_b_amplitude.** p and n at 0.8 Vpp and link B's nodes at 0.5 Vpp at every corner. On the sign-off
+  run p and n carry 0.567 to 0.857 Vpp and link B's narrowest node 0.428 to 0.774 Vpp (section "All
+  twelve points"). The input stage sees only 0.29 to 0.31 Vpp of LO at its gates, so it runs class A at
+  about twice its class-B floor, and the swing at p grows as about the 0.55th power of its current
+  whatever its sizes (core notes, "Input stage" and design failure V3-1): 0.8 Vpp at slow_hot 5.9 GHz
+  would take about 5.5 mW at typical, which the 14 mW row does not leave beside the buffers. Tried: input
+  inverters from 10 / 20 µm to 36 / 72 µm and their current from 0.3 to 1.08 mA (core notes, "Input
+  stage"). Left: a larger LO at the gates, a preamplifier, or lighter gates on p.
+- **power_split.** Whole circuit within 14 mW (13.29 mW); link A and the buffers within their shares;
+  the input stage 0.94 mW and link B 0.14 mW over theirs (section "Power by block"), for the reason
+  above.
+- **buffer_budgets.** Two stages within the power and the swing, but the output stage is split-gate,
+  not the plan's plain self-biased inverter, which rests in weak inversion at slow_hot (0.53 against
+  0.70 Vpp at the same power); AM-to-PM 1.5 to 2.8°/dB against 0.5; delay σ 0.33 ps a path against
+  0.31 (the mismatch row is met); input capacitance 34 to 39 fF against 25 (buffer notes, "What is not
+  met").
+- **settling_window.** Section "Settled before measured": the window stays at 108 periods.
+- **cpu_budget.** The sign-off run took 156.2 CPU-minutes against the plan's 150 (section "CPU"), because
+  quad and the model's runs keep their 108 periods (settling_window); a coarser time step would have met
+  it but breaks the measurement's 2 ps accuracy, and was not taken.
+
+## CPU
+
+The plan holds the whole sign-off to 150 CPU-minutes or less, so that CI ends well inside 120 minutes on
+a machine of 2 cores. The sign-off run of 25 Dec 05:20 (`time signoff run signoff/kudu_quad.toml` on 8 cores,
+eight runs at a time, nothing else on the machine) took 1296 s of wall time and **156.2 CPU-minutes**
+(155.6 user, 0.6 system), and `signoff run signoff/kq_core.toml` 14 s and 0.5 CPU-minutes: 6.7
+CPU-minutes over the budget (`signoff/pending`, cpu_budget). Run by run, from the run folders' file
+times (the wall time of one ngspice thread, eight sharing the machine) and, for the model bench, its
+own cpu_s:
+
+| runs | count | each | sum, minutes | plan's target |
+|---|---|---|---|---|
+| quad, 4 corners × 3 frequencies and 30 mismatch samples, schematic with the wire loads | 42 | 116.8 s mean, 103 to 132 s (transient 114 s mean) | 81.8 | 63, at 90 s each |
+| model, 12 points, a nominal and an amplitude-step whole-circuit run each | 12 | 219 to 260 s a point | 48.1 | 36, at 90 s a run |
+| startup | 12 | 23.2 s mean | 4.6 | 16 for the four short benches |
+| idle | 12 | 31.0 s mean | 6.2 | |
+| noise | 12 | 35.3 s mean | 7.1 | |
+| isolation | 12 | 28.8 s mean | 5.8 | |
+| faults link_cap_half (quad at typ 5.4 GHz) and decoder_extra_segment (logic bench) | 2 | 123 s and 2 s | 2.1 | 20 |
+| decoder flow (command bench; OpenROAD runs several threads) and logic bench | 2 | 39 s and 2 s of wall time | about 1 | 8 with kq_core |
+| kq_core: DRC, LVS, extraction, both rows, its fault | | | 0.5 (`time`) | |
+
+The runs add to about 157 minutes against the 156.2 that `time` gives. What sets the count is the
+window: quad and the model's runs last 108 LO periods, where the plan counted about 60 (section "Settled
+before measured" and `signoff/pending`, settling_window); scaled by the number of periods, quad and the model
+would take about 72 CPU-minutes at 60 periods and the whole run about 100, at 84 periods about 127. The model's two runs a point cost 2.1 times a quad run.
+
+A coarser time step was tried and not taken. A design experiment with quad's largest step at period/64
+in place of period/104 (eight points, typ, slow_cold, slow_hot and fast_cold at 5.4 and 5.9 GHz, eight
+at a time, 25 Dec 05:46, 1 min 40 s of wall time and 11.0 CPU-minutes) took 70 to 96 s of transient
+analysis a run against 111 to 123 s, about a third less, and moved the phase error by up to 0.011°
+(fast_cold 5.4 GHz: 0.371 against 0.382°) and the swing at slow_hot 5.9 GHz from 0.879 to 0.876 V. The
+measurement definitions ask for a largest step of 2 ps or less (`doc/measurement.md`, "Method"),
+which period/104 meets at 4.9 GHz and period/64 does not (3.2 ps), so the figures would lose the
+accuracy that the settling check's 0.02° assumes.
+
+On a machine of 2 cores, two runs at a time run faster each than eight (the second cut measured 107
+against 139 s a quad run; section "Second cut record", "CPU"), so 156 CPU-minutes there would be about 80 minutes of wall time for the two
+sign-off runs, inside CI's 120 minutes with `make test` beside them; this was not run on such a machine.
+Once the core is redrawn, its extraction will add to every quad run; the plan's table is to be recounted
+from the first settled quad run on that extraction.
+
+## The planted faults
+
+Each fault is a patch that the sign-off applies to a copy; each names the row that must fail with it.
+
+- **link_cap_half** (`tests/faults/link_cap_half.patch`, row phase_error_typ): capacitor 1 of both links
+  drawn at half its length, which moves the model's figure and the transistors' alike (section "The
+  real-number model", second cut record). Sign-off run of 25 Dec 05:20: phase_error_typ 7.018° with the fault against 0.478° without it, caught.
+- **decoder_extra_segment** (`tests/faults/decoder_extra_segment.patch`, row logic_bench, a `>` written
+  `>=` in the decoder): sign-off run of 25 Dec 05:20: 27 of the logic bench's 46 checks fail with it, against 0 without it; caught.
+- **dummy_on_b3** (`tests/faults/dummy_on_b3.patch`, kq_core's phase_net_balance): link B's right-hand
+  dummy inverter tied to b3 takes the row to 60.3% (sign-off run of `signoff/kq_core.toml`), but the row
+  fails without it on the present drawing (3.34% against 2%), so the fault catches nothing and stands in
+  `signoff/pending` until the core is redrawn.
+- **no_damping** is gone with the damping cells it removed (core notes, "Damping"): the third cut's idle
+  bench runs without them and meets stability_idle at all twelve points (at most 0.011 mV against 10 mVpp, sign-off run of 25 Dec 05:20).
+
+## The real-number model
+
+`model/kq_top.sv` is a timed real-number model of kq_top with the transistor circuit's pins, the
+supplies as real values and the band decoder's own RTL inside. Once per LO period it takes the LO's
+period and amplitude from its zero crossings and extremes, solves the eight node equations of both InC
+links together, and drives each output as a sine at the fundamental with the phase and amplitude of its
+buffer path. Node k of a link, fed by its capacitor from input k and by inverter k whose gate is input
+k+1:
+
+    Yc_k (x_k - v_k) - G_k x_(k+1) - Yo_k v_k - Yl_k v_k - [link A] YcB_k (a_k - b_k) = 0
+
+with G_k = gm_k e^(-j w tau_k) the inverter's effective transconductance and lag, Yo_k its output
+admittance, Yc_k the link capacitor and Yl_k everything else on the node (the next link's gates, the
+buffer's input, junctions, the wire loads and bias resistors). Each buffer path adds its phase and
+amplitude against its link B node's amplitude in dB, as straight lines through the values measured in
+the run, placed at the node amplitude of the model's own solution of that run (section "Second cut record",
+"Buffer paths at the model's own node amplitude").
+
+A parameter file may hold several sets, each from the model bench at one LO amplitude. Each set, solved
+alone at its own LO amplitude, gives the amplitude at which each of its parameters was taken: the LO for
+the input stage, the gate for an inverter's gm, lag and output admittance, the node itself for its
+capacitor and load. At another LO amplitude each parameter is read from the sets at its own amplitude,
+on a straight line in ln(amplitude) between the two sets around it and held at the end sets outside
+them, and the node equations are solved again, each new amplitude taken 0.7 of the way, until no
+amplitude moves by more than 1e-10 of itself (10 to 19 solves in the runs below). This is a describing
+function of each element. At a set's own LO amplitude the model is that set's alone; with one set, as in
+the model bench, every parameter keeps its value.
+
+**Where its parameters come from.** The model bench (`benches/model/kq_model.tcl`, the command bench
+`model`) makes two whole-circuit runs at the row's corner, frequency and band code, through the
+corner's header and the cells that quad uses: nominal, and with one more kit capacitor of 20 fF from
+each of the eight phase nets to vss (`benches/model/model_run.sp`). The known step moves every
+inverter's drain against its gate and link B's amplitude by 2.2 to 2.7 dB (model_load_step_db). From the fundamentals over
+the last 8 periods (`scripts/kq_model_params.tcl`):
+
+- each inverter's G and Yo from its channel current i = -G g - Yo d in the two runs (the channel
+  currents of its base and seven segments, as in the gm_eff bench), a 2 × 2 complex solve per inverter;
+- each link capacitor's admittance from the current of its four unit cells over its voltage;
+- each node's load Yl as one admittance fitted by least squares to both runs from the node's current
+  balance; the fit leaves 3.6 to 4.8% of the node's current between the two runs in this cut's sign-off
+  run (6 to 10% in the second cut) (printed as
+  model_load_fit_pct), because the gates and junctions on the node are not linear;
+- the input stage p, n against the LO at the pins, and each buffer path's phase and amplitude and
+  their slopes against its node's amplitude.
+
+Then the model runs in Icarus (`model/tb_kq_model.sv`) at the same frequency, code, supply and LO
+amplitude, and the quad measurement script reads both the nominal run and the model's outputs. The
+row's figure, phase_diff_deg (`scripts/kq_model_compare.tcl`), is the largest difference of the four
+signed steps, never of the unsigned errors; the core's steps are compared beside it. The bench stops
+when the two runs or the model took different band codes.
+
+What this comparison shows, and what it does not: every parameter comes from the same two runs as the
+transistor figures it is held against, so the agreement checks the node equations, the two-pair split
+of link A, the fitted node loads, the buffer term and the model's own timing, not a prediction at a
+condition the parameters never saw. At the run's own point only the load fit's residual separates the
+model from the transistors. The sweep below is the model's own figure between those points.
+
+
+**Runs.** The sign-off run of 25 Dec 05:20, model_agreement at all twelve points, signed steps of the outputs
+and of the core ("load step" is link B's amplitude in the amplitude-step run against the nominal one;
+"bench time" is the bench's own cpu_s for its two whole-circuit runs, the model and the comparisons):
+
+| corner | GHz | transistors | model | phase_diff_deg | core | load fit | load step | buffer AM-to-PM | bench time |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 4.9 | 0.416° | 0.431° | 0.016 | 0.016 | 4.1% | -2.361 dB | 2.23°/dB | 240 s |
+| typ | 5.4 | 0.478° | 0.493° | 0.015 | 0.015 | 4.1% | -2.481 dB | 2.19°/dB | 260 s |
+| typ | 5.9 | 0.564° | 0.581° | 0.017 | 0.017 | 4.3% | -2.587 dB | 2.16°/dB | 258 s |
+| slow_cold | 4.9 | 1.162° | 1.196° | 0.036 | 0.036 | 4.4% | -2.200 dB | 1.36°/dB | 249 s |
+| slow_cold | 5.4 | 1.091° | 1.120° | 0.029 | 0.029 | 4.3% | -2.328 dB | 1.31°/dB | 249 s |
+| slow_cold | 5.9 | 0.995° | 1.025° | 0.030 | 0.030 | 4.3% | -2.466 dB | 1.24°/dB | 254 s |
+| slow_hot | 4.9 | 0.594° | 0.636° | 0.043 | 0.043 | 4.8% | -2.476 dB | 1.44°/dB | 238 s |
+| slow_hot | 5.4 | 0.576° | 0.620° | 0.044 | 0.044 | 4.7% | -2.611 dB | 1.31°/dB | 242 s |
+| slow_hot | 5.9 | 0.484° | 0.532° | 0.048 | 0.048 | 4.7% | -2.728 dB | 1.08°/dB | 230 s |
+| fast_cold | 4.9 | 0.404° | 0.405° | 0.002 | 0.002 | 3.6% | -2.191 dB | 2.68°/dB | 219 s |
+| fast_cold | 5.4 | 0.382° | 0.374° | 0.008 | 0.008 | 3.6% | -2.244 dB | 2.78°/dB | 221 s |
+| fast_cold | 5.9 | 0.235° | 0.227° | 0.008 | 0.008 | 3.7% | -2.298 dB | 2.77°/dB | 223 s |
+
+Every point settles and agrees within 0.048° (slow_hot 5.9 GHz) against 0.3°; the outputs' difference
+equals the core's at every point, because each buffer path is read at the model's own node amplitude.
+The slow_hot corner carries the largest load-fit residual and the largest difference, as the slow
+corners did in the second cut (0.12 to 0.15° there, on link nodes of 0.23 to 0.36 Vpp).
+
+**The model-moving fault.** A planted circuit fault must move the model's figure and the transistors'
+alike and be caught by a row where the circuit passes without it. The fault, capacitor 1 of both links
+at half its length (`tests/faults/link_cap_half.patch`), was chosen on the second cut from four
+candidates (section "Second cut record", "The real-number model on the second cut"), and is judged on
+phase_error_typ, the specification's 1.5° at typical and 5.4 GHz alone, which shares quad's run there.
+Sign-off run of 25 Dec 05:20: 7.018° with the fault against 0.478° without it; caught.
+
+**Held figure: the band at typical.** `make model-sweep` runs the model bench at one frequency inside
+each of the eight band codes at typical (4.935, 5.042, 5.185, 5.328, 5.471, 5.614, 5.757 and 5.864 GHz;
+16 whole-circuit runs, 25 Dec 05:49 to 05:54 on the circuits of the sign-off run, 4 min 39 s on 8 cores
+and 28.4 CPU-minutes), then the model every 10 MHz over each code's band with that code's parameters,
+113 points from 4900 to 5900 MHz (`scripts/kq_model_sweep.tcl`). At its eight runs the bench agreed
+within 0.016 to 0.017°, with the transistors at 0.433 to 0.549°. The model gives 0.326 to 0.664° of phase
+error over the band, the most at 5828 MHz, the top of code 6, at most 0.014 dB of output imbalance
+(5826 MHz) and at most 0.026 dB of core imbalance (5113 MHz). Each code's error rises by 0.20 to 0.26°
+from its lowest frequency to its highest in codes 1 to 6 (0.13° and 0.10° in the narrower codes 0 and 7),
+and falls back at the next code. Between its runs the model holds gm, the lag as a delay, and each
+admittance as a conductance and a capacitance, so the sweep is the model's figure, not the transistors'.
+
+![model sweep](plots/model_sweep_typ.png)
+
+**Held figure: phase against LO amplitude.** `make model-lo-amplitude LO_JOBS=5` runs the model bench at
+0.28, 0.34, 0.4, 0.48 and 0.56 V peak-to-peak per side at the LO source (about −3.1, −1.4, 0, +1.6 and
++3.0 dB at the pins) at one point of each corner: typ 5.4 GHz, slow_cold 4.9 GHz (where the sign-off run
+has its largest phase error), slow_hot 5.4 GHz and fast_cold 5.9 GHz (20 points, 40 whole-circuit runs;
+25 Dec 05:54 to 06:11 on the circuits of the sign-off run, five at a time, 17 min 9 s and 70.6
+CPU-minutes). The model is made of the 0.28, 0.4 and 0.56 V sets (`scripts/kq_model_merge.tcl`); the
+0.34 and 0.48 V runs are checks, whose parameters the model does not read.
+`scripts/kq_model_lo_amplitude.tcl` compares the model with the transistors at every run, compares the
+0.4 V set alone beside it, and sweeps the model in 0.25 dB steps over the fit runs' range. Every run
+settled.
+
+| corner, GHz | LO, V per side | LO at the pins | role | transistors | model | phase_diff_deg | 0.4 V set alone |
+|---|---|---|---|---|---|---|---|
+| typ 5.4 | 0.28 | -3.1 dB | fit | 0.155° | 0.165° | 0.011 | 0.387 |
+|  | 0.34 | -1.4 dB | check | 0.321° | 0.290° | 0.031 | 0.195 |
+|  | 0.4 | +0.0 dB | fit | 0.478° | 0.493° | 0.015 | 0.015 |
+|  | 0.48 | +1.6 dB | check | 0.635° | 0.495° | 0.141 | 0.168 |
+|  | 0.56 | +3.0 dB | fit | 0.711° | 0.729° | 0.018 | 0.265 |
+| slow_cold 4.9 | 0.28 | -3.2 dB | fit | 0.632° | 0.654° | 0.022 | 0.462 |
+|  | 0.34 | -1.5 dB | check | 0.890° | 0.879° | 0.011 | 0.260 |
+|  | 0.4 | +0.0 dB | fit | 1.162° | 1.196° | 0.036 | 0.036 |
+|  | 0.48 | +1.6 dB | check | 1.490° | 1.482° | 0.008 | 0.240 |
+|  | 0.56 | +3.0 dB | fit | 1.747° | 1.792° | 0.046 | 0.452 |
+| slow_hot 5.4 | 0.28 | -3.1 dB | fit | 0.504° | 0.541° | 0.038 | 0.032 |
+|  | 0.34 | -1.4 dB | check | 0.535° | 0.533° | 0.001 | 0.047 |
+|  | 0.4 | +0.0 dB | fit | 0.576° | 0.620° | 0.044 | 0.044 |
+|  | 0.48 | +1.6 dB | check | 0.650° | 0.648° | 0.002 | 0.013 |
+|  | 0.56 | +3.0 dB | fit | 0.734° | 0.788° | 0.054 | 0.035 |
+| fast_cold 5.9 | 0.28 | -3.1 dB | fit | 0.854° | 0.860° | 0.006 | 0.750 |
+|  | 0.34 | -1.4 dB | check | 0.527° | 0.560° | 0.032 | 0.356 |
+|  | 0.4 | +0.0 dB | fit | 0.235° | 0.227° | 0.008 | 0.008 |
+|  | 0.48 | +1.6 dB | check | 0.044° | 0.082° | 0.126 | 0.335 |
+|  | 0.56 | +2.9 dB | fit | 0.180° | 0.194° | 0.014 | 0.524 |
+
+At its checks the model of three sets agrees within 0.141° (typ +1.6 dB), where the 0.4 V set alone
+misses by up to 0.750°: the inverters' gm,eff and the input stage's gain move with the amplitude, and the
+phase error follows them. What the LO amplitude does to the circuit:
+
+- At typ 5.4 GHz the phase error rises from 0.155° at −3.1 dB to 0.711° at +3.0 dB, and at slow_hot
+  5.4 GHz from 0.504 to 0.734°.
+- At slow_cold 4.9 GHz it rises from 0.632° at −3.2 dB to 1.747° at +3.0 dB and passes the
+  specification's 1.5° at about +1.7 dB (transistors 1.490° at +1.64 dB; model 1.504° at +1.75 dB). The
+  model's core error falls over the same range (0.50° at 0 dB, 0.33° at +3.0 dB) while its outputs'
+  error rises: what grows is the buffers' part, which the buffer notes trace to the third harmonic of
+  link B's nodes and to AM-to-PM ("The buffers' share of the systematic error").
+- At fast_cold 5.9 GHz it falls from 0.854° at −3.1 dB to 0.044° at +1.6 dB and is 0.180° at +2.9 dB.
+
+The second cut's circuit had the opposite weakness, 1.72° at fast_cold and −3 dB (section "Second cut
+record"). The LO at 0.4 V per side is where the specification holds the circuit; these four points
+stay within 1.5° from −3 to +1.6 dB, and a user whose LO may rise more than about 1.5 dB above it should
+expect more than 1.5° at the slow, cold corner. No other corner or frequency was run against the LO.
+
+![phase against LO amplitude](plots/model_lo_amplitude.png)
+
+**Logic bench and reset test** (`benches/logic/kq_logic.sh`, the command bench `logic`). The logic bench
+(`model/tb_kq_logic.sv`, 46 checks) drives every band code and checks the decoder's thermometer outputs
+and their complements against values written in the bench, runs the LO at 4899, 4900, 5399, 5400, 5401,
+5900 and 5901 MHz and checks the model's measured frequency, the table's code (none outside the table)
+and its band status, and checks that a wrong code at 5400 MHz is flagged. The reset test
+(`model/tb_kq_reset.sv`) ramps the supplies from 0 with the band pins driven and counts every output
+left unknown (X, Z, or a real output that is NaN or never leaves vss) after power-up. Both run twice,
+with the decoder's RTL and with its gate netlist over the kit's cell models. Sign-off run of 25 Dec 05:20: 0 of the 46
+checks failed and 0 outputs were left unknown, with the RTL and with the gate netlist. The planted logic
+fault (`tests/faults/decoder_extra_segment.patch`, `>` written `>=`) failed 27 of the 46 checks on a copy.
+In Icarus 13.0, `$isunknown` on a concatenation returned 1 with every bit known, so the benches test
+for X and Z bit by bit.
+
+## Design failures of the third cut
+
+The blocks' own failures are in their notes (bias notes "Design failures", core notes "Design failures
+of version 3", buffer notes "Design failures", layout notes "Design failures"). Those of the whole
+generator:
+
+- **A reference merged before its loads.** The flat kq_bias went to main alone (f9d8eb5), on the second
+  cut's links and five-stage buffers. Its CI run failed after 1985 s: at slow_cold the operating point
+  of the whole circuit failed ("Transient op failed, timestep too small") in quad, noise and isolation;
+  the model bench stopped at five points with an error on its expression of the link inverters' channel
+  currents; and with stability_idle failing, the no_damping fault could catch nothing (187.0
+  CPU-minutes). Cause: the cell's start-up let go while the solver's node shunts starved its core (bias
+  notes, "What failed"), and the block was merged on circuits it was not sized for, without a
+  whole-circuit run at all twelve points. Fix: the start-up and the copies on their own diode (bias
+  notes), and the three blocks joined on one branch and run by quad at all twelve points before the
+  merge. The model bench's error was not isolated on that commit, which was replaced; the model bench
+  runs at all twelve points in the sign-off run of this cut.
+- **A first buffer over the power row.** The three-stage buffer of version 3 (3743d01) took 8.73 mW on
+  vdd_buf and 16.48 mW in all at typical 5.4 GHz (quad, 100 s). Cause: it was sized alone on a node
+  model that hid the cost of its input capacitance, with a plain output stage that rests in weak
+  inversion at slow_hot and so needed a large stage before it. Fix: two split-gate stages (buffer
+  notes, design failures 1 to 3): 5.50 mW.
+- **A planted fault that stopped applying.** The size table of `layout/kq_core.tcl` moved with the third
+  cut's sizes, and `tests/faults/dummy_on_b3.patch`, cut against the old lines, no longer applied to a
+  copy. Fix: the patch recut on the present script (99dc89b). It applies and moves phase_net_balance to
+  60.3%, but the row fails without it on this drawing, so it stays listed (`signoff/pending`).
+- **A settling window that was not shortened.** The plan's 2 ns time constants were meant to let quad
+  settle in about 60 periods. The link and input gates were set to 1.5 to 1.6 ns, but the buffers'
+  pmos self-bias (2.5 ns) and kq_bias's internal nodes vcp and pg were not, and quad did not settle
+  within 60 or 84 periods (section "Settled before measured"). Not fixed: the window stays at 108
+  periods; shortening vcp would take five to eight times its replica's current, and a faster buffer
+  self-bias cost swing at slow_hot (buffer notes, "What was traded"). With it the sign-off takes 156.2
+  CPU-minutes against 150 (section "CPU").
+- **A record lost in a rewrite.** When the buffer notes were rewritten for the two-stage buffer, the
+  class-by-class mismatch record of the buffer before it was dropped with the old text. Fix: restored
+  (buffer notes, "Mismatch"), with the remark that the class runs were not repeated on the two-stage
+  buffer.
+- **A drawing that kept its floorplan.** The drawn core was redrawn at the third cut's sizes on the second
+  cut's floorplan, whose equal neighbours were set for the old cells; with the new cells link B's four
+  nets differ by 3.34% and link A's couplings by 2.19%, against 2% (layout notes). Not fixed: the core is
+  to be redrawn for the phase nets in its own step.
+
+## Second cut record
+
+The second cut as it stood (sign-off run of 24 Dec 18:16 on a clean clone of 5d41603), kept for the
+record of the attempts above; its figures are of the second cut's circuits, without wire loads.
+
+### The second cut
 
 | block | what it is | notes |
 |---|---|---|
@@ -27,7 +502,7 @@ the product. Times are wall times of one ngspice thread.
 Link A's capacitors are 4.8 µm squares (35 fF at typ), link B's 5.8 µm (51.5 fF), each drawn as four
 unit cells; the stagger came from fourteen settled runs of the whole circuit (core notes, "Stagger").
 
-## Method: effective transconductance in the whole circuit
+### Method: effective transconductance in the whole circuit
 
 The link inverters are judged by gm,eff and ξ, the fundamental of an inverter pair's channel current
 against the fundamental of its input net, read in the whole circuit at its real load and amplitude
@@ -39,7 +514,7 @@ before the last fix of link B's self-bias, is in the core notes, section "Gamma 
 5.4 GHz Γ is 1.358 and 1.207 for link A's two pairs and 0.908 and 0.919 for link B's (119 s). The output
 admittance per pair, which the model needs, is not measured yet.
 
-## Settled before measured
+### Settled before measured
 
 quad writes the last 25 of 108 LO periods and takes three 8-period windows (`doc/measurement.md`,
 section "Settling"). It prints the change of every signed step, of the imbalance and of the swing from
@@ -63,7 +538,7 @@ slower one of b1 and b3 against b0 and b2. At 200 periods both corners meet ever
 0.06°, 0.94 and 0.90 V, 0.07 dB), but a 200-period quad would nearly double the sign-off's CPU time, so
 quad keeps 108 periods and the three points stay without a figure (see the attempts below).
 
-## The whole generator on the extracted core
+### The whole generator on the extracted core
 
 `benches/kq_extracted.toml` is the sign-off configuration with kq_core taken from its layout, extracted
 with capacitance only. A design run of all twelve points of the corner rows on this layout
@@ -108,7 +583,7 @@ against the 14 mW limit). The core needs both a denser drawing (the cells alone 
 net, layout notes) and link capacitors that are large against what is left, with the buffer's power
 brought down to pay for the core's.
 
-## Crossing runs
+### Crossing runs
 
 `make crossings` (`signoff run benches/kq_crossings.toml -j 7`, 24 December 06:32, SIGNOFF PASS in
 125 s), quad and startup at 5.9 GHz on the schematic, at the six corners inside the specification's
@@ -130,7 +605,7 @@ SIGNOFF PASS, spec in 271 s): sf 0.95°, fs 1.12°, ff 1.08 V 85 °C 0.74°, ss 
 1.23° (0.011 dB, 0.947 V), ff 1.32 V wcs 0.92°; imbalance at most 0.011 dB, swing at least 0.947 V,
 start-up at most 4.61 mV. Every crossing still settles and meets the rows.
 
-## Attempts on the rows still missed
+### Attempts on the rows still missed
 
 The first attempt is the first cut, the second is the second cut as committed at 4b0d7dc, and the third
 is this layout and the buffer experiments below.
@@ -187,7 +662,7 @@ the plan's 0.3° share 25 times less. Device area in five stages costs power the
 (13.68 of 14 mW), and longer devices load every node; the lever is fewer stages, which needs link B's
 amplitude near the plan's 0.5 Vpp (link_b_amplitude in `signoff/pending`).
 
-## Mismatch by block
+### Mismatch by block
 
 The sign-off run's 30 fixed seeds (typ, 5.4 GHz) print the signed I/Q error both at the outputs and at
 link B's nodes b0 to b3, so each seed gives the core's share and the buffers' share of one draw. Read from
@@ -207,7 +682,7 @@ buffers take five times theirs. The buffer alone (three-stage version,
 draws its threshold and length alone, and each stage's delay follows its own current at 17 ps per unit of
 ln(I); a lower delay spread needs fewer stages, which needs link B's amplitude.
 
-## CPU
+### CPU
 
 The plan holds the whole CI run to about 150 CPU-minutes, so that it ends well inside 120 minutes on a
 machine of 2 cores. Run by run, from the sign-off run of `.ci/run` on a clean clone (8 cores; each time is
@@ -265,7 +740,7 @@ At fast_cold the simulator's own error control sets the step, so the coarser bou
 elsewhere period/64 saves about 40 s a run and moves the figures by up to 0.018°, the size of the
 settling floor. It was not adopted in this cut, because the budget's settling share is 0.02° in all.
 
-## The planted faults
+### The planted faults
 
 - **no_damping** (`tests/faults/no_damping.patch`, row stability_idle): not caught. In the fault's run of
   the sign-off the idle ripple without the damping inverters is 0.0040 to 0.093 mV at the twelve points,
@@ -294,61 +769,7 @@ settling floor. It was not adopted in this cut, because the budget's settling sh
 - **dummy_on_b3** (`tests/faults/dummy_on_b3.patch`, kq_core's phase_net_balance): caught, 49.8% against
   the 2% limit (layout notes).
 
-## The real-number model
-
-`model/kq_top.sv` is a timed real-number model of kq_top with the transistor circuit's pins, the
-supplies as real values and the band decoder's own RTL inside. Once per LO period it takes the LO's
-period and amplitude from its zero crossings and extremes, solves the eight node equations of both InC
-links together, and drives each output as a sine at the fundamental with the phase and amplitude of its
-buffer path. Node k of a link, fed by its capacitor from input k and by inverter k whose gate is input
-k+1:
-
-    Yc_k (x_k - v_k) - G_k x_(k+1) - Yo_k v_k - Yl_k v_k - [link A] YcB_k (a_k - b_k) = 0
-
-with G_k = gm_k e^(-j w tau_k) the inverter's effective transconductance and lag, Yo_k its output
-admittance, Yc_k the link capacitor and Yl_k everything else on the node (the next link's gates, the
-damping, the buffer's input, junctions, wire and bias resistors). Each buffer path adds its phase and
-amplitude against its link B node's amplitude in dB, as straight lines through the values measured in
-the run, placed at the node amplitude of the model's own solution of that run (see "Buffer paths at
-the model's own node amplitude" below).
-
-A parameter file may hold several sets, each from the model bench at one LO amplitude. Each set, solved
-alone at its own LO amplitude, gives the amplitude at which each of its parameters was taken: the LO for
-the input stage, the gate for an inverter's gm, lag and output admittance, the node itself for its
-capacitor and load. At another LO amplitude each parameter is read from the sets at its own amplitude,
-on a straight line in ln(amplitude) between the two sets around it and held at the end sets outside
-them, and the node equations are solved again, each new amplitude taken 0.7 of the way, until no
-amplitude moves by more than 1e-10 of itself (10 to 19 solves in the runs below). This is a describing
-function of each element. At a set's own LO amplitude the model is that set's alone; with one set, as in
-the model bench, every parameter keeps its value.
-
-**Where its parameters come from.** The model bench (`benches/model/kq_model.tcl`, the command bench
-`model`) makes two whole-circuit runs at the row's corner, frequency and band code, through the
-corner's header and the cells that quad uses: nominal, and with one more kit capacitor of 20 fF from
-each of the eight phase nets to vss (`benches/model/model_run.sp`). The known step moves every
-inverter's drain against its gate and link B's amplitude by about 3.8 dB. From the fundamentals over
-the last 8 periods (`scripts/kq_model_params.tcl`):
-
-- each inverter's G and Yo from its channel current i = -G g - Yo d in the two runs (the channel
-  currents of its base and seven segments, as in the gm_eff bench), a 2 × 2 complex solve per inverter;
-- each link capacitor's admittance from the current of its four unit cells over its voltage;
-- each node's load Yl as one admittance fitted by least squares to both runs from the node's current
-  balance; the fit leaves 6 to 10% of the node's current between the two runs (printed as
-  model_load_fit_pct), because the gates and junctions on the node are not linear;
-- the input stage p, n against the LO at the pins, and each buffer path's phase and amplitude and
-  their slopes against its node's amplitude.
-
-Then the model runs in Icarus (`model/tb_kq_model.sv`) at the same frequency, code, supply and LO
-amplitude, and the quad measurement script reads both the nominal run and the model's outputs. The
-row's figure, phase_diff_deg (`scripts/kq_model_compare.tcl`), is the largest difference of the four
-signed steps, never of the unsigned errors; the core's steps are compared beside it. The bench stops
-when the two runs or the model took different band codes.
-
-What this comparison shows, and what it does not: every parameter comes from the same two runs as the
-transistor figures it is held against, so the agreement checks the node equations, the two-pair split
-of link A, the fitted node loads, the buffer term and the model's own timing, not a prediction at a
-condition the parameters never saw. At the run's own point only the load fit's residual separates the
-model from the transistors. The sweep below is the model's own figure between those points.
+### The real-number model on the second cut
 
 **Runs.** Design run of the model bench at the twelve points of the row (`signoff sim
 signoff/kudu_quad.toml model --corner typ,slow_cold,slow_hot,fast_cold --at freq_ghz=4.9,5.4,5.9 -j 8`,
@@ -402,7 +823,7 @@ lowest frequency to its highest. Between its runs the model holds gm, the lag as
 admittance as a conductance and a capacitance, so the sweep is the model's figure, not the
 transistors'.
 
-![model sweep](plots/model_sweep_typ.png)
+(The plot `doc/plots/model_sweep_typ.png` now shows the third cut's run.)
 
 **Buffer paths at the model's own node amplitude.** The first model read each buffer path's line at
 the transistors' node amplitude. The model's own node amplitude is 0.05 to 0.11 dB off it (the load
@@ -473,21 +894,9 @@ follows them. What the LO amplitude does to the circuit:
 The LO at 0.4 V per side is where the specification holds the circuit; a user whose LO may fall 2 dB
 below it should expect more than 1.5° at the fast corner.
 
-![phase against LO amplitude](plots/model_lo_amplitude.png)
+(The plot `doc/plots/model_lo_amplitude.png` now shows the third cut's run.)
 
-**Logic bench and reset test** (`benches/logic/kq_logic.sh`, the command bench `logic`). The logic bench
-(`model/tb_kq_logic.sv`, 46 checks) drives every band code and checks the decoder's thermometer outputs
-and their complements against values written in the bench, runs the LO at 4899, 4900, 5399, 5400, 5401,
-5900 and 5901 MHz and checks the model's measured frequency, the table's code (none outside the table)
-and its band status, and checks that a wrong code at 5400 MHz is flagged. The reset test
-(`model/tb_kq_reset.sv`) ramps the supplies from 0 with the band pins driven and counts every output
-left unknown (X, Z, or a real output that is NaN or never leaves vss) after power-up. Both run twice,
-with the decoder's RTL and with its gate netlist over the kit's cell models. The planted logic fault
-(`tests/faults/decoder_extra_segment.patch`, `>` written `>=`) failed 27 of the 46 checks on a copy.
-In Icarus 13.0, `$isunknown` on a concatenation returned 1 with every bit known, so the benches test
-for X and Z bit by bit.
-
-## Design failures of the second cut
+### Design failures of the second cut
 
 The blocks' own failures are in their notes (core notes "Design failures", buffer notes "Design
 failures", layout notes "Design failures"). Those of the whole generator:

@@ -307,7 +307,11 @@ lines deck: 0.316 mW at typical, 0.260 to 0.355 mW over the corners and crossing
 
 ## Whole-circuit checks
 
-quad with the present input stage, links and buffers, on the schematic:
+The whole generator on this kq_bias, with the two-stage buffers, settles and meets every corner row
+at all twelve points in the sign-off run of 25 Dec 05:20 (design notes, "All twelve points"; start-up
+at most 3.12 mV, idle ripple at most 0.011 mV). The table below is an earlier design run of quad,
+on the schematic, with the present input stage and links but the three-stage buffer that came before
+the present one, which is why its power is above 14 mW:
 
 | points | phase_err_deg | amp_imb_db | swing_min_vpp | power_mw |
 |---|---|---|---|---|
@@ -317,8 +321,9 @@ quad with the present input stage, links and buffers, on the schematic:
 | fast_cold | 0.296 / 0.340 / 0.248 | 0.001 | 1.374 to 1.375 | 20.18 to 22.05 |
 | the six crossings, 18 runs | 0.196 to 0.708 | 0.001 to 0.024 | 0.927 to 1.416 | 11.92 to 20.29 |
 
-Every point settles, the worst remaining step change being 0.0064 degrees. The supply power is
-above the specification's 14 mW at typical; kq_bias takes 0.32 mW of it.
+Every point settled, the worst remaining step change being 0.0064 degrees. The supply power was
+above the specification's 14 mW at typical with that buffer; kq_bias takes 0.32 mW of it. With the
+present buffer the sign-off run gives 13.29 mW.
 
 ## Design failures
 

@@ -110,9 +110,15 @@ buffer. Every settle figure of quad is within 0.0006°.
 (16 min 34 s on 3 threads): phase_iq_deg σ **0.559°** against 0.7° (the three-stage buffer: 1.53° with the
 five-stage buffer's sign-off run). Read from the same seeds at b0 to b3, the core carries 0.162° and the
 buffers (outputs minus core for each seed) 0.561°. Power over the seeds: 5.40 to 5.65 mW on vdd_buf.
+The sign-off run of 25 Dec 05:20, on the committed circuit (I+ from b0, kq_bias with its present
+start-up devices), gives **0.645°** from the same 30 seed numbers, the core 0.200° and the buffers
+0.590° (design notes, "Mismatch by block"); the nominal figures of the two circuits agree within 0.005°,
+and the difference of the two σ, within the ±13% to which 30 seeds know a σ, was not isolated.
 
-**Start-up.** The project's start-up deck probes s2 and g3 of each buffer, which this buffer does not
-have, so it stops with "no such vector" (typ 4.9 GHz, 22 s). A design-experiment copy with those sixteen
+**Start-up.** The project's start-up deck probed s2 and g3 of each buffer, which this buffer does not
+have, so it stopped with "no such vector" (typ 4.9 GHz, 22 s); it now reads this buffer's own nodes
+and kq_bias's new ones, and the sign-off run of 25 Dec 05:20 gives 1.18 to 3.12 mV at the twelve
+points against 60 mV (slow_hot 4.9 GHz the largest). Before that change, a design-experiment copy with those sixteen
 nodes left out and I+ taken from b0 (band code 0, 37 s for four corners on 3 threads) gave settle_err_mv
 1.51 at typ, 3.52 at slow_cold, 3.37 at slow_hot and 1.29 at fast_cold against 60 mV, the worst node in
 kq_bias each time (pgb or vcp), and a drift of at most 0.0002 mV over the last 10 ns.
@@ -186,6 +192,32 @@ charge needs on average, and its signal adds 0.11 mW. The three-stage buffer's s
 
 ### Mismatch
 
+**Class by class, before the sizing.** Before this buffer was sized, the first sizing of the three-stage
+buffer that came before it (diode 0.8/0.13 µm at
+50 µA; stage 1 4/12 µm, stage 2 8/16 µm, stage 3 12 (0.15 µm)/24 µm; every device one instance with its
+fingers; 88/263, 177/353 and 816 fF; 11/15, 5.7/15 and 20 kΩ) was run on the four-buffer deck
+(`buffer_iq.sp`, kq_bias, one shared line, typ, 5.4 GHz, 0.5 Vpp on the nodes, 30 fixed seeds) in design
+copies that set the other classes of the kit's sg13_lv mismatch to zero with `.param` lines after the
+kit's library (`sg13g2_lv_nmos_delvto_mm`, `_factuo_mm`, `_dw_mm`, `_dl_mm` and their pmos twins). Each
+run's log prints the values in force, and the run with every MOS class at zero confirms that they took.
+
+| classes on | buffer I/Q σ | path spread σ | run |
+|---|---|---|---|
+| all | 1.30° | 0.51 ps | 259 s on 3 threads |
+| length only | 0.87° | 0.54 ps | 249 s |
+| threshold only | 0.61° | 0.40 ps | 252 s |
+| mobility only | 0.19° | 0.13 ps | 251 s |
+| width only | 0.04° | 0.02 ps | 255 s |
+| no MOS class (resistors and capacitors) | 0.03° | 0.01 ps | 256 s |
+
+The path spread is each seed's I+ delay less the mean of the four paths. The classes' squares add to
+1.08° against 1.30° all on, within what 30 seeds resolve.
+
+These runs ranked the causes: length and threshold carry the spread, mobility a little, width and the
+passives nothing. They led to the two-stage buffer, the longer stage-1 nmos and the pmos written as six
+two-finger instances, each its own length draw (device by device below). The class runs were not
+repeated on the two-stage buffer; its device-by-device record and the whole circuit's 30 seeds are below.
+
 **Four buffers on kq_bias** (`buffer_iq.sp`, bias=1, typ, 5.4 GHz, 0.62 Vpp on the nodes as in quad,
 30 seeds, 8 min 26 s on 3 threads): buffer I/Q σ **0.637°**, path spread σ 0.286 ps, which is 0.33 ps a
 path (×√(4/3) for the mean of four) against the 0.31 ps budget. The node I/Q σ of the sources alone is
@@ -241,9 +273,10 @@ The start-up deck and `buffer_delay.sp` (5.9 GHz, 0.43 Vpp) at the crossings of
   imbalance into 0.1 to 0.3°.
 - **The buffers add 0.4 to 0.7° of systematic error at the slow corners** (1.157° at slow_cold 4.9 GHz
   against the core's 0.466°), most of it from the link B nodes' third harmonic, which differs between
-  the I and Q nodes (section "Whole circuit"). The row holds on the schematic with 0.34° to spare; the
+  the I and Q nodes (section "Whole circuit"). The row holds on the schematic with 0.34° to spare (sign-off run: 1.162°); the
   extracted core's error adds to it.
-- **Delay σ: 0.33 ps a path against 0.31 ps**. The whole circuit meets the mismatch row (0.559°).
+- **Delay σ: 0.33 ps a path against 0.31 ps**. The whole circuit meets the mismatch row (0.645° in the
+  sign-off run, 0.559° in the design run above).
 - **Settling within 0.003° from 100 to 150 periods** in the sine deck at nine of twelve points (up to
   0.011° at slow_cold 5.9 GHz). quad settles at every point. Faster pmos self-bias meets the deck's
   criterion but costs swing (section "What was traded").

@@ -9,8 +9,8 @@ the buffers, over whole LO periods; the sign of a step is that of the first step
 with three runs of these notes, and at times three more of other work, sharing the machine.
 
 The sections "Version 3" to "Design failures of version 3" record the third sizing of the input
-stage and the links; "The integrated circuit" gives the same blocks on the new kq_bias and the new
-buffer. The "Second cut record" at the end is the second cut's and was not rerun.
+stage and the links on interim parts (an ideal flat reference and the old buffer); "The integrated
+circuit" points to the same blocks on the new kq_bias and the new buffer. The "Second cut record" at the end is the second cut's and was not rerun.
 
 ## Version 3
 
@@ -275,9 +275,11 @@ kick into a0), with the damping cells left out, at all twelve points:
 Every ripple stays far inside the 10 mVpp row, and the kick reached the link at every point (47
 to 82 mV at a0 on fin4), so kq_link has no damping cells. As in the second cut (its design
 failure 8), the link inverters' pmos self-bias resistors load each node. The ripple rises with the
-band code at slow_cold (0.065, 0.113, 0.136 mVpp at codes 0, 4, 7 on fin4). kq_damping.spice stays
-in the tree, unused, and kq_link and kq_core keep their ports bnd and bpd, unconnected, until
-kq_bias drops the damping lines.
+band code at slow_cold (0.065, 0.113, 0.136 mVpp at codes 0, 4, 7 on fin4). The damping cell
+(kq_damping.spice), the ports bnd and bpd of kq_link and kq_core, kq_bias's damping lines, the
+damping cells of the drawn core and the planted fault that left them out (no_damping) are all
+removed; the idle bench now reads the whole circuit on the new kq_bias and buffer (design notes,
+section "The third cut", and the sign-off run's stability_idle).
 
 ## Mismatch
 
@@ -301,7 +303,9 @@ run near its class-B floor: its gates see 0.29 to 0.31 Vpp of LO, so it is class
 times its floor, and the swing at p goes as the 0.55th power of its current whatever its sizes
 (section "Input stage"). Meeting 0.8 Vpp at slow_hot 5.9 GHz would take about 5.5 mW at typical,
 and with the buffers' 6.3 mW the total would pass 14 mW. Not fixed: the input stage runs at 3.6 mW,
-p at 0.57 to 0.88 Vpp, b at 0.44 to 0.91 Vpp. A larger LO at the gates, a preamplifier stage or a
+p at 0.57 to 0.88 Vpp, b at 0.44 to 0.91 Vpp with the interim parts (on the integrated circuit
+3.44 mW, p at 0.567 to 0.857 Vpp and link B's narrowest node at 0.428 to 0.774 Vpp, sign-off run of
+25 Dec 05:20). A larger LO at the gates, a preamplifier stage or a
 lighter p (smaller link A gates) are the levers.
 
 V3-2. **Link B tuned low (x1).** With C_B at 1.8 C_A the flat reference left link B's Gamma at 0.64
@@ -322,22 +326,26 @@ V3-5. **The input nmos coupling at 4.6 times its gate.** With 13.7 um (284 fF) a
 with its Miller part at typical, and 4.8 times at fast_cold 4.9 GHz with 16.5 um. Fix: 17.5 um
 (462 fF) and 20.5 um (634 fF) for the pmos, with their bias resistors shortened to keep 1.6 ns.
 
+## The integrated circuit
+
+The same input stage and links on the new kq_bias and the new two-stage buffer, with the wire
+loads of kq_wires, are run at all twelve points in the sign-off run of 25 Dec 05:20 (design
+notes, section "All twelve points"): the core's own step error is 0.087 to 0.469 deg there, and
+every corner row of the outputs is met.
+The amplitudes at p, n and b0 to b3 on the integrated circuit are in the same table; they are
+within a few percent of the interim parts' figures above, and the misses of design failure V3-1
+remain (signoff/pending, link_b_amplitude and power_split).
+
 ## Still open
 
-- p and n reach 0.8 Vpp only at fast_cold 4.9 and 5.4 GHz, and b0 to b3 miss 0.5 Vpp at slow_hot
-  and at slow_cold 5.9 GHz (design failure V3-1).
-- The filter takes 1.3 mW above the plan's split at typical 5.4 GHz, in the input stage.
-- Every version 3 figure is on the interim parts (ideal flat reference, present buffer with 6 fF
-  of margin on each b node) and the estimated wire loads; none is on the new kq_bias, the new
-  buffer or the redrawn core.
+- p and n reach 0.8 Vpp only at fast_cold 4.9 GHz on the integrated circuit, and b0 to b3 miss
+  0.5 Vpp at slow_hot and at slow_cold 5.9 GHz (design failure V3-1).
+- The input stage takes 3.44 mW at typical 5.4 GHz against the plan's 2.5 mW, and link B 1.84 mW
+  against 1.7 (design notes, "Power by block").
+- Every figure here is on the schematic with the estimated wire loads; none is on the redrawn
+  core, which is the next step.
 - The link inverter is one cell in both links; link A and link B differ only in their capacitors
   and their gate line densities.
-- The core needs the flat reference. On the second cut's kq_bias as it stands (a reference that
-  follows the supply, link lines at 33 uA/um, no 6 fF margin), quad at 5.4 GHz gives a core step
-  of +0.41 deg at typ (88 s), -1.99 deg and 0.35 dB at slow_cold (96 s) and -0.09 deg at fast_cold
-  (95 s), with b at 0.41 Vpp at slow_cold (design runs of the committed tree).
-- kq_damping.spice and the ports bnd and bpd are unused; the idle and startup benches still probe
-  the damping cells and fail on the committed tree until their damping nodes are removed.
 
 ## What changed from the first cut to the second
 

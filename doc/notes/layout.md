@@ -15,6 +15,33 @@ run `make layout` first.
 
 ![kq_core layout](../kq_core_layout.png)
 
+## At the third cut's sizes
+
+The third cut resized the filter against the wiring that a redrawn core may carry (core notes,
+"Version 3") and left the floorplan below as it was: the script's size table now holds the third cut's
+sizes (link capacitors of 6.8 and 7.6 µm a side as four units each, link inverters of 6.3/12.6 µm
+with 0.27/0.54 µm segments, footers of 17.8 µm and headers of 56.7 µm, the new coupling capacitors and
+bias resistors), and the damping cells are gone from both rows. The drawing keeps matching the
+schematic, but the frame that every cell shares, with its bus tracks through every cell, was not
+redrawn, so its phase nets carry far more than the budget and their balance no longer holds. The sign-off
+run of the third cut (`signoff run signoff/kq_core.toml` on a clean clone of 99dc89b, 25 Dec 05:20,
+SIGNOFF OPEN in 14 s):
+
+| check | result |
+|---|---|
+| DRC, KLayout deck of the kit | 0 errors |
+| LVS, Magic and netgen | circuits match uniquely |
+| area | 56,405 µm² (goal 71,000 µm²) |
+| wiring on a0 to a3 | 95.47 to 95.84 fF (budget 20 fF) |
+| wiring on b0 to b3 | 56.12 to 58.02 fF (budget 20 fF) |
+| phase_net_balance | 3.335% (limit 2%): link B, b0 56.12 against b3 58.02 fF |
+| phase_coupling_balance | 2.192% (limit 2%): link A's neighbour couplings 7.67 (a3-a0) to 9.77 fF (a0-a1) |
+| planted fault dummy_on_b3 | phase_net_balance 60.3%, but the row fails without the fault too |
+
+Both rows and the fault stand in `signoff/pending` until the core is redrawn in cells made for the
+phase nets; the whole generator is signed off on the schematic with estimated wire loads at the budget
+(`circuits/kq_wires.spice`). The sections below are the second cut's drawing and its runs.
+
 ## Floorplan
 
 Link A is a row at the bottom, and link B is the same row upside down at the top. Each row holds, from
