@@ -372,7 +372,8 @@ run" below is ``signoff run signoff/kudu_quad.toml`` on a clean clone of 99dc89b
      - medium
      - The plan's levers, to be applied to the redrawn core.
      - Open until the core is redrawn: the timed extracted run is the first step there. Schematic sign-off
-       run: 156.2 CPU-minutes against 150 (open, ``cpu_budget``).
+       run: 156.2 CPU-minutes against 150, and 132.9 in CI's run of 25 Dec 06:13 on the same
+       circuits (open, ``cpu_budget``: no margin).
    * - S7
      - The damping cells were not needed by the second cut's links but put 11 fF on every phase net.
      - medium
@@ -429,5 +430,6 @@ Findings of the third review of the plan
      - high
      - The plan's levers, on the redrawn core.
      - Open until the core is redrawn: the first settled extracted quad at slow_cold 5.9 GHz is timed
-       there. On this cut's schematic the sign-off run took 156.2 CPU-minutes against 150 (open, ``cpu_budget``; design notes,
+       there. On this cut's schematic the sign-off run took 156.2 CPU-minutes against 150 and CI's run 132.9 (open, ``cpu_budget``;
+       design notes,
        "CPU").

@@ -209,8 +209,9 @@ Each was met at its first attempt in part; the analysis of what is left:
   0.31 (the mismatch row is met); input capacitance 34 to 39 fF against 25 (buffer notes, "What is not
   met").
 - **settling_window.** Section "Settled before measured": the window stays at 108 periods.
-- **cpu_budget.** The sign-off run took 156.2 CPU-minutes against the plan's 150 (section "CPU"), because
-  quad and the model's runs keep their 108 periods (settling_window); a coarser time step would have met
+- **cpu_budget.** The sign-off run took 156.2 CPU-minutes against the plan's 150 and CI's run of the same
+  runs 132.9 (section "CPU"): no margin, because quad and the model's runs keep their 108 periods
+  (settling_window); a coarser time step would have met
   it but breaks the measurement's 2 ps accuracy, and was not taken.
 
 ## CPU
@@ -219,23 +220,29 @@ The plan holds the whole sign-off to 150 CPU-minutes or less, so that CI ends we
 a machine of 2 cores. The sign-off run of 25 Dec 05:20 (`time signoff run signoff/kudu_quad.toml` on 8 cores,
 eight runs at a time, nothing else on the machine) took 1296 s of wall time and **156.2 CPU-minutes**
 (155.6 user, 0.6 system), and `signoff run signoff/kq_core.toml` 14 s and 0.5 CPU-minutes: 6.7
-CPU-minutes over the budget (`signoff/pending`, cpu_budget). Run by run, from the run folders' file
+CPU-minutes over the budget. CI's run of 25 Dec 06:13 (`.ci/run` on a fresh clone of b977d14 with an empty HOME, exit 0 in 1184 s) printed 132.9 CPU-minutes for the same sign-off, with the
+same figures to the last digit: its quad runs took 98.2 s mean against 116.8 s, its model points 194 to
+217 s against 219 to 260 s, about 16% less in quad and the model and 2 to 16% less in the short
+benches, with the same eight runs at a time and nothing
+else on the machine. The budget is met in one run and missed in the other, so it holds with no margin
+against the machine's own spread (`signoff/pending`, cpu_budget). Run by run, from the run folders' file
 times (the wall time of one ngspice thread, eight sharing the machine) and, for the model bench, its
 own cpu_s:
 
-| runs | count | each | sum, minutes | plan's target |
-|---|---|---|---|---|
-| quad, 4 corners × 3 frequencies and 30 mismatch samples, schematic with the wire loads | 42 | 116.8 s mean, 103 to 132 s (transient 114 s mean) | 81.8 | 63, at 90 s each |
-| model, 12 points, a nominal and an amplitude-step whole-circuit run each | 12 | 219 to 260 s a point | 48.1 | 36, at 90 s a run |
-| startup | 12 | 23.2 s mean | 4.6 | 16 for the four short benches |
-| idle | 12 | 31.0 s mean | 6.2 | |
-| noise | 12 | 35.3 s mean | 7.1 | |
-| isolation | 12 | 28.8 s mean | 5.8 | |
-| faults link_cap_half (quad at typ 5.4 GHz) and decoder_extra_segment (logic bench) | 2 | 123 s and 2 s | 2.1 | 20 |
-| decoder flow (command bench; OpenROAD runs several threads) and logic bench | 2 | 39 s and 2 s of wall time | about 1 | 8 with kq_core |
-| kq_core: DRC, LVS, extraction, both rows, its fault | | | 0.5 (`time`) | |
+| runs | count | each | sum, minutes | CI's run of 06:13, minutes | plan's target |
+|---|---|---|---|---|---|
+| quad, 4 corners × 3 frequencies and 30 mismatch samples, schematic with the wire loads | 42 | 116.8 s mean, 103 to 132 s (transient 114 s mean) | 81.8 | 68.8 (98.2 s mean) | 63, at 90 s each |
+| model, 12 points, a nominal and an amplitude-step whole-circuit run each | 12 | 219 to 260 s a point | 48.1 | 40.2 (194 to 217 s) | 36, at 90 s a run |
+| startup | 12 | 23.2 s mean | 4.6 | 4.5 | 16 for the four short benches |
+| idle | 12 | 31.0 s mean | 6.2 | 5.5 | |
+| noise | 12 | 35.3 s mean | 7.1 | 6.0 | |
+| isolation | 12 | 28.8 s mean | 5.8 | 5.7 | |
+| faults link_cap_half (quad at typ 5.4 GHz) and decoder_extra_segment (logic bench) | 2 | 123 s and 2 s | 2.1 | 1.6 (95 s and 2 s) | 20 |
+| decoder flow (command bench; OpenROAD runs several threads) and logic bench | 2 | 39 s and 2 s of wall time | about 1 | about 1 (33 s and 1 s) | 8 with kq_core |
+| kq_core: DRC, LVS, extraction, both rows, its fault | | | 0.5 (`time`) | 0.5 (CI's print) | |
 
-The runs add to about 157 minutes against the 156.2 that `time` gives. What sets the count is the
+The runs add to about 157 minutes against the 156.2 that `time` gives, and to about 134 in CI's run
+against its printed 132.9. What sets the count is the
 window: quad and the model's runs last 108 LO periods, where the plan counted about 60 (section "Settled
 before measured" and `signoff/pending`, settling_window); scaled by the number of periods, quad and the model
 would take about 72 CPU-minutes at 60 periods and the whole run about 100, at 84 periods about 127. The model's two runs a point cost 2.1 times a quad run.
@@ -472,7 +479,7 @@ generator:
   pmos self-bias (2.5 ns) and kq_bias's internal nodes vcp and pg were not, and quad did not settle
   within 60 or 84 periods (section "Settled before measured"). Not fixed: the window stays at 108
   periods; shortening vcp would take five to eight times its replica's current, and a faster buffer
-  self-bias cost swing at slow_hot (buffer notes, "What was traded"). With it the sign-off takes 156.2
+  self-bias cost swing at slow_hot (buffer notes, "What was traded"). With it the sign-off takes 133 to 156
   CPU-minutes against 150 (section "CPU").
 - **A record lost in a rewrite.** When the buffer notes were rewritten for the two-stage buffer, the
   class-by-class mismatch record of the buffer before it was dropped with the old text. Fix: restored
