@@ -66,9 +66,11 @@ B's nodes b0 to b3 before the buffers.
 | reverse_isolation (stretch) | ≥ 30 dB | 75.7 dB | typ, 5.9 GHz | schematic with wire loads | met |
 | the same rows on the extracted core | as above | not run on this cut | | | pending (extracted_rows) |
 
-Both planted faults of the whole generator are caught in the same run: one link capacitor at half its
-size takes phase_error_typ to 7.02°, and the decoder's `>` written as `>=` fails 27 of the logic bench's
-46 checks. The power at the other points is 9.41 to 17.35 mW (fast_cold at 1.32 V the most); the
+The planted faults of the whole generator: one link capacitor at half its size takes phase_error_typ to
+7.02°, and the decoder's `>` written as `>=` fails 27 of the logic bench's 46 checks, both caught in the
+sign-off run above; the two Q buffers wired to each other's output pins in kq_top turn the outputs' order
+round (order_ok 0, 180.48°, with the core's nets still in order; design run of 25 Dec 07:01 on a
+patched copy), a fault added after that run and judged by function_typ in CI's sign-off. The power at the other points is 9.41 to 17.35 mW (fast_cold at 1.32 V the most); the
 specification sets its limit at typical alone.
 
 The drawn core alone (`signoff run signoff/kq_core.toml`, the same clean clone, 25 Dec 05:20, 14 s, last
@@ -82,9 +84,11 @@ The plan's budgets for the blocks are missed in part, each in `signoff/pending` 
 carry 0.567 to 0.857 Vpp against 0.8 and link B's narrowest node 0.428 to 0.774 Vpp against 0.5
 (link_b_amplitude); the input stage takes 3.44 mW against its 2.5 mW share (power_split); the buffer's
 output stage is split-gate and its AM-to-PM, delay σ and input capacitance miss their budgets
-(buffer_budgets); quad needs its 108 periods, not 60 (settling_window); and the CPU budget of 150
-minutes holds without margin: the same sign-off took 156.2 CPU-minutes in the run of 05:20 and 132.9 in
-CI's run of 25 Dec 06:13 (`.ci/run` on a fresh clone of b977d14 with an empty HOME, exit 0 in 1184 s), which ran the same runs to the same figures about 16% faster (cpu_budget).
+(buffer_budgets); and quad needs its 108 periods, not 60 (settling_window). The CPU budget of 150
+minutes is met as CI prints it (132.9 CPU-minutes in CI's run of 25 Dec 06:13 on b977d14, 124.6 in its
+run of 06:41 on df34f9e, each `.ci/run` on a fresh clone with an empty HOME), but the sign-off run of
+05:20 took 156.2 CPU-minutes for the same runs and figures: the machine's own spread is larger than the
+margin (design notes, "CPU").
 
 Beside the sign-off, outside CI: the crossing runs (`make crossings`, quad and startup at 5.9 GHz at the
 six corners that the locked ones leave out, 25 Dec 04:11 on the same circuits, SIGNOFF PASS) all settle

@@ -218,7 +218,7 @@ self-biased inverter hardly conducts there, while at ff and 1.32 V it runs class
 - The input stage takes 3.44 mW against its 2.5 mW share of the power; the whole is within 14 mW at
   typical.
 - The mismatch row is met with 8% to spare on 30 seeds.
-- quad needs 108 LO periods to settle, not the 60 planned, and the sign-off takes 133 to 156
-  CPU-minutes on 8 cores against a budget of 150.
+- quad needs 108 LO periods to settle, not the 60 planned, and the sign-off took 125 to 156
+  CPU-minutes on 8 cores in three runs of the same work, against a budget of 150.
 - The real-number model takes its parameters at one frequency in each band code, and at one LO
   amplitude unless sets of several are merged.
