@@ -3,8 +3,10 @@ noise: added phase-noise floor, an estimate from .noise
 * this is an estimate. A short transient gives the carrier amplitude at the core output
 * b0. Then .noise at the operating point, with the LO at rest, gives the noise density
 * at b0 at the LO frequency plus 10 MHz, all sources of the input stage and both links
-* included. Half of an additive noise density S on a carrier of amplitude A is phase
-* noise: L = S / (2 A^2) per side, in dBc/Hz. An isolated rppd checks first that the
+* included; b0 is before the buffers, so their noise is not in it. floor_dbc_hz takes
+* L = S / (2 A^2) for a one-sided density S on a carrier of peak amplitude A: 3 dB below
+* the usual L = S / A^2 for additive noise (half of S is phase noise, the carrier's
+* power is A^2 / 2). An isolated rppd checks first that the
 * kit's resistors make thermal noise in this simulator: its density per ohm against an
 * ideal resistor's at the same temperature is rppd_noise_ratio, near 1.
 .param freq_ghz=5.4

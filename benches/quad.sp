@@ -1,5 +1,5 @@
 quad: four-phase output of the whole generator
-* The LO comes as a sine through 50 ohm per side, 0.4 Vpp per side. Each output drives a
+* The LO comes as a sine through 50 ohm per side, 0.4 Vpp per side open-circuit. Each output drives a
 * real sg13_lv nmos gate (W 40 um, L 0.13 um) and 20 fF of wire. The run starts from the
 * operating point and lasts 108 LO periods. The last 25 are written, outputs and the
 * core's phase nets b0 to b3 with p, n and a0, and the measurement script takes them as three windows

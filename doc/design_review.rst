@@ -7,8 +7,8 @@ plan and the specification added three more cases. The first cut was then review
 quad bench with the core's phase nets read before the buffers (findings C1 to C6), and the second
 version of the plan was reviewed with an ideal eight-node solution of both links (R2-1 to R2-5). The
 drawn core was then reviewed by its extraction and by design runs on it (D1, D2), the second cut by
-its sign-off run and design experiments (S1 to S7), and version 3 of the plan by a third reading worked
-by hand (T3-1 to T3-5). The table keeps each failing case, its severity,
+its sign-off run and design experiments (S1 to S7; S8 on the documents), and version 3 of the plan
+by a third reading worked by hand (T3-1 to T3-5). The table keeps each failing case, its severity,
 the fix or the reason for none, and the test or run that covers it, with the figure that run gave.
 Figures name their runs; "open" means the case is on the list that CI prints (``signoff/pending``).
 
@@ -357,8 +357,9 @@ run" below is ``signoff run signoff/kudu_quad.toml`` on a clean clone of 99dc89b
      - high
      - Estimated wire loads at the budget in kq_top until the core is redrawn; then kq_core's layout key.
      - Open until the core is redrawn to the budget: the present drawing carries 95.6 fF on each a net
-       and 56 to 58 fF on each b net (sign-off run of kq_core) and was not simulated on this cut
-       (``extracted_rows``, ``quad_netlists``).
+       and 56 to 58 fF on each b net (sign-off run of kq_core); with its extraction in kq_top in place of
+       the schematic and the wire loads (a run outside CI, no deck committed) the output swing fails at
+       both slow corners and at typical 5.9 GHz (``extracted_rows``, ``quad_netlists``).
    * - S5
      - Two points did not settle within 108 periods: five AC-coupled stages rang on link B's start-up.
      - high
@@ -382,6 +383,12 @@ run" below is ``signoff run signoff/kudu_quad.toml`` on a clean clone of 99dc89b
        for is now q_outputs_swapped (swapped Q outputs in kq_top, judged by function_typ).
      - Design runs of the idle bench without the cells (core notes, "Damping"): at most 0.136 mVpp
        against 10 mVpp. Sign-off run: stability_idle at most 0.011 mV.
+   * - S8
+     - The documents left the LO's waveform and level unnamed, called the extracted core not run, and
+       gave the noise node and formula loosely.
+     - medium
+     - Pin tables, results and pending rows rewritten.
+     - Benches read; no new run.
 
 Findings of the third review of the plan
 ----------------------------------------

@@ -1,5 +1,5 @@
 model: one whole-circuit run of the model bench
-* The whole generator as in quad: the LO as a sine through 50 ohm per side, lo_vpp per side
+* The whole generator as in quad: the LO as a sine through 50 ohm per side, lo_vpp per side open-circuit
 * (the specification's 0.4 Vpp unless the bench is given another), the band from the table, the mixer loads on the outputs, 108 LO periods from the operating
 * point with the last 25 written. With load_step = 1 the same run carries one more kit
 * capacitor, 20 fF, from each of the core's eight phase nets to vss: the known step that

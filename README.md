@@ -16,10 +16,11 @@ Every row is judged on the schematic with estimated wire loads at the drawn core
 core is still the second cut's floorplan at the new sizes and carries far more than that budget. On that
 schematic the whole generator meets every row of the specification at all twelve points; the plan's
 budgets for link B's amplitude, the power split, the buffer, the settling window and the CPU are
-missed, and the drawn core's two balance rows too. A timed real-number model of kq_top (`model/kq_top.sv`) takes its
-parameters from the model bench's own whole-circuit runs and agrees with the transistors at every point;
-a logic bench and a reset test run around it in Icarus. Every open item stands in `signoff/pending`,
-which CI prints.
+missed, and the drawn core's two balance rows too; with the drawn core's extraction in place of the
+schematic and its wire loads, the output swing fails at both slow corners and at typical 5.9 GHz. A
+timed real-number model of kq_top (`model/kq_top.sv`) takes its parameters from the model bench's own
+whole-circuit runs and agrees with the transistors at every point; a logic bench and a reset test run
+around it in Icarus. Every open item stands in `signoff/pending`, which CI prints.
 
 ```
             cap_cmim                  kq_core (drawn)                            kq_buffer,
@@ -39,10 +40,13 @@ Every figure below is on the schematic with the estimated wire loads of `circuit
 kq_top (20 fF on each of a0 to b3, 30 fF on p and n), not on the drawn core, which is not yet redrawn to
 that budget (`signoff/pending`, extracted_rows). The run behind every figure of the first table is the
 sign-off run of 25 Dec 05:20 (`signoff run signoff/kudu_quad.toml` on a clean clone of 99dc89b, whose
-circuits, benches and configurations this commit keeps unchanged; 1296 s on 8 cores, 156.2 CPU-minutes,
-last line SIGNOFF PASS); `.ci/run` reruns it and leaves its tables in `build/signoff/kudu_quad/spec/`.
-The figure is the worst over the row's corners and frequencies; "core" is the same figure read at link
-B's nodes b0 to b3 before the buffers.
+circuits and benches this commit keeps unchanged but for comments, and its configuration but for the
+fault q_outputs_swapped; 1296 s on 8 cores, 156.2 CPU-minutes, last line SIGNOFF PASS); `.ci/run`
+reruns it and leaves its tables in `build/signoff/kudu_quad/spec/`. The figure is the worst over the
+row's corners and frequencies; "core" is the same figure read at link B's nodes b0 to b3 before the
+buffers. The benches that run the LO (quad, noise, isolation, gm_eff and the model bench) drive it as a
+sine of 0.4 Vpp per side open-circuit (0.2 V peak), each side behind 50 ohm; startup and idle hold it
+still.
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
@@ -62,9 +66,22 @@ B's nodes b0 to b3 before the buffers.
 | flow_setup_slack | ≥ 0 ns | 1.307 ns | slow corner of the flow (slow 1.08 V 125 °C, fast 1.32 V −40 °C, 5% derate) | routed decoder | met |
 | flow_hold_slack | ≥ 0 ns | 3.136 ns | fast corner of the flow | routed decoder | met |
 | flow_route | 0 | 0 violations | | routed decoder | met |
-| phase_noise_floor (stretch, estimate from .noise) | ≤ −150 dBc/Hz | −160.3 dBc/Hz | slow_hot, 4.9 GHz | schematic with wire loads | met |
+| phase_noise_floor (stretch, estimate from .noise at the core node b0, before the buffers, with L = S/(2A²)) | ≤ −150 dBc/Hz | −160.3 dBc/Hz | slow_hot, 4.9 GHz | schematic with wire loads | met |
 | reverse_isolation (stretch) | ≥ 30 dB | 75.7 dB | typ, 5.9 GHz | schematic with wire loads | met |
-| the same rows on the extracted core | as above | not run on this cut | | | pending (extracted_rows) |
+| the same rows on the extracted core | as above | output swing fails at both slow corners and at typical 5.9 GHz | | kq_top with kq_core's extraction | pending (extracted_rows) |
+
+The extracted core was run outside CI, on a copy of kq_top with kq_core's extraction (capacitances, as
+kq_core's sign-off extracts it) in place of its schematic and without kq_wires, since the extraction
+carries the core's wiring; no wiring was added outside the core, so the run is if anything kind. It ran
+the twelve points with the sine LO and the specified loads; no deck for it is committed. The output swing
+fails at both slow corners and at typical 5.9 GHz, because the drawn core carries 95.6 fF of wiring on
+each a net and 56 to 58 fF on each b net against the 20 fF that the filter is sized for; phase error and
+imbalance hold there. extracted_rows stays in `signoff/pending` until the core is redrawn.
+
+The phase-noise row reads the core node b0, before the buffers, so the buffers' noise is not in it, and
+takes L = S/(2A²), 3 dB below the usual L = S/A² for additive noise of one-sided density S on a carrier
+of peak amplitude A. At the outputs the estimate has no margin to the −150 dBc/Hz stretch limit at
+slow_hot 4.9 GHz. The row is a stretch row and gates nothing.
 
 The planted faults of the whole generator: one link capacitor at half its size takes phase_error_typ to
 7.02°, and the decoder's `>` written as `>=` fails 27 of the logic bench's 46 checks, both caught in the
@@ -96,10 +113,10 @@ and meet the rows, with at most 0.834° (ff, 1.32 V, −40 °C, worst-case passi
 0.979 V and at most 3.20 mV of start-up distance. The real-number model over the whole band at
 typical, every 10 MHz (`make model-sweep`, 25 Dec 05:49, on the same circuits), gives 0.326 to 0.664° of
 phase error and at most 0.026 dB of core imbalance, a figure of the model, which agreed with the
-transistors within 0.017° at its eight runs. Against the LO amplitude, −3 to +3 dB around 0.4 Vpp per
-side at one point of each corner (`make model-lo-amplitude`, 25 Dec 05:54 to 06:11), every run settles;
-the phase error at slow_cold 4.9 GHz rises from 0.63° to 1.75° and passes 1.5° at about +1.7 dB, while
-the other three points stay within 0.86°.
+transistors within 0.017° at its eight runs. Against the LO amplitude at the pins, −3 to +3 dB around
+what the 0.4 Vpp open-circuit sine gives there, at one point of each corner (`make model-lo-amplitude`,
+25 Dec 05:54 to 06:11), every run settles; the phase error at slow_cold 4.9 GHz rises from 0.63° to
+1.75° and passes 1.5° at about +1.7 dB, while the other three points stay within 0.86°.
 
 ![phase error](doc/plots/phase_error.png)
 ![amplitude imbalance](doc/plots/amplitude_imbalance.png)
@@ -113,7 +130,7 @@ choices.
 
 | pin | type | direction | lowest | highest | description |
 |---|---|---|---|---|---|
-| lo_p, lo_n | signal | input | AC-coupled | AC-coupled | differential LO, 0.4 Vpp per side from a 100 ohm differential source |
+| lo_p, lo_n | signal | input | AC-coupled | AC-coupled | differential LO, a sine of 0.4 Vpp per side open-circuit (0.2 V peak), each side behind 50 ohm (a 100 ohm differential source); a square wave of the same peak-to-peak, or a generator set to 0.4 Vpp into 50 ohm, carries more fundamental and fails the phase-error row at slow_cold 4.9 GHz |
 | band0, band1, band2 | digital | input | 0 V | vdd | static band code from the band table, CMOS levels |
 | out_i_p, out_q_p, out_i_n, out_q_n | signal | output | 0 V | vdd_buf | the four phases in lagging order; each drives one sg13_lv nmos gate (W 40 um, L 0.13 um) and 20 fF |
 | vdd | power | | 1.08 V | 1.32 V | bias, input stage, links and decoder |

@@ -6,7 +6,8 @@ This is the datasheet of the third cut. It is a user guide: what the block does,
 what it has been shown to do, with the run behind every figure. Where a figure is missing or missed, it
 says so; the list of open items is `signoff/pending`. Every figure of this cut is on the schematic with
 estimated wire loads at the drawn core's budget (`circuits/kq_wires.spice` in kq_top: 20 fF on each of
-a0 to b3, 30 fF on p and n); none is yet on the extracted core.
+a0 to b3, 30 fF on p and n). On the drawn core's extraction the output swing fails at both slow corners
+and at typical 5.9 GHz ("Limits of this cut").
 
 ## What it is
 
@@ -42,7 +43,7 @@ quadrature phase error, because the receiver's image rejection follows IRR = 4/(
 
 | pin | type | direction | lowest | highest | description |
 |---|---|---|---|---|---|
-| lo_p, lo_n | signal | input | AC-coupled | AC-coupled | differential LO, 0.4 Vpp per side from a 100 ohm differential source |
+| lo_p, lo_n | signal | input | AC-coupled | AC-coupled | differential LO, a sine of 0.4 Vpp per side open-circuit (0.2 V peak), each side behind 50 ohm (a 100 ohm differential source); a square wave of the same peak-to-peak, or a generator set to 0.4 Vpp into 50 ohm, carries more fundamental and fails the phase-error row at slow_cold 4.9 GHz |
 | band0, band1, band2 | digital | input | 0 V | vdd | static band code from the band table, CMOS levels |
 | out_i_p, out_q_p, out_i_n, out_q_n | signal | output | 0 V | vdd_buf | the four phases in lagging order; each drives one sg13_lv nmos gate (W 40 µm, L 0.13 µm) and 20 fF |
 | vdd | power | | 1.08 V | 1.32 V | bias, input stage, links and decoder |
@@ -65,11 +66,13 @@ at most mhz. A frequency outside 4900 to 5900 MHz is an error. The same code ser
 
 ## Performance
 
-"Sign-off run" is `signoff run signoff/kudu_quad.toml` on a clean clone of 99dc89b, 25 Dec 05:20
-(last line SIGNOFF PASS), whose circuits, benches and configurations this commit keeps; `.ci/run` reruns
-it and leaves its tables in `build/signoff/kudu_quad/spec/`. "Design run" is a run of the same benches
-made outside CI. The figure is the worst over the corners and test frequencies (4.9, 5.4 and 5.9 GHz).
-"Schematic with wire loads" is the transistor schematic with `circuits/kq_wires.spice` in kq_top.
+"Sign-off run" is `signoff run signoff/kudu_quad.toml` on a clean clone of 99dc89b, 25 Dec 05:20 (last
+line SIGNOFF PASS), whose circuits and benches this commit keeps unchanged but for comments, and its
+configuration but for the fault q_outputs_swapped; `.ci/run` reruns it and leaves its tables in
+`build/signoff/kudu_quad/spec/`. "Design run" is a run of the same benches made outside CI. The figure is
+the worst over the corners and test frequencies (4.9, 5.4 and 5.9 GHz). "Schematic with wire loads" is
+the transistor schematic with `circuits/kq_wires.spice` in kq_top. Every run with the LO running drives
+it as a sine of 0.4 Vpp per side open-circuit, each side behind 50 ohm.
 
 | row | limit | figure | where | from | run | status |
 |---|---|---|---|---|---|---|
@@ -79,7 +82,7 @@ made outside CI. The figure is the worst over the corners and test frequencies (
 | phase error from mismatch, sigma | ≤ 0.7° | 0.645° (core 0.200°, buffers 0.590°) | typ, 5.4 GHz, 30 seeds | schematic with wire loads | sign-off run | met |
 | amplitude imbalance | ≤ 0.5 dB | 0.095 dB | slow_hot, 5.9 GHz | schematic with wire loads | sign-off run | met |
 | output swing | ≥ 0.85 Vpp | 0.879 V | slow_hot, 5.9 GHz | schematic with wire loads | sign-off run | met |
-| the rows above on the extracted core | as above | not run on this cut: the drawn core carries 95.6 fF on each a net against the 20 fF of the wire loads | | extracted core | | open |
+| the rows above on the extracted core | as above | output swing fails at both slow corners and at typical 5.9 GHz; phase error and imbalance hold | | kq_top with kq_core's extraction, without kq_wires | run outside CI ("Limits of this cut") | open |
 | start-up, 20 ns after a 1 µs ramp | ≤ 60 mV | 3.12 mV | slow_hot, 4.9 GHz | schematic with wire loads | sign-off run | met |
 | idle ripple (stability) | ≤ 10 mVpp | 0.011 mV | slow_cold, 5.9 GHz | schematic with wire loads | sign-off run | met |
 | supply power | ≤ 14 mW | 13.29 mW (vdd 7.78, vdd_buf 5.50) | typ, 5.4 GHz | schematic with wire loads | sign-off run | met |
@@ -89,8 +92,13 @@ made outside CI. The figure is the worst over the corners and test frequencies (
 | decoder flow: setup slack | ≥ 0 ns | 1.307 ns | slow Liberty, 5% derate | routed decoder | sign-off run | met |
 | decoder flow: hold slack | ≥ 0 ns | 3.136 ns | fast Liberty, 5% derate | routed decoder | sign-off run | met |
 | decoder flow: route violations | 0 | 0 | | routed decoder | sign-off run | met |
-| added phase-noise floor at 10 MHz (stretch) | ≤ −150 dBc/Hz | −160.3 dBc/Hz, an estimate from .noise at the operating point, not a periodic noise analysis | slow_hot, 4.9 GHz | schematic with wire loads | sign-off run | met |
+| added phase-noise floor at 10 MHz (stretch), at the core node b0 before the buffers, L = S/(2A²) | ≤ −150 dBc/Hz | −160.3 dBc/Hz, an estimate from .noise at the operating point, not a periodic noise analysis | slow_hot, 4.9 GHz | schematic with wire loads | sign-off run | met |
 | reverse isolation, output to input (stretch) | ≥ 30 dB | 75.7 dB | typ, 5.9 GHz | schematic with wire loads | sign-off run | met |
+
+The phase-noise row leaves out the buffers' noise, and its L = S/(2A²) is 3 dB below the usual L = S/A²
+for additive noise of one-sided density S on a carrier of peak amplitude A. At the outputs the estimate
+has no margin to the −150 dBc/Hz stretch limit at slow_hot 4.9 GHz. The row is a stretch row and gates
+nothing.
 
 Over the twelve points the power is 9.41 to 17.35 mW, the most at fast_cold (1.32 V); the specification
 sets its limit at typical. The drawn core alone (`signoff run signoff/kq_core.toml`, same clone and time)
@@ -132,27 +140,31 @@ runs the model bench agreed with the transistors within 0.016 to 0.017°.
 
 ![model sweep](plots/model_sweep_typ.png)
 
-Phase error against the LO amplitude at the pins, −3 to +3 dB around the 0.4 Vpp-per-side LO, at one
-point of each corner (`make model-lo-amplitude`, 25 Dec 05:54 to 06:11, on the circuits of the sign-off
-run; design notes "The real-number model"). Lines: the model made of the model bench's sets at 0.28, 0.4
-and 0.56 V per side; dots: the transistors at all five LO levels, two of which the model did not read
-(it agreed there within 0.141°). At slow_cold and 4.9 GHz the phase error rises from 0.63° at −3.2 dB to
-1.75° at +3.0 dB and passes 1.5° at about +1.7 dB; at typical 5.4 GHz it rises from 0.16 to 0.71°; at
-fast_cold 5.9 GHz it falls from 0.85° at −3.1 dB to 0.04° at +1.6 dB. Every run settled.
+Phase error against the LO amplitude at the pins, −3 to +3 dB around what the 0.4 Vpp open-circuit sine
+gives there, at one point of each corner (`make model-lo-amplitude`, 25 Dec 05:54 to 06:11, on the
+circuits of the sign-off run; design notes "The real-number model"). Lines: the model made of the model
+bench's sets at 0.28, 0.4 and 0.56 Vpp per side open-circuit; dots: the transistors at all five LO
+levels, two of which the model did not read (it agreed there within 0.141°). At slow_cold and 4.9 GHz the
+phase error rises from 0.63° at −3.2 dB to 1.75° at +3.0 dB and passes 1.5° at about +1.7 dB; at typical
+5.4 GHz it rises from 0.16 to 0.71°; at fast_cold 5.9 GHz it falls from 0.85° at −3.1 dB to 0.04° at
++1.6 dB. Every run settled.
 
 ![phase against LO amplitude](plots/model_lo_amplitude.png)
 
 ## Using it
 
-- Drive lo_p and lo_n from a 100 ohm differential source at 0.4 Vpp per side; the pins are AC-coupled
-  inside and need no DC level.
+- Drive lo_p and lo_n with a sine of 0.4 Vpp per side open-circuit (0.2 V peak), each side behind
+  50 ohm (a 100 ohm differential source); the pins are AC-coupled inside and need no DC level. A
+  square-wave LO of the same peak-to-peak, or a generator set to 0.4 Vpp into 50 ohm (0.8 Vpp
+  open-circuit), carries more fundamental and fails the phase-error row at slow_cold 4.9 GHz.
 - Set band[2:0] from the band table for the LO frequency. The pins are static; the decoder is kit logic
   on vdd.
 - Give vdd_buf the same voltage as vdd. It carries 5.50 of the 13.29 mW at typical and 5.4 GHz (sign-off
   run).
-- Hold the LO near 0.4 Vpp per side: the phase error grows with the LO amplitude at the slow, cold
-  corner and passes 1.5° about 1.7 dB above it there (curve above); from −3 to +1.6 dB the four points
-  run stay within 1.5°.
+- Hold the LO near that sine: the phase error grows with the LO's fundamental at the slow, cold corner
+  and passes 1.5° about 1.7 dB above it there (curve above), and a square wave of the same
+  peak-to-peak carries up to 2.1 dB (4/π) more fundamental than the sine; from −3 to +1.6 dB the four
+  points run stay within 1.5°.
 - Allow about 110 LO periods after the LO starts before the phases are used: on the schematic with wire
   loads the outputs settle to within 0.002° of their final steps by 108 periods at every corner, but not
   by 84 at slow_hot and 5.9 GHz (design runs, design notes "Settled before measured"), because the
@@ -212,7 +224,11 @@ self-biased inverter hardly conducts there, while at ff and 1.32 V it runs class
 
 - Every figure is on the schematic with estimated wire loads. The drawn core is the second cut's
   floorplan at the new sizes: it carries 95.6 fF on each a net and 56 to 58 fF on each b net, and misses
-  both balance rows; it was not simulated on this cut.
+  both balance rows. Because of that wiring, the output swing fails at both slow corners and at typical
+  5.9 GHz with the core extracted, while phase error and imbalance hold there: a run outside CI, on a
+  copy of kq_top with kq_core's extraction (capacitances, as kq_core's sign-off extracts it) in place of
+  its schematic and without kq_wires, no wiring added outside the core, at the twelve points with the
+  sine LO and the specified loads; no deck for it is committed.
 - p and n carry 0.567 to 0.857 Vpp and link B's narrowest node 0.428 to 0.774 Vpp, below the plan's 0.8
   and 0.5 Vpp at the slow corners; the output swing at slow_hot 5.9 GHz has 3.4% to spare.
 - The input stage takes 3.44 mW against its 2.5 mW share of the power; the whole is within 14 mW at

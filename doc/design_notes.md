@@ -9,7 +9,8 @@ failures are kept at the end.
 
 Every figure names the run that made it. "Sign-off run" is `signoff run signoff/kudu_quad.toml` on a
 clean clone; the third cut's is the sign-off run of 25 Dec 05:20, on a clean clone of 99dc89b, whose
-circuits, benches and configurations the commit of these notes keeps unchanged (1296 s on 8 cores,
+circuits and benches the commit of these notes keeps unchanged but for comments, and its configuration
+but for the fault q_outputs_swapped (1296 s on 8 cores,
 156.2 CPU-minutes, last line SIGNOFF PASS); its figures are the README's, and CI reruns it. "Design run" is `signoff sim CONFIG
 BENCH --corner C --at freq_ghz=F --samples 0`, made by hand with the project's own decks and the kit's
 headers of the same corner, one thread a run, while other runs shared the machine; CI does not rerun
@@ -19,7 +20,8 @@ experiment is part of the product. Times are wall times of one ngspice thread.
 Every figure of the third cut is on the schematic with estimated wire loads: kq_top carries
 `circuits/kq_wires.spice` on the phase nets, outside kq_core, at the drawn core's budget of the plan
 (20 fF on each of a0 to b3, of which 2 fF to each neighbouring phase of its link, and 30 fF on p and
-n). The drawn core is not yet redrawn to that budget, so no figure here is on its extraction.
+n). The drawn core is not yet redrawn to that budget, so no figure here is on its extraction; the LO
+is a sine of 0.4 Vpp per side open-circuit, each side behind 50 ohm, wherever it runs.
 
 ## The third cut
 
@@ -178,8 +180,9 @@ in the filter, a flat reference, and two buffer stages in place of five.
 **function_corners, phase_error, amplitude_imbalance, output_swing.** Fourth attempt: met at all twelve
 points on the schematic with the wire loads (sign-off run of 25 Dec 05:20, section "All twelve points"; at most
 1.162°, 0.095 dB and at least 0.879 V). On the drawn core they stay open (`extracted_rows`): the present
-drawing carries 95.6 fF on each a net against the 20 fF the filter is sized for, and it was not simulated
-on this cut.
+drawing carries 95.6 fF on each a net against the 20 fF the filter is sized for, and with its extraction
+in kq_top in place of the schematic and kq_wires (a run outside CI, no deck committed; README, "Results")
+the output swing fails at both slow corners and at typical 5.9 GHz, while phase error and imbalance hold.
 
 **phase_mismatch.** Limit 0.7° (σ, 30 seeds, typ 5.4 GHz). Attempts 1 to 3: 1.99°, 2.99° and 1.53°
 (section "Second cut record"). Fourth attempt: 0.645° in the sign-off run, with the core's phase nets
@@ -403,7 +406,7 @@ CPU-minutes). The model is made of the 0.28, 0.4 and 0.56 V sets (`scripts/kq_mo
 0.4 V set alone beside it, and sweeps the model in 0.25 dB steps over the fit runs' range. Every run
 settled.
 
-| corner, GHz | LO, V per side | LO at the pins | role | transistors | model | phase_diff_deg | 0.4 V set alone |
+| corner, GHz | LO, Vpp per side open-circuit | LO at the pins | role | transistors | model | phase_diff_deg | 0.4 V set alone |
 |---|---|---|---|---|---|---|---|
 | typ 5.4 | 0.28 | -3.1 dB | fit | 0.155° | 0.165° | 0.011 | 0.387 |
 |  | 0.34 | -1.4 dB | check | 0.321° | 0.290° | 0.031 | 0.195 |
@@ -440,9 +443,10 @@ phase error follows them. What the LO amplitude does to the circuit:
 - At fast_cold 5.9 GHz it falls from 0.854° at −3.1 dB to 0.044° at +1.6 dB and is 0.180° at +2.9 dB.
 
 The second cut's circuit had the opposite weakness, 1.72° at fast_cold and −3 dB (section "Second cut
-record"). The LO at 0.4 V per side is where the specification holds the circuit; these four points
-stay within 1.5° from −3 to +1.6 dB, and a user whose LO may rise more than about 1.5 dB above it should
-expect more than 1.5° at the slow, cold corner. No other corner or frequency was run against the LO.
+record"). The LO sine at 0.4 Vpp per side open-circuit is where the specification holds the circuit;
+these four points stay within 1.5° from −3 to +1.6 dB, and a user whose LO may rise more than about
+1.5 dB above it, or who drives a square wave of the same peak-to-peak (up to 2.1 dB more fundamental),
+should expect more than 1.5° at the slow, cold corner. No other corner or frequency was run against the LO.
 
 ![phase against LO amplitude](plots/model_lo_amplitude.png)
 
@@ -875,7 +879,7 @@ bias line) with `make model-lo-amplitude LO_JOBS=3` (24 Dec 17:01 to 17:54, 126 
 run while a CI run shared the machine); an earlier run of the same commands on the circuit with separate
 buffer bias lines (15:22 to 16:05) gave the same picture within 0.05° at typ and fast_cold:
 
-| corner, GHz | LO, V per side | role | transistors | model | phase_diff_deg | 0.4 V set alone |
+| corner, GHz | LO, Vpp per side open-circuit | role | transistors | model | phase_diff_deg | 0.4 V set alone |
 |---|---|---|---|---|---|---|
 | typ 5.4 | 0.28 | fit | 1.043° | 1.073° | 0.030 | 0.102 |
 | | 0.34 | check | 1.058° | 1.083° | 0.026 | 0.063 |
@@ -914,8 +918,8 @@ follows them. What the LO amplitude does to the circuit:
   `signoff/pending`, worse with less drive. (With separate buffer bias lines slow_cold did not settle at
   −3 dB either.)
 
-The LO at 0.4 V per side is where the specification holds the circuit; a user whose LO may fall 2 dB
-below it should expect more than 1.5° at the fast corner.
+The LO sine at 0.4 Vpp per side open-circuit is where the specification holds the circuit; a user whose
+LO may fall 2 dB below it should expect more than 1.5° at the fast corner.
 
 (The plot `doc/plots/model_lo_amplitude.png` now shows the third cut's run.)
 
