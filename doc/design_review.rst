@@ -373,8 +373,9 @@ run" below is ``signoff run signoff/kudu_quad.toml`` on a clean clone of 99dc89b
      - medium
      - The plan's levers, to be applied to the redrawn core.
      - Open until the core is redrawn: the timed extracted run is the first step there. Schematic sign-off
-       run: 156.2 CPU-minutes against 150; CI's runs of the same work printed 132.9 and 124.6
-       (met as CI prints it, with less margin than the machine's spread; design notes, "CPU").
+       run: 156.2 CPU-minutes against 150; CI's runs of the same work printed 132.9, 124.6 and 131.7,
+       and 319.9 in its run of 25 Dec 14:47 on threads about half as fast (open, ``cpu_budget``; design
+       notes, "CPU").
    * - S7
      - The damping cells were not needed by the second cut's links but put 11 fF on every phase net.
      - medium
@@ -438,5 +439,5 @@ Findings of the third review of the plan
      - high
      - The plan's levers, on the redrawn core.
      - Open until the core is redrawn: the first settled extracted quad at slow_cold 5.9 GHz is timed
-       there. On this cut's schematic the sign-off run took 156.2 CPU-minutes against 150 and CI's runs 132.9 and 124.6 (design
-       notes, "CPU").
+       there. On this cut's schematic the sign-off run took 156.2 CPU-minutes against 150 and CI's runs
+       132.9, 124.6, 131.7 and 319.9 (open, ``cpu_budget``; design notes, "CPU").

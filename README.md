@@ -102,10 +102,12 @@ carry 0.567 to 0.857 Vpp against 0.8 and link B's narrowest node 0.428 to 0.774 
 (link_b_amplitude); the input stage takes 3.44 mW against its 2.5 mW share (power_split); the buffer's
 output stage is split-gate and its AM-to-PM, delay σ and input capacitance miss their budgets
 (buffer_budgets); and quad needs its 108 periods, not 60 (settling_window). The CPU budget of 150
-minutes is met as CI prints it (132.9 CPU-minutes in CI's run of 25 Dec 06:13 on b977d14, 124.6 in its
-run of 06:41 on df34f9e, each `.ci/run` on a fresh clone with an empty HOME), but the sign-off run of
-05:20 took 156.2 CPU-minutes for the same runs and figures: the machine's own spread is larger than the
-margin (design notes, "CPU").
+minutes is missed (cpu_budget): CI's run of 25 Dec 14:47 on 0843cf2 (`.ci/run` on a fresh clone with an
+empty HOME, exit 0 in 2866 s) printed 319.9 CPU-minutes for the same runs and figures for which its
+runs on b977d14, df34f9e and 8e1b205 printed 132.9, 124.6 and 131.7 and the sign-off run of 05:20 took
+156.2;
+each quad run's 11,240 time points took 209 s of transient analysis on average against about 114 s, so
+the machine's threads ran about half as fast (design notes, "CPU").
 
 Beside the sign-off, outside CI: the crossing runs (`make crossings`, quad and startup at 5.9 GHz at the
 six corners that the locked ones leave out, 25 Dec 04:11 on the same circuits, SIGNOFF PASS) all settle

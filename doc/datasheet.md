@@ -235,6 +235,7 @@ self-biased inverter hardly conducts there, while at ff and 1.32 V it runs class
   typical.
 - The mismatch row is met with 8% to spare on 30 seeds.
 - quad needs 108 LO periods to settle, not the 60 planned, and the sign-off took 125 to 156
-  CPU-minutes on 8 cores in three runs of the same work, against a budget of 150.
+  CPU-minutes on 8 cores in four runs of the same work and 320 in CI's run of 25 Dec 14:47, on a machine
+  whose threads ran about half as fast, against a budget of 150.
 - The real-number model takes its parameters at one frequency in each band code, and at one LO
   amplitude unless sets of several are merged.

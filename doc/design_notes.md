@@ -227,10 +227,14 @@ CPU-minutes over the budget. CI's run of 25 Dec 06:13 (`.ci/run` on a fresh clon
 same figures to the last digit: its quad runs took 98.2 s mean against 116.8 s, its model points 194 to
 217 s against 219 to 260 s, about 16% less in quad and the model and 2 to 16% less in the short
 benches, with the same eight runs at a time and nothing
-else on the machine. CI's run of 25 Dec 06:41 on df34f9e, which changed only documents, printed 124.6.
-The budget is met as CI prints it, in both of CI's runs, and missed in the run of 05:20, so its margin
-is smaller than the machine's own spread; it is not in `signoff/pending`, since CI's figure meets it,
-but the window below is what would give it margin. Run by run, from the run folders' file
+else on the machine. CI's run of 25 Dec 06:41 on df34f9e, which changed only documents, printed 124.6,
+and its run on 8e1b205 131.7. CI's run of 25 Dec 14:47 on 0843cf2 (`.ci/run` on a fresh clone with an
+empty HOME, exit 0 in 2866 s), whose changes from 8e1b205 are documents and comments, printed
+**319.9 CPU-minutes** with the same figures: its 42 quad runs, each of the same 11,240 time points,
+took 209 s of transient analysis on average (166 to 265 s) against about 114 s, and its model points
+487 to 574 s of CPU against 194 to 260 s, so this machine's threads ran about half as fast as those of
+the earlier runs. The budget is therefore missed as CI prints it (`signoff/pending`, cpu_budget); the
+window below is the lever. Run by run, from the run folders' file
 times (the wall time of one ngspice thread, eight sharing the machine) and, for the model bench, its
 own cpu_s:
 
