@@ -38,7 +38,7 @@ around it in Icarus. Every open item stands in `signoff/pending`, which CI print
 
 Every figure below is on the schematic with the estimated wire loads of `circuits/kq_wires.spice` in
 kq_top (20 fF on each of a0 to b3, 30 fF on p and n), not on the drawn core, which is not yet redrawn to
-that budget (`signoff/pending`, extracted_rows). The run behind every figure of the first table is the
+that budget (`signoff/pending`, extracted_rows). The run behind every figure of the first table, but for its last row, is the
 sign-off run of 25 Dec 05:20 (`signoff run signoff/kudu_quad.toml` on a clean clone of 99dc89b, whose
 circuits and benches this commit keeps unchanged but for comments, and its configuration but for the
 fault q_outputs_swapped; 1296 s on 8 cores, 156.2 CPU-minutes, last line SIGNOFF PASS); `.ci/run`
@@ -68,7 +68,7 @@ still.
 | flow_route | 0 | 0 violations | | routed decoder | met |
 | phase_noise_floor (stretch, estimate from .noise at the core node b0, before the buffers, with L = S/(2A²)) | ≤ −150 dBc/Hz | −160.3 dBc/Hz | slow_hot, 4.9 GHz | schematic with wire loads | met |
 | reverse_isolation (stretch) | ≥ 30 dB | 75.7 dB | typ, 5.9 GHz | schematic with wire loads | met |
-| the same rows on the extracted core | as above | output swing fails at both slow corners and at typical 5.9 GHz | | kq_top with kq_core's extraction | pending (extracted_rows) |
+| the same rows on the extracted core | as above | output swing fails at both slow corners and at typical 5.9 GHz (a run outside CI, not the sign-off run; below) | | extracted core: kq_top with kq_core's extraction | pending (extracted_rows) |
 
 The extracted core was run outside CI, on a copy of kq_top with kq_core's extraction (capacitances, as
 kq_core's sign-off extracts it) in place of its schematic and without kq_wires, since the extraction
@@ -105,9 +105,8 @@ output stage is split-gate and its AM-to-PM, delay σ and input capacitance miss
 minutes is missed (cpu_budget): CI's run of 25 Dec 14:47 on 0843cf2 (`.ci/run` on a fresh clone with an
 empty HOME, exit 0 in 2866 s) printed 319.9 CPU-minutes for the same runs and figures for which its
 runs on b977d14, df34f9e and 8e1b205 printed 132.9, 124.6 and 131.7 and the sign-off run of 05:20 took
-156.2;
-each quad run's 11,240 time points took 209 s of transient analysis on average against about 114 s, so
-the machine's threads ran about half as fast (design notes, "CPU").
+156.2; each quad run's 11,240 time points took 209 s of transient analysis on average against about
+114 s, so the machine's threads ran about half as fast (design notes, "CPU").
 
 Beside the sign-off, outside CI: the crossing runs (`make crossings`, quad and startup at 5.9 GHz at the
 six corners that the locked ones leave out, 25 Dec 04:11 on the same circuits, SIGNOFF PASS) all settle
